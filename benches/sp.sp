@@ -1,0 +1,31 @@
+* LNA S-parameters in both gain modes
+.include ../ip/lna.spice
+
+* SUPPLY AND REFERENCE
+vdd VDD 0 {vdd}
+iref VDD IBIAS 50u
+vgain gain_drive 0 {vdd}
+rgain gain_drive GAIN_HI 1k
+
+* PADS
+xesd_in_vdd VDD RF_IN 0 diodevdd_2kv
+xesd_in_vss VDD RF_IN 0 diodevss_2kv
+xesd_out_vdd VDD RF_OUT 0 diodevdd_2kv
+xesd_out_vss VDD RF_OUT 0 diodevss_2kv
+
+* PORTS
+vport1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
+vport2 RF_OUT 0 dc 0 ac 0 portnum 2 z0 50
+
+xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
+
+.control
+* A 10 MHz grid puts 1.8, 2.0 and 2.1 GHz on points.
+let Rbase = 50
+sp lin 991 0.1e9 10e9
+wrs2p hg.s2p
+
+alter vgain dc = 0
+sp lin 991 0.1e9 10e9
+wrs2p lg.s2p
+.endc

@@ -1,0 +1,53 @@
+* LNA single 2 GHz tones at three levels a mode, for the cubic fit
+.include ../ip/lna.spice
+
+* SUPPLY AND REFERENCE
+vdd VDD 0 {vdd}
+iref VDD IBIAS 50u
+vgain gain_drive 0 {vdd}
+rgain gain_drive GAIN_HI 1k
+
+* SOURCE AND LOAD
+vemf emf 0 dc 0 sin(0 1m 2e9 0)
+rsource emf RF_IN 50
+rload RF_OUT 0 50
+
+* PADS
+xesd_in_vdd VDD RF_IN 0 diodevdd_2kv
+xesd_in_vss VDD RF_IN 0 diodevss_2kv
+xesd_out_vdd VDD RF_OUT 0 diodevdd_2kv
+xesd_out_vss VDD RF_OUT 0 diodevss_2kv
+
+xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
+
+* A 3 dB error of the fit is 1e-3 of the fundamental, so the amplitudes need a tight reltol.
+.option reltol=1e-5
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* HIGH GAIN
+* EMF peaks in V: 15, 10 and 5 dB below the input 1 dB compression
+alter @vemf[sin] = [ 0 2m 2e9 0 ]
+tran 2.5p 40n
+wrdata tone_hg_1.txt v(emf) v(rf_out)
+alter @vemf[sin] = [ 0 4m 2e9 0 ]
+tran 2.5p 40n
+wrdata tone_hg_2.txt v(emf) v(rf_out)
+alter @vemf[sin] = [ 0 8m 2e9 0 ]
+tran 2.5p 40n
+wrdata tone_hg_3.txt v(emf) v(rf_out)
+
+* LOW GAIN
+alter vgain dc = 0
+alter @vemf[sin] = [ 0 6m 2e9 0 ]
+tran 2.5p 40n
+wrdata tone_lg_1.txt v(emf) v(rf_out)
+alter @vemf[sin] = [ 0 12m 2e9 0 ]
+tran 2.5p 40n
+wrdata tone_lg_2.txt v(emf) v(rf_out)
+alter @vemf[sin] = [ 0 24m 2e9 0 ]
+tran 2.5p 40n
+wrdata tone_lg_3.txt v(emf) v(rf_out)
+.endc

@@ -1,0 +1,20 @@
+.subckt gain_switch D GAIN_HI VDD VSS
+
+* MODE BUFFER
+xmn1 gain_lo GAIN_HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small input load on the pin
+xmp1 gain_lo GAIN_HI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmn2 switch_gate gain_lo VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
++ as=1.02p ad=0.57p ps=7.36u pd=3.76u  ; slews the 0.7 pF switch gate in under 1 ns
+xmp2 switch_gate gain_lo VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
++ as=2.04p ad=1.14p ps=13.36u pd=6.76u
+
+* LOW-GAIN BRANCH
+* The branch of 46.6 ohm centres the step in its window: 8.6 dB at ss_hot_rhigh, where rsil is
+* 35 % high, and 11.4 dB at ss_cold, where it is 32 % low.
+xrlg D branch VSS rsil w=4u l=23u b=0  ; 42.4 ohm
+xmsw branch switch_gate VDD VDD sg13_lv_pmos w=480u l=0.13u ng=96
++ as=92.7p ad=91.2p ps=527.1u pd=516.5u  ; Ron 4.2 ohm, 9 % of the branch, so the step hardly follows the pMOS corner
+
+.ends gain_switch

@@ -1,0 +1,71 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, report, run
+from measure.intercept import cubic_fit
+from measure.spectrum import fundamental, read
+
+MODES = ("hg", "lg")
+LEVELS = (1, 2, 3)
+SPREAD_LIMIT = 0.10
+
+
+def vector(table, name, path):
+    for key in (name, f"v({name})"):
+        if key in table:
+            return table[key]
+    raise MeasureError(f"{path}: no vector {name}")
+
+
+def mode_fit(folder, mode, frequency, start):
+    incident = []
+    output = []
+    for level in LEVELS:
+        path = Path(folder) / f"tone_{mode}_{level}.txt"
+        table = read(path)
+        if "time" not in table:
+            raise MeasureError(f"{path}: no time column")
+
+        # The source EMF across a matched 50 ohm source is twice the incident wave.
+        emf = fundamental(table["time"], vector(table, "emf", path), frequency, start)
+        if emf == 0:
+            raise MeasureError(f"{path}: no drive at {frequency:g} Hz")
+        out = fundamental(table["time"], vector(table, "rf_out", path), frequency, start)
+        incident.append(abs(emf) / 2)
+        output.append(out * np.exp(-1j * np.angle(emf)))
+    return cubic_fit(incident, output)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Gain and cubic coefficient per gain mode from single-tone runs.")
+    parser.add_argument("folder", help="folder with tone_hg_N.txt and tone_lg_N.txt")
+    parser.add_argument("--frequency", type=float, required=True, help="tone frequency, Hz")
+    parser.add_argument("--start", type=float, required=True, help="settling time before the DFT, s")
+    arguments = parser.parse_args()
+
+    fits = {mode: mode_fit(arguments.folder, mode, arguments.frequency, arguments.start) for mode in MODES}
+    figures = {}
+    for mode, fit in fits.items():
+        figures[f"tone_gain_{mode}_db"] = fit.gain_db
+        figures[f"cubic_{mode}"] = abs(fit.a3)
+        figures[f"cubic_phase_{mode}_deg"] = fit.phase_deg
+        figures[f"cubic_spread_{mode}_pct"] = 100 * fit.spread
+        figures[f"iip3_est_{mode}_dbm"] = fit.iip3_dbm
+    report(figures)
+
+    wide = [mode for mode, fit in fits.items() if fit.spread > SPREAD_LIMIT]
+    if wide:
+        for mode in wide:
+            print(
+                f"error: cubic coefficients of the {mode} level pairs differ by {100 * fits[mode].spread:.1f} %, "
+                f"above {100 * SPREAD_LIMIT:.0f} %",
+                file=sys.stderr,
+            )
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    run(main)

@@ -1,0 +1,95 @@
+import argparse
+import warnings
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from measure import MeasureError, band_index, grid_index, report, run
+
+BAND = (1.8e9, 2.1e9)
+CENTRE = 2.0e9
+SPAN = (0.1e9, 10e9)
+TOLERANCE = 1e3  # Hz, grid match
+
+# A perfect match has |S11| of exactly zero, so magnitudes are floored at -300 dB.
+FLOOR = 1e-15
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore")
+            network = skrf.Network(str(path))
+    except Exception as error:
+        raise MeasureError(f"{path}: not a readable Touchstone file ({error})") from error
+
+    if network.nports != 2:
+        raise MeasureError(f"{path}: {network.nports}-port, expected a 2-port")
+    if len(network.f) == 0:
+        raise MeasureError(f"{path}: no frequency points")
+    if not np.all(np.isfinite(network.s)):
+        raise MeasureError(f"{path}: S-parameter not finite")
+    if not np.all(np.diff(network.f) > 0):
+        raise MeasureError(f"{path}: frequency not increasing")
+    return network
+
+
+def decibel(values):
+    return 20 * np.log10(np.maximum(np.abs(values), FLOOR))
+
+
+def rollett(network):
+    s11, s12, s21, s22 = (network.s[:, row, column] for row, column in ((0, 0), (0, 1), (1, 0), (1, 1)))
+    delta = s11 * s22 - s12 * s21
+    loop = np.abs(s12 * s21)
+    if np.any(loop == 0):
+        raise MeasureError("S12 S21 is zero, so Rollett K is undefined")
+    return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+
+
+def figures(high, low):
+    if high.nports != 2 or low.nports != 2:
+        raise MeasureError("figures need two 2-port networks")
+    frequency = high.f
+    if len(low.f) != len(frequency) or np.any(np.abs(low.f - frequency) > TOLERANCE):
+        raise MeasureError("high-gain and low-gain frequency grids differ")
+    if frequency[0] > SPAN[0] + TOLERANCE or frequency[-1] < SPAN[1] - TOLERANCE:
+        raise MeasureError(
+            f"grid {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz does not span "
+            f"{SPAN[0] / 1e9:g} to {SPAN[1] / 1e9:g} GHz"
+        )
+    band = band_index(frequency, *BAND, TOLERANCE)
+    centre = grid_index(frequency, CENTRE, TOLERANCE)
+    span = (frequency >= SPAN[0] - TOLERANCE) & (frequency <= SPAN[1] + TOLERANCE)
+
+    s21_high = decibel(high.s[:, 1, 0])
+    s21_low = decibel(low.s[:, 1, 0])
+    step = s21_high[band] - s21_low[band]
+    return {
+        "s21_hg_min_db": s21_high[band].min(),
+        "s21_lg_min_db": s21_low[band].min(),
+        "s11_hg_max_db": decibel(high.s[band, 0, 0]).max(),
+        "s11_lg_max_db": decibel(low.s[band, 0, 0]).max(),
+        "step_min_db": step.min(),
+        "step_max_db": step.max(),
+        "k_hg_min": rollett(high)[span].min(),
+        "k_lg_min": rollett(low)[span].min(),
+        "s21_hg_2g_db": s21_high[centre],
+        "s21_lg_2g_db": s21_low[centre],
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Reduce high-gain and low-gain Touchstone files to figures.")
+    parser.add_argument("high", help="high-gain 2-port Touchstone file")
+    parser.add_argument("low", help="low-gain 2-port Touchstone file")
+    arguments = parser.parse_args()
+    report(figures(read(arguments.high), read(arguments.low)))
+
+
+if __name__ == "__main__":
+    run(main)

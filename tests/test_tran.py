@@ -1,0 +1,77 @@
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+from measure.tran import figures
+
+FREQUENCY = 2e9
+EMF = 6.3246e-3
+HIGH, LOW = 0.02, 0.0063
+TAU = 2e-9
+TONE, SWITCH, STOP = 120e-9, 150e-9, 190e-9
+
+
+def record(high=HIGH, low=LOW, tau=TAU, supply=-10.8e-3, core=6.1e-3):
+    steps = np.random.default_rng(1).uniform(4e-12, 8e-12, size=40000)
+    time = np.concatenate([[0], np.cumsum(steps)])
+    time = time[time <= STOP]
+    tone = time >= TONE
+    emf = np.where(tone, EMF * np.sin(2 * np.pi * FREQUENCY * (time - TONE)), 0)
+    after = np.clip(time - SWITCH, 0, None)
+    amplitude = np.where(time < SWITCH, high, low + (high - low) * np.exp(-after / tau))
+    output = np.where(tone, amplitude * np.sin(2 * np.pi * FREQUENCY * (time - TONE) + 2.0), 0)
+    drive = np.interp(time, [0, 20e-9, SWITCH, SWITCH + 100e-12, STOP], [0, 1.2, 1.2, 0, 0])
+    return {"time": time, "v(emf)": emf, "v(rf_out)": output, "v(gain_drive)": drive,
+            "i(vdd)": np.full_like(time, supply), "i(l.xdut.xld.l1)": np.full_like(time, core)}
+
+
+def test_known_gains_currents_and_settling():
+    result = figures(record())
+    assert result["gain_hg_db"] == pytest.approx(20 * np.log10(HIGH / (EMF / 2)), abs=0.01)
+    assert result["gain_lg_db"] == pytest.approx(20 * np.log10(LOW / (EMF / 2)), abs=0.01)
+    assert result["idd_ma"] == pytest.approx(10.8, abs=1e-6)
+    assert result["core_ma"] == pytest.approx(6.1, abs=1e-6)
+    expected = TAU * np.log((HIGH - LOW) / (0.05 * LOW))
+    assert result["settle_ns"] == pytest.approx(1e9 * expected, abs=0.5)
+
+
+def test_settling_follows_the_time_constant():
+    slow = figures(record(tau=2 * TAU))["settle_ns"]
+    fast = figures(record(tau=TAU))["settle_ns"]
+    assert slow == pytest.approx(2 * fast, rel=0.15)
+
+
+def test_rising_gain_in_the_other_order():
+    result = figures(record(high=LOW, low=HIGH))
+    assert result["gain_hg_db"] < result["gain_lg_db"]
+    assert result["settle_ns"] > 0
+
+
+def test_unsettled_output_fails():
+    with pytest.raises(MeasureError, match="not settled"):
+        figures(record(tau=50e-9))
+
+
+def test_missing_column_fails():
+    table = record()
+    del table["i(vdd)"]
+    with pytest.raises(MeasureError, match="i\\(vdd\\)"):
+        figures(table)
+
+
+def test_no_mode_change_fails():
+    table = record()
+    table["v(gain_drive)"] = np.full_like(table["time"], 1.2)
+    with pytest.raises(MeasureError, match="never falls"):
+        figures(table)
+
+
+def test_command_line_fails_on_garbled_file(tmp_path):
+    path = tmp_path / "tran.txt"
+    path.write_text(" time v(emf)\n 0.0 zero\n")
+    done = subprocess.run([sys.executable, "-m", "measure.tran", str(path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "error" in done.stderr
