@@ -1,5 +1,3 @@
-* Noise path shared by the noise bench and its known-answer test
-* The device under test sits between RF_IN and RF_OUT.
 
 * SOURCE AND LOAD
 vsrc nsrc 0 dc 0 ac 1

@@ -28,26 +28,27 @@ set wr_singlescale
 set wr_vecnames
 
 * HIGH GAIN
-* EMF peaks in V: 15, 10 and 5 dB below the input 1 dB compression
-alter @vemf[sin] = [ 0 2m 2e9 0 ]
+* EMF peaks 16, 11 and 6 dB below the input 1 dB compression at tt (-19.3 dBm)
+alter @vemf[sin] = [ 0 10.84m 2e9 0 ]
 tran 2.5p 40n
 wrdata tone_hg_1.txt v(emf) v(rf_out)
-alter @vemf[sin] = [ 0 4m 2e9 0 ]
+alter @vemf[sin] = [ 0 19.28m 2e9 0 ]
 tran 2.5p 40n
 wrdata tone_hg_2.txt v(emf) v(rf_out)
-alter @vemf[sin] = [ 0 8m 2e9 0 ]
+alter @vemf[sin] = [ 0 34.28m 2e9 0 ]
 tran 2.5p 40n
 wrdata tone_hg_3.txt v(emf) v(rf_out)
 
 * LOW GAIN
+* EMF peaks 16, 11 and 6 dB below the input 1 dB compression at tt (-9.6 dBm)
 alter vgain dc = 0
-alter @vemf[sin] = [ 0 6m 2e9 0 ]
+alter @vemf[sin] = [ 0 33.04m 2e9 0 ]
 tran 2.5p 40n
 wrdata tone_lg_1.txt v(emf) v(rf_out)
-alter @vemf[sin] = [ 0 12m 2e9 0 ]
+alter @vemf[sin] = [ 0 58.75m 2e9 0 ]
 tran 2.5p 40n
 wrdata tone_lg_2.txt v(emf) v(rf_out)
-alter @vemf[sin] = [ 0 24m 2e9 0 ]
+alter @vemf[sin] = [ 0 104.48m 2e9 0 ]
 tran 2.5p 40n
 wrdata tone_lg_3.txt v(emf) v(rf_out)
 .endc

@@ -1,7 +1,8 @@
 * LNA from power-up: idle current, a 2 GHz tone in high gain, then low gain
 .include ../ip/lna.spice
 
-.param t_ramp=20n t_tone=900n t_switch=1000n t_stop=1100n
+* The M1 gate feed charges Cb with a time constant near 150 ns, so the tone waits for the bias.
+.param t_ramp=20n t_tone=1500n t_switch=1600n t_stop=1700n
 * Incident wave of 3.162 mV peak, -40 dBm available from 50 ohm
 .param emf_peak=6.3246m
 
@@ -31,5 +32,6 @@ xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
 run
 set wr_singlescale
 set wr_vecnames
-wrdata tran.txt v(emf) v(rf_out) v(gain_drive) i(vdd) i(l.xdut.xld.l1)
+* The core current is read in Ls, since Rd shares the DC path of Ld.
+wrdata tran.txt v(emf) v(rf_out) v(gain_drive) i(vdd) i(l.xdut.xls.l1)
 .endc

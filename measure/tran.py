@@ -10,6 +10,7 @@ IDLE_WINDOW = 100e-9  # before the tone
 GAIN_PERIODS = 20
 SETTLED = 0.05  # envelope within 5 % of its final value
 STEADY = 0.01, 5e-9  # largest drift of the final value over the record's last 5 ns
+IDLE_DRIFT = 0.01  # largest change of the supply current across the idle window
 
 
 def column(table, *names):
@@ -71,7 +72,7 @@ def figures(table, frequency=FREQUENCY):
     output = column(table, "v(rf_out)", "rf_out")
     drive = column(table, "v(gain_drive)", "gain_drive")
     supply = column(table, "i(vdd)")
-    core = column(table, "i(l.xdut.xld.l1)")
+    core = column(table, "i(l.xdut.xls.l1)")
 
     start = tone_start(time, emf)
     switch = falling_edge(time, drive)
@@ -80,6 +81,10 @@ def figures(table, frequency=FREQUENCY):
 
     # IDLE CURRENTS
     idle = (start - IDLE_WINDOW, start)
+    fifth = IDLE_WINDOW / 5
+    early, late = average(time, supply, idle[0], idle[0] + fifth), average(time, supply, start - fifth, start)
+    if abs(late / early - 1) > IDLE_DRIFT:
+        raise MeasureError(f"the supply current still moves by {100 * abs(late / early - 1):.1f} % before the tone")
     result = {"idd_ma": -1e3 * average(time, supply, *idle), "core_ma": 1e3 * average(time, core, *idle)}
 
     # GAIN PER MODE

@@ -14,7 +14,7 @@ TAU = 2e-9
 TONE, SWITCH, STOP = 120e-9, 150e-9, 190e-9
 
 
-def record(high=HIGH, low=LOW, tau=TAU, supply=-10.8e-3, core=6.1e-3):
+def record(high=HIGH, low=LOW, tau=TAU, supply=-10.8e-3, core=6.1e-3, creep=0.0):
     steps = np.random.default_rng(1).uniform(4e-12, 8e-12, size=40000)
     time = np.concatenate([[0], np.cumsum(steps)])
     time = time[time <= STOP]
@@ -25,7 +25,7 @@ def record(high=HIGH, low=LOW, tau=TAU, supply=-10.8e-3, core=6.1e-3):
     output = np.where(tone, amplitude * np.sin(2 * np.pi * FREQUENCY * (time - TONE) + 2.0), 0)
     drive = np.interp(time, [0, 20e-9, SWITCH, SWITCH + 100e-12, STOP], [0, 1.2, 1.2, 0, 0])
     return {"time": time, "v(emf)": emf, "v(rf_out)": output, "v(gain_drive)": drive,
-            "i(vdd)": np.full_like(time, supply), "i(l.xdut.xld.l1)": np.full_like(time, core)}
+            "i(vdd)": supply * (1 + creep * time / STOP), "i(l.xdut.xls.l1)": np.full_like(time, core)}
 
 
 def test_known_gains_currents_and_settling():
@@ -53,6 +53,12 @@ def test_rising_gain_in_the_other_order():
 def test_unsettled_output_fails():
     with pytest.raises(MeasureError, match="not settled"):
         figures(record(tau=50e-9))
+
+
+def test_unsettled_bias_fails():
+    with pytest.raises(MeasureError, match="still moves"):
+        figures(record(creep=0.2))
+    assert figures(record(creep=0.01))["idd_ma"] > 10.8
 
 
 def test_missing_column_fails():

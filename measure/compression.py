@@ -1,0 +1,81 @@
+import argparse
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError, report, run
+from measure.spectrum import fundamental, read
+
+MODES = ("hg", "lg")
+SOURCE = 50.0  # ohm
+COMPRESSION_DB = 1.0
+FLAT_DB = 0.05  # the two weakest levels must agree this closely to give the small-signal gain
+
+
+def level_gain(path, frequency, start):
+    """Incident amplitude and voltage gain of one tone record."""
+    table = read(path)
+    for name in ("time", "v(emf)", "v(rf_out)"):
+        if name not in table:
+            raise MeasureError(f"{path}: no vector {name}")
+    emf = fundamental(table["time"], table["v(emf)"], frequency, start)
+    if emf == 0:
+        raise MeasureError(f"{path}: no drive at {frequency:g} Hz")
+    out = fundamental(table["time"], table["v(rf_out)"], frequency, start)
+
+    # The source EMF across a matched 50 ohm source is twice the incident wave.
+    return abs(emf) / 2, abs(out) / (abs(emf) / 2)
+
+
+def available_dbm(incident):
+    return 10 * np.log10(np.asarray(incident) ** 2 / (2 * SOURCE) / 1e-3)
+
+
+def compression_point(incident, gain):
+    """Small-signal gain in dB and the available input power in dBm where the gain is 1 dB down."""
+    incident = np.asarray(incident, dtype=float)
+    gain = np.asarray(gain, dtype=float)
+    if incident.shape != gain.shape or len(incident) < 3:
+        raise MeasureError("need at least 3 levels with a gain each")
+    if np.any(incident <= 0) or np.any(gain <= 0):
+        raise MeasureError("level or gain not positive")
+    order = np.argsort(incident)
+    power, gain_db = available_dbm(incident[order]), 20 * np.log10(gain[order])
+    if np.any(np.diff(power) == 0):
+        raise MeasureError("repeated drive level")
+    if abs(gain_db[1] - gain_db[0]) > FLAT_DB:
+        raise MeasureError("the weakest levels already differ in gain, so the sweep must start lower")
+
+    # first level 1 dB down, interpolated in dB against the level below it
+    small = gain_db[0]
+    down = small - gain_db
+    beyond = np.flatnonzero(down >= COMPRESSION_DB)
+    if not len(beyond):
+        raise MeasureError(f"the gain falls by at most {down.max():.2f} dB within the sweep")
+    upper = beyond[0]
+    lower = upper - 1
+    fraction = (COMPRESSION_DB - down[lower]) / (down[upper] - down[lower])
+    return small, power[lower] + fraction * (power[upper] - power[lower])
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Input 1 dB compression per gain mode from single-tone runs.")
+    parser.add_argument("folder", help="folder with compression_hg_*.txt and compression_lg_*.txt")
+    parser.add_argument("--frequency", type=float, required=True, help="tone frequency, Hz")
+    parser.add_argument("--start", type=float, required=True, help="settling time before the DFT, s")
+    arguments = parser.parse_args()
+
+    figures = {}
+    for mode in MODES:
+        paths = sorted(Path(arguments.folder).glob(f"compression_{mode}_*.txt"))
+        if not paths:
+            raise MeasureError(f"{arguments.folder}: no compression_{mode}_*.txt")
+        levels = [level_gain(path, arguments.frequency, arguments.start) for path in paths]
+        small, p1db = compression_point(*zip(*levels))
+        figures[f"gain_{mode}_db"] = small
+        figures[f"p1db_in_{mode}_dbm"] = p1db
+    report(figures)
+
+
+if __name__ == "__main__":
+    run(main)
