@@ -3,9 +3,9 @@ VENV := .venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG := signoff/lna.toml
-BENCHES := sp noise tran tone
+CORNERS := tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold
 
-.PHONY: venv tt test pytest signoff pending clean
+.PHONY: venv tt test pytest signoff pending corners tone compression op noise-sources clean
 
 venv: $(VENV)/ready
 
@@ -16,7 +16,7 @@ $(VENV)/ready: requirements.txt
 
 # MAIN JOB AT THE TYPICAL CORNER
 tt: venv
-	signoff sim $(CONFIG) $(BENCHES) --corner tt
+	signoff sim $(CONFIG) sp noise tran tone --corner tt --out build/tt
 
 # TESTS AND SIGN-OFF
 test: pytest
@@ -31,6 +31,23 @@ signoff: venv
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
+
+# SWEEPS OUTSIDE CI
+corners: venv
+	signoff sim $(CONFIG) sp noise tran --corner $(CORNERS) --out build/corners
+
+tone: venv
+	signoff sim $(CONFIG) tone --corner tt --out build/tone
+
+compression: venv
+	signoff sim $(CONFIG) compression --corner tt --out build/compression
+
+# The operating-point bench names devices, which only the schematic keeps.
+op: venv
+	signoff sim $(CONFIG) op --corner tt --schematic --out build/op
+
+noise-sources: venv
+	signoff sim $(CONFIG) noise_sources --corner tt --schematic --out build/noise_sources
 
 clean:
 	rm -rf build

@@ -1,4 +1,3 @@
-
 * SOURCE AND LOAD
 vsrc nsrc 0 dc 0 ac 1
 rsrc nsrc RF_IN 50
