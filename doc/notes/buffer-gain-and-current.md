@@ -1,0 +1,12 @@
+# Buffer gain and current
+
+## Gain of 0.45 instead of 0.65
+
+The first buffer gave a voltage gain near 0.45 into 50 ohm. The output swing reached the gate of M4 through its Cgd, and the sink then loaded the output. An 8.4 pF cap_cmim from B4 to ground holds the M4 gate at AC ground. The gain is now 0.63 (-4.1 dB from D to RF_OUT at tt).
+
+The bypass is charged by the 50 uA reference alone, so the buffer needs about 100 ns to bias up after the supply ramp.
+
+## Still open
+
+- The buffer takes 5.4 mA at tt against a plan of 4.5 mA. The mirror of B4 runs M4 at a higher Vds than its diode, so it copies high. The total supply current is 11.6 mA, within the 14 mA of the specification.
+- The saturation voltage of M4 is 0.14 V at tt, above the 0.12 V of the plan. M4 keeps 0.62 V across it at tt, so it stays in saturation.
