@@ -46,7 +46,7 @@ The plan was reviewed before design work, by hand calculation from the kit's dat
    * - A real cubic coefficient taken from gain compression reads only the part of the third-order term that is in phase with the linear one. With the second harmonic returning through Ls, IIP3 can read 2.5 dB high.
      - high
      - The tone fit is complex: a1 and a3 are fitted in magnitude and phase, and the intercept takes the magnitude of a3. The model will take that magnitude.
-     - The tone bench's test on a synthetic cubic with a3 at 56 degrees from a1. The two-tone check held to 1 dB at tt, ss_cold and ff_cold is still open.
+     - The tone bench's test on a synthetic cubic with a3 at 56 degrees from a1. At tt the tone bench finds a3 within 11 degrees of anti-phase in both modes, because the buffer, not M1, compresses first. The two-tone check held to 1 dB at tt, ss_cold and ff_cold is not run yet (pending row two-tone).
    * - A linear-plus-cubic model loses its output at strong inputs, and returns inverted above the intercept, where the amplifier clips.
      - medium
      - The model clamps the polynomial's input at its turning point, or at the measured clipping level where the coefficient is expansive, and its bench gets a strong-tone case that requires a non-falling output.

@@ -77,7 +77,7 @@ With the Miller part of Cgd, Cin = Cgs + (1 + gm1/gm2) Cgd is 1.09 pF and Gm nea
 
 ### Noise contributors
 
-From `make noise-sources` at tt on 2026-12-24 (schematic), as shares of the output noise power at 2 GHz, where the noise figure is 1.48 dB.
+From `make noise-sources` at tt on 2026-12-24 (schematic), whose run log lists the output noise density of every device at 2 GHz. The shares below are of the output noise power, where the noise figure is 1.48 dB.
 
 | Source | Share |
 |---|---|
