@@ -13,10 +13,7 @@ rsource emf RF_IN 50
 rload RF_OUT 0 50
 
 * PADS
-xesd_in_vdd VDD RF_IN 0 diodevdd_2kv
-xesd_in_vss VDD RF_IN 0 diodevss_2kv
-xesd_out_vdd VDD RF_OUT 0 diodevdd_2kv
-xesd_out_vss VDD RF_OUT 0 diodevss_2kv
+.include pads.spice
 
 xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
 

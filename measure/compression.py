@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError, report, run
-from measure.spectrum import fundamental, read
+from measure.tone import tone_level
 
 MODES = ("hg", "lg")
 SOURCE = 50.0  # ohm
@@ -14,17 +14,8 @@ FLAT_DB = 0.05  # the two weakest levels must agree this closely to give the sma
 
 def level_gain(path, frequency, start):
     """Incident amplitude and voltage gain of one tone record."""
-    table = read(path)
-    for name in ("time", "v(emf)", "v(rf_out)"):
-        if name not in table:
-            raise MeasureError(f"{path}: no vector {name}")
-    emf = fundamental(table["time"], table["v(emf)"], frequency, start)
-    if emf == 0:
-        raise MeasureError(f"{path}: no drive at {frequency:g} Hz")
-    out = fundamental(table["time"], table["v(rf_out)"], frequency, start)
-
-    # The source EMF across a matched 50 ohm source is twice the incident wave.
-    return abs(emf) / 2, abs(out) / (abs(emf) / 2)
+    incident, output = tone_level(path, frequency, start)
+    return incident, abs(output) / incident
 
 
 def available_dbm(incident):

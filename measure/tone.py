@@ -20,22 +20,23 @@ def vector(table, name, path):
     raise MeasureError(f"{path}: no vector {name}")
 
 
-def mode_fit(folder, mode, frequency, start):
-    incident = []
-    output = []
-    for level in LEVELS:
-        path = Path(folder) / f"tone_{mode}_{level}.txt"
-        table = read(path)
-        if "time" not in table:
-            raise MeasureError(f"{path}: no time column")
+def tone_level(path, frequency, start):
+    """Incident amplitude and output phasor of one tone record, referred to the phase of the drive."""
+    table = read(path)
+    if "time" not in table:
+        raise MeasureError(f"{path}: no time column")
 
-        # The source EMF across a matched 50 ohm source is twice the incident wave.
-        emf = fundamental(table["time"], vector(table, "emf", path), frequency, start)
-        if emf == 0:
-            raise MeasureError(f"{path}: no drive at {frequency:g} Hz")
-        out = fundamental(table["time"], vector(table, "rf_out", path), frequency, start)
-        incident.append(abs(emf) / 2)
-        output.append(out * np.exp(-1j * np.angle(emf)))
+    # The source EMF across a matched 50 ohm source is twice the incident wave.
+    emf = fundamental(table["time"], vector(table, "emf", path), frequency, start)
+    if emf == 0:
+        raise MeasureError(f"{path}: no drive at {frequency:g} Hz")
+    out = fundamental(table["time"], vector(table, "rf_out", path), frequency, start)
+    return abs(emf) / 2, out * np.exp(-1j * np.angle(emf))
+
+
+def mode_fit(folder, mode, frequency, start):
+    levels = [tone_level(Path(folder) / f"tone_{mode}_{level}.txt", frequency, start) for level in LEVELS]
+    incident, output = zip(*levels)
     return cubic_fit(incident, output)
 
 

@@ -112,17 +112,21 @@ def test_cli_prints_figures(ngspice_pad):
 
 # WORST OVER THE BAND
 
-def test_worst_at_edges_rising_high_gain():
-    frequency = grid()
-    high = shaped(frequency, across(frequency, 17, 19, 12, 5), across(frequency, -20, -15, -3, -3), bowl(frequency, 1.6, 5e9))
-    low = shaped(frequency, across(frequency, 8, 7, -2, 0), across(frequency, -12, -16, -3, -3), ramp_down(frequency, 2.4))
-    result = touchstone.figures(high, low)
+def assert_band_worst(result):
     assert result["s21_hg_min_db"] == pytest.approx(17, abs=1e-9)
     assert result["s21_lg_min_db"] == pytest.approx(7, abs=1e-9)
     assert result["s11_hg_max_db"] == pytest.approx(-15, abs=1e-9)
     assert result["s11_lg_max_db"] == pytest.approx(-12, abs=1e-9)
     assert result["step_min_db"] == pytest.approx(9, abs=1e-9)
     assert result["step_max_db"] == pytest.approx(12, abs=1e-9)
+
+
+def test_worst_at_edges_rising_high_gain():
+    frequency = grid()
+    high = shaped(frequency, across(frequency, 17, 19, 12, 5), across(frequency, -20, -15, -3, -3), bowl(frequency, 1.6, 5e9))
+    low = shaped(frequency, across(frequency, 8, 7, -2, 0), across(frequency, -12, -16, -3, -3), ramp_down(frequency, 2.4))
+    result = touchstone.figures(high, low)
+    assert_band_worst(result)
     assert result["k_hg_min"] == pytest.approx(1.6, abs=1e-9)
     assert result["k_lg_min"] == pytest.approx(2.4, abs=1e-9)
     assert result["s21_hg_2g_db"] == pytest.approx(17 + 4 / 3, abs=1e-9)
@@ -134,12 +138,7 @@ def test_worst_at_edges_falling_high_gain():
     high = shaped(frequency, across(frequency, 19, 17, 12, 5), across(frequency, -15, -20, -3, -3), ramp_down(frequency, 1.7))
     low = shaped(frequency, across(frequency, 7, 8, -2, 0), across(frequency, -16, -12, -3, -3), bowl(frequency, 2.2, 3e9))
     result = touchstone.figures(high, low)
-    assert result["s21_hg_min_db"] == pytest.approx(17, abs=1e-9)
-    assert result["s21_lg_min_db"] == pytest.approx(7, abs=1e-9)
-    assert result["s11_hg_max_db"] == pytest.approx(-15, abs=1e-9)
-    assert result["s11_lg_max_db"] == pytest.approx(-12, abs=1e-9)
-    assert result["step_min_db"] == pytest.approx(9, abs=1e-9)
-    assert result["step_max_db"] == pytest.approx(12, abs=1e-9)
+    assert_band_worst(result)
     assert result["k_hg_min"] == pytest.approx(1.7, abs=1e-9)
     assert result["k_lg_min"] == pytest.approx(2.2, abs=1e-9)
 

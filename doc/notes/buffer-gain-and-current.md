@@ -6,7 +6,7 @@ The first buffer gave a voltage gain near 0.45 into 50 ohm. The output swing rea
 
 The bypass is charged by the 50 uA reference alone, so the buffer needs about 100 ns to bias up after the supply ramp.
 
-## Still open
+## Above the plan's current
 
-- The buffer takes 5.4 mA at tt against a plan of 4.5 mA. The mirror of B4 runs M4 at a higher Vds than its diode, so it copies high. The total supply current is 11.6 mA, within the 14 mA of the specification.
-- The saturation voltage of M4 is 0.14 V at tt, above the 0.12 V of the plan. M4 keeps 0.62 V across it at tt, so it stays in saturation.
+- The buffer takes 5.4 mA at tt against a plan of 4.5 mA. The mirror of B4 runs M4 at 0.62 V, well above the Vgs of its diode, so it copies high at 0.13 um. We keep it, because the buffer sets compression in both modes, and the total supply current of 11.6 mA stays within the 14 mA of the specification. Cutting M4 to 4.5 mA would lower the clipping level, and with it compression, by about 1.6 dB.
+- The saturation voltage of M4 is 0.14 V at tt, above the 0.12 V of the plan. M4 keeps 0.62 V across it at tt, so it stays in saturation. The crossing runs at low supply will show whether that holds with the full output swing.
