@@ -1,4 +1,3 @@
-# Dual-gain LNA on SG13G2
 VENV := .venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
