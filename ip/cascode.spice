@@ -3,7 +3,7 @@
 * INPUT DEVICE
 XCb G G1 cap_cmim w=75u l=75u                        ; 8.4 pF, largest single plate
 XM1 X G1 S VSS sg13_lv_nmos w=696u l=0.13u ng=116
-+ as=134p ad=132.2p ps=752.68u pd=740.08u            ; 116 x 6 um, Lg near 6.7 nH with S11 under -13 dB, more Gm than 812 um
++ as=134p ad=132.2p ps=752.68u pd=740.08u            ; 116 replica fingers, Lg 6.7 nH and S11 near -15 dB, narrower than 812 um for more Gm
 
 * CASCODE
 XM2 D G2 X VSS sg13_lv_nmos w=696u l=0.13u ng=116
