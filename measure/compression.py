@@ -1,13 +1,12 @@
-import argparse
 from pathlib import Path
 
 import numpy as np
 
 from measure import MeasureError, report, run
-from measure.tone import tone_level
+from measure.intercept import available_dbm
+from measure.tone import tone_arguments, tone_level
 
 MODES = ("hg", "lg")
-SOURCE = 50.0  # ohm
 COMPRESSION_DB = 1.0
 FLAT_DB = 0.05  # the two weakest levels must agree this closely to give the small-signal gain
 
@@ -16,10 +15,6 @@ def level_gain(path, frequency, start):
     """Incident amplitude and voltage gain of one tone record."""
     incident, output = tone_level(path, frequency, start)
     return incident, abs(output) / incident
-
-
-def available_dbm(incident):
-    return 10 * np.log10(np.asarray(incident) ** 2 / (2 * SOURCE) / 1e-3)
 
 
 def compression_point(incident, gain):
@@ -50,11 +45,10 @@ def compression_point(incident, gain):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Input 1 dB compression per gain mode from single-tone runs.")
-    parser.add_argument("folder", help="folder with compression_hg_*.txt and compression_lg_*.txt")
-    parser.add_argument("--frequency", type=float, required=True, help="tone frequency, Hz")
-    parser.add_argument("--start", type=float, required=True, help="settling time before the DFT, s")
-    arguments = parser.parse_args()
+    arguments = tone_arguments(
+        "Input 1 dB compression per gain mode from single-tone runs.",
+        "folder with compression_hg_*.txt and compression_lg_*.txt",
+    )
 
     figures = {}
     for mode in MODES:

@@ -11,6 +11,11 @@ SOURCE = 50.0  # ohm
 NEGLIGIBLE = 1e-12
 
 
+def available_dbm(amplitude):
+    """Power available from the source for an incident wave of this peak amplitude."""
+    return 10 * np.log10(np.asarray(amplitude) ** 2 / (2 * SOURCE) / 1e-3)
+
+
 @dataclass(frozen=True)
 class CubicFit:
     a1: complex
@@ -61,5 +66,5 @@ def cubic_fit(incident, output):
         a3_pairs=tuple(complex(pair) for pair in pairs),
         spread=float((magnitudes.max() - magnitudes.min()) / magnitudes.min()),
         gain_db=float(20 * np.log10(abs(a1))),
-        iip3_dbm=float(10 * np.log10(intercept / (2 * SOURCE) / 1e-3)),
+        iip3_dbm=float(available_dbm(np.sqrt(intercept))),
     )

@@ -40,12 +40,18 @@ def mode_fit(folder, mode, frequency, start):
     return cubic_fit(incident, output)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Gain and cubic coefficient per gain mode from single-tone runs.")
-    parser.add_argument("folder", help="folder with tone_hg_N.txt and tone_lg_N.txt")
+def tone_arguments(description, folder):
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", help=folder)
     parser.add_argument("--frequency", type=float, required=True, help="tone frequency, Hz")
     parser.add_argument("--start", type=float, required=True, help="settling time before the DFT, s")
-    arguments = parser.parse_args()
+    return parser.parse_args()
+
+
+def main():
+    arguments = tone_arguments(
+        "Gain and cubic coefficient per gain mode from single-tone runs.", "folder with tone_hg_N.txt and tone_lg_N.txt"
+    )
 
     fits = {mode: mode_fit(arguments.folder, mode, arguments.frequency, arguments.start) for mode in MODES}
     figures = {}
