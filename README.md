@@ -54,9 +54,9 @@ Every figure below comes from the schematic, with junction areas on every MOS an
 | Tone gain in low gain, from power-up | | 6.6 dB | |
 | Settling of the mode change | | 1.25 ns | 1.5 ns |
 
-IIP3 is a figure of the real-number model, which is not built yet, so those rows have no figure. The tone bench gives transistor-level intercept estimates at tt (`make tone`): -7.2 dBm in high gain and +2.3 dBm in low gain. Its cubic coefficients differ by 16 % and 19 % between its level pairs, above the bench's own 10 % limit, so the estimates carry about 0.7 dB of uncertainty (see the note Buffer compression and the tone levels in doc/notes/). The input 1 dB compression at tt is -19.3 dBm in high gain and -9.6 dBm in low gain (`make compression`). Both modes compress in the buffer.
+IIP3 is a figure of the real-number model, which is not built yet, so those rows have no figure. The tone bench gives transistor-level intercept estimates at tt (`make tone` on 2026-12-24, schematic): -7.2 dBm in high gain and +2.3 dBm in low gain. Its cubic coefficients differ by 16 % and 19 % between its level pairs, above the bench's own 10 % limit, so the estimates carry about 0.7 dB of uncertainty (see the note Buffer compression and the tone levels in doc/notes/). The input 1 dB compression at tt is -19.3 dBm in high gain and -9.6 dBm in low gain (`make compression` on 2026-12-24, schematic). Both modes compress in the buffer.
 
-Against the plan's targets at tt, S21 at 2 GHz is 0.4 dB short of 17.5 dB, S11 in low gain is 1.5 dB short of -15 dB, and the buffer takes 5.4 mA against 4.5 mA (see the note Buffer gain and current). The step, K, the noise figure and the intercept estimates meet their targets.
+Against the plan's targets at tt, in the same runs, S21 at 2 GHz is 0.4 dB short of 17.5 dB, S11 in low gain is 1.5 dB short of -15 dB, and the buffer takes 5.4 mA against 4.5 mA (see the note Buffer gain and current). The step, K, the noise figure and the intercept estimates meet their targets.
 
 ### Operating point of M1
 

@@ -8,4 +8,4 @@ The cascoded replica sets the current of M1 and M2. Five faults were found on th
 - **Mirror tolerance of B4.** A short pMOS mirror let the buffer current follow its drain voltage. The pMOS mirror is now 120/3 um, for output resistance and a low Vdsat.
 - **Gate feed at 85 C.** The first G1 feed fell below 10 kohm at res bcs and 85 C. It is now 15.7 kohm.
 
-The tran bench reads 5.72 to 6.15 mA of core current over the five corners (schematic).
+The tran bench of `make corners` on 2026-12-24 reads 5.72 to 6.15 mA of core current over the five corners (schematic).

@@ -2,20 +2,22 @@
 
 ## Compression sweep
 
-`make compression` drives single 2 GHz tones from -44 to +2 dBm available, 2 dB apart, in both modes at tt (schematic). It reads:
+`make compression`, run on 2026-12-24 on the schematic, drives single 2 GHz tones from -44 to +2 dBm available, 2 dB apart, in both modes at tt (schematic). It reads:
 
 | Mode | Small-signal gain | Input 1 dB compression |
 |---|---|---|
 | High gain | 17.10 dB | -19.3 dBm |
 | Low gain | 6.66 dB | -9.6 dBm |
 
-Both modes compress at about -3 dBm out. A probe of D and the follower source at tt showed D linear within 0.03 dB at 60 mV of EMF in high gain, while the gain from D to RF_OUT fell by 0.6 dB. The buffer sets compression in both modes.
+Both modes compress at about -3 dBm out. A one-off probe of D and the follower source in the tone bench at tt on 2026-12-24 (schematic) showed D linear within 0.03 dB at 60 mV of EMF in high gain, while the gain from D to RF_OUT fell by 0.6 dB. The buffer sets compression in both modes.
 
 The tone bench places its levels 16, 11 and 6 dB below each mode's compression point (EMF peaks of 10.8, 19.3 and 34.3 mV in high gain, 33.0, 58.8 and 104.5 mV in low gain).
 
 ## Cubic coefficient moves with level
 
 The tone bench requires the cubic coefficients of its two level pairs to agree within 10 %. They don't:
+
+The attempts ran the tone bench at tt on 2026-12-24, on the schematic.
 
 | Attempt | Change | Spread, high gain | Spread, low gain |
 |---|---|---|---|

@@ -1,6 +1,6 @@
 # ngspice traps met in the benches
 
-- **rfmode=1 on a wide device.** The RF form of sg13_lv_nmos adds a gate resistance for the device as a whole, near 40 ohm, which does not fall with the 116 fingers of M1. It cost gain and noise. The cascode uses rfmode 0, and the gate resistance will come from extraction.
+- **rfmode=1 on a wide device.** The RF form of sg13_lv_nmos sets rgo to 40 ohm in the kit's parameter library, and it does not fall with the 116 fingers of M1. An AC run of M1 alone at tt (schematic, 2026-12-24) reads 40.7 ohm in series with the gate at 2 GHz with rfmode=1, against 0.14 ohm with rfmode=0. It cost gain and noise. The cascode uses rfmode 0, and the gate resistance will come from extraction.
 - **No pi in parameter expressions.** ngspice rejects pi in a .subckt parameter, so the inductor model spells out the number.
 - **Two ports for .sp.** An .sp analysis with one port source stops. Both benches that run it give RF_IN and RF_OUT a port.
 - **alter and alterparam.** Changing a subcircuit parameter with alterparam between runs crashed ngspice 45 here. The benches change only sources with alter.
