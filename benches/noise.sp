@@ -1,4 +1,4 @@
-* LNA noise figure in high gain
+* LNA noise figure in both gain modes
 .include ../ip/lna.spice
 
 * SUPPLY AND REFERENCE
@@ -13,3 +13,11 @@ rgain gain_drive GAIN_HI 1k
 xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
 
 .include noise_path.spice
+
+.control
+* LOW GAIN
+alter vgain dc = 0
+noise v(RF_OUT) vsrc lin 31 1.8e9 2.1e9
+setplot previous
+wrdata noise_lg_spectrum.txt inoise_spectrum onoise_spectrum
+.endc

@@ -29,7 +29,7 @@ def noise_figure_db(inoise, resistance=50.0):
     return 10 * np.log10(inoise**2 / (4 * BOLTZMANN * REFERENCE * resistance))
 
 
-def figures(frequency, nf_db):
+def figures(frequency, nf_db, mode="hg"):
     frequency = np.asarray(frequency, dtype=float)
     nf_db = np.asarray(nf_db, dtype=float)
     if frequency.shape != nf_db.shape or frequency.ndim != 1:
@@ -39,18 +39,31 @@ def figures(frequency, nf_db):
     if not np.all(np.diff(frequency) > 0):
         raise MeasureError("frequency not increasing")
     band = band_index(frequency, *BAND)
+    if mode == "hg":
+        return {
+            "nf_max_db": nf_db[band].max(),
+            "nf_2g_db": nf_db[grid_index(frequency, CENTRE)],
+        }
     return {
-        "nf_max_db": nf_db[band].max(),
-        "nf_2g_db": nf_db[grid_index(frequency, CENTRE)],
+        f"nf_{mode}_max_db": nf_db[band].max(),
+        f"nf_{mode}_2g_db": nf_db[grid_index(frequency, CENTRE)],
     }
+
+
+def spectrum_figures(path, mode="hg"):
+    table = read(path)
+    return figures(table["frequency"], noise_figure_db(table["inoise_spectrum"]), mode)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Noise figure from an ngspice noise spectrum.")
-    parser.add_argument("spectrum", help="wrdata file with frequency and inoise_spectrum")
+    parser.add_argument("spectrum", help="high-gain wrdata file with frequency and inoise_spectrum")
+    parser.add_argument("--low", help="low-gain wrdata file of the same form")
     arguments = parser.parse_args()
-    table = read(arguments.spectrum)
-    report(figures(table["frequency"], noise_figure_db(table["inoise_spectrum"])))
+    results = spectrum_figures(arguments.spectrum)
+    if arguments.low is not None:
+        results.update(spectrum_figures(arguments.low, "lg"))
+    report(results)
 
 
 if __name__ == "__main__":

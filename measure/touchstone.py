@@ -80,6 +80,8 @@ def figures(high, low):
         "k_lg_min": rollett(low)[span].min(),
         "s21_hg_2g_db": s21_high[centre],
         "s21_lg_2g_db": s21_low[centre],
+        "s22_hg_2g_db": decibel(high.s[centre, 1, 1]),
+        "s22_lg_2g_db": decibel(low.s[centre, 1, 1]),
     }
 
 

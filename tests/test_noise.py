@@ -37,9 +37,9 @@ def inoise_for(nf_db, resistance=50.0):
     return np.sqrt(4 * BOLTZMANN * 290 * resistance * 10 ** (np.asarray(nf_db) / 10))
 
 
-def run_cli(path):
+def run_cli(path, *options):
     return subprocess.run(
-        [sys.executable, "-m", "measure.noise", str(path)],
+        [sys.executable, "-m", "measure.noise", str(path), *map(str, options)],
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
 
@@ -84,6 +84,27 @@ def test_worst_over_band(rising):
     result = noise.figures(frequency, nf_db)
     assert result["nf_max_db"] == pytest.approx(3.0, abs=1e-9)
     assert result["nf_2g_db"] == pytest.approx(2 + 2 / 3 if rising else 2 + 1 / 3, abs=1e-9)
+
+
+@pytest.mark.parametrize("high_db, low_db", [(1.5, 2.5), (2.5, 1.5)])
+def test_low_gain_spectrum_read_apart(tmp_path, high_db, low_db):
+    frequency = 1.8e9 + 10e6 * np.arange(31)
+    write_spectrum(tmp_path / "high.txt", frequency, inoise_for(np.full(31, high_db)))
+    write_spectrum(tmp_path / "low.txt", frequency, inoise_for(np.full(31, low_db)))
+    completed = run_cli(tmp_path / "high.txt", "--low", tmp_path / "low.txt")
+    assert completed.returncode == 0, completed.stderr
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in completed.stdout.splitlines())}
+    assert set(printed) == {"nf_max_db", "nf_2g_db", "nf_lg_max_db", "nf_lg_2g_db"}
+    assert printed["nf_2g_db"] == pytest.approx(high_db, abs=1e-6)
+    assert printed["nf_lg_2g_db"] == pytest.approx(low_db, abs=1e-6)
+
+
+def test_missing_low_gain_spectrum_fails(tmp_path):
+    frequency = 1.8e9 + 10e6 * np.arange(31)
+    write_spectrum(tmp_path / "high.txt", frequency, inoise_for(np.full(31, 2.0)))
+    completed = run_cli(tmp_path / "high.txt", "--low", tmp_path / "low.txt")
+    assert completed.returncode != 0
+    assert completed.stdout == ""
 
 
 # BAD INPUT

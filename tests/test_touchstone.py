@@ -105,6 +105,7 @@ def test_cli_prints_figures(ngspice_pad):
     assert set(printed) == {
         "s21_hg_min_db", "s21_lg_min_db", "s11_hg_max_db", "s11_lg_max_db", "step_min_db",
         "step_max_db", "k_hg_min", "k_lg_min", "s21_hg_2g_db", "s21_lg_2g_db",
+        "s22_hg_2g_db", "s22_lg_2g_db",
     }
     assert printed["s21_lg_min_db"] == pytest.approx(PAD_S21_DB, abs=1e-4)
     assert printed["k_lg_min"] == pytest.approx(2.125, abs=1e-6)
@@ -141,6 +142,17 @@ def test_worst_at_edges_falling_high_gain():
     assert_band_worst(result)
     assert result["k_hg_min"] == pytest.approx(1.7, abs=1e-9)
     assert result["k_lg_min"] == pytest.approx(2.2, abs=1e-9)
+
+
+@pytest.mark.parametrize("high_s22, low_s22", [(0.1, 0.2), (0.2, 0.1)])
+def test_s22_at_2ghz_per_mode(high_s22, low_s22):
+    frequency = grid()
+    off_centre = np.abs(frequency.f - 2e9) > 1e3
+    high = network(frequency, 0, 0.5, 0.5, np.where(off_centre, 0.9, high_s22))
+    low = network(frequency, 0, 0.5, 0.5, np.where(off_centre, 0.9, -1j * low_s22))
+    result = touchstone.figures(high, low)
+    assert result["s22_hg_2g_db"] == pytest.approx(20 * np.log10(high_s22), abs=1e-9)
+    assert result["s22_lg_2g_db"] == pytest.approx(20 * np.log10(low_s22), abs=1e-9)
 
 
 def test_k_beyond_span_is_ignored():

@@ -11,7 +11,7 @@ The first-cut figures below come from the sp and operating-point runs of the fir
 
 ## Fix
 
-- M1 and M2 narrowed to 696 um (116 fingers of 6 um). Cin falls faster than gm1, so Gm rises, and Lg stays at 6.7 nH with S11 near -15 dB.
+- M1 and M2 narrowed from 812 um to 696 um (116 fingers of 6 um). Cin falls faster than gm1, so Gm rises, and Lg stays at 6.7 nH with S11 near -15 dB.
 - Ld raised to 3.3 nH and Cd cut to 0.67 pF, so the tank centres near 1.95 GHz with the device capacitance it already has.
 - Rd raised to 248 ohm, because the higher Ld has more loss in parallel. Rp in high gain is near 110 ohm.
 - R_LG set to 42.4 ohm, so that the step sits at 9.5 to 10.4 dB at tt.
