@@ -4,7 +4,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/lna.toml
 CORNERS := tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold
 
-.PHONY: venv tt test pytest signoff pending corners tone compression op noise-sources clean
+.PHONY: venv tt test pytest signoff pending corners mismatch crossings strong twotone tone compression op noise-sources clean
 
 venv: $(VENV)/ready
 
@@ -33,7 +33,20 @@ pending:
 
 # SWEEPS OUTSIDE CI
 corners: venv
-	signoff sim $(CONFIG) sp noise tran --corner $(CORNERS) --out build/corners
+	signoff sim $(CONFIG) sp noise tran startup --corner $(CORNERS) --out build/corners
+
+mismatch: venv
+	signoff sim $(CONFIG) tran --corner tt --samples 10 --out build/mismatch
+
+crossings: venv
+	signoff sim sweeps/crossings.toml sp noise tran startup --corner ff_hot_low,ff_hot_rhigh,ff_cold_rlow --samples 0 --out build/crossings
+
+# Terminal voltages are read by device name, which only the schematic keeps.
+strong: venv
+	signoff sim sweeps/strong.toml strong --corner tt,ss_cold,ff_cold --schematic --out build/strong
+
+twotone: venv
+	signoff sim sweeps/twotone.toml twotone --corner $(CORNERS) --out build/twotone
 
 tone: venv
 	signoff sim $(CONFIG) tone --corner tt --out build/tone

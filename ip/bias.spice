@@ -1,41 +1,39 @@
 .subckt bias IBIAS G1 G2 B4 VDD VSS
 
-* CASCODED REPLICA
-* The reference enters the replica drain, so the M1 gate level needs no mirror of its own.
-XM2R IBIAS NG2 Y VSS sg13_lv_nmos w=6u l=0.13u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u              ; one finger of M2, 1/116
-XM1R Y IBIAS SR VSS sg13_lv_nmos w=6u l=0.13u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u              ; one finger of M1, 1/116
-XRS SR VSS VSS rsil w=1u l=18u b=0                   ; 134 ohm, 116 times the 1.13 ohm DC resistance of Ls
-
-* REPLICA COPY
-XM2C NP NG2 YC VSS sg13_lv_nmos w=6u l=0.13u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u              ; same as XM2R
-XM1C YC IBIAS SC VSS sg13_lv_nmos w=6u l=0.13u ng=1
-+ as=2.04p ad=2.04p ps=12.68u pd=12.68u              ; same as XM1R
-XRSC SC VSS VSS rsil w=1u l=18u b=0                  ; same as XRS
+* REFERENCE MIRROR, ONE TO FOUR
+* The long input device sets the spread of every current below it.
+xmreference IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=4u ng=2
++ as=3.4p ad=1.9p ps=21.36u pd=10.76u                ; 50 uA at Vgs near 0.55 V, close to the Vds of its output
+xmmultiply mirror IBIAS VSS VSS sg13_lv_nmos w=40u l=4u ng=8
++ as=9.1p ad=7.6p ps=53.64u pd=43.04u                ; four units, 200 uA
 
 * PMOS MIRROR
-XP0 NP NP VDD VDD sg13_lv_pmos w=120u l=3u ng=24
-+ as=24.3p ad=22.8p ps=139.7u pd=129.1u              ; long for output resistance, wide for low Vdsat
-XP2 B4 NP VDD VDD sg13_lv_pmos w=120u l=3u ng=24
-+ as=24.3p ad=22.8p ps=139.7u pd=129.1u              ; 50 uA into B4 down to 0.23 V across it
-XP3 NG2 NP VDD VDD sg13_lv_pmos w=120u l=3u ng=24
-+ as=24.3p ad=22.8p ps=139.7u pd=129.1u              ; same as XP0
+xpdiode mirror mirror VDD VDD sg13_lv_pmos w=480u l=3u ng=96
++ as=92.7p ad=91.2p ps=527.1u pd=516.5u              ; 200 uA, long for output resistance, wide for low Vdsat
+xpreplica replica mirror VDD VDD sg13_lv_pmos w=480u l=3u ng=96
++ as=92.7p ad=91.2p ps=527.1u pd=516.5u              ; 200 uA into the replica
+xpbuffer B4 mirror VDD VDD sg13_lv_pmos w=480u l=3u ng=96
++ as=92.7p ad=91.2p ps=527.1u pd=516.5u              ; 200 uA into B4 down to 0.23 V across it
+xpcascode cascode_level mirror VDD VDD sg13_lv_pmos w=120u l=3u ng=24
++ as=24.3p ad=22.8p ps=139.7u pd=129.1u              ; one unit, 50 uA
+
+* CASCODED REPLICA
+* Four fingers of M1 and M2 at the core's current density, so the replica gate is the M1 gate level.
+xm2replica replica cascode_level replica_middle VSS sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u              ; 4 of the 116 fingers of M2
+xm1replica replica_middle replica replica_source VSS sg13_lv_nmos w=24u l=0.13u ng=4
++ as=6.36p ad=4.56p ps=38.12u pd=25.52u              ; 4 of the 116 fingers of M1
+xrreplica replica_source VSS VSS rsil w=4u l=18u b=0 ; 33.5 ohm, 29 times the 1.13 ohm of Ls
 
 * M2 GATE LEVEL
-* MT stands on a long diode, so the M2 source and the Vds of M1 follow the MC level.
-XMT NG2 NG2 NC VSS sg13_lv_nmos w=6u l=0.13u ng=1
+* The level device stands on a long diode, so the M2 source and the Vds of M1 follow the stack.
+xmlevel cascode_level cascode_level stack VSS sg13_lv_nmos w=6u l=0.13u ng=1
 + as=2.04p ad=2.04p ps=12.68u pd=12.68u              ; one M2 finger at core density
-XMC NC NC VSS VSS sg13_lv_nmos w=30u l=1u ng=6
+xmstack stack stack VSS VSS sg13_lv_nmos w=30u l=1u ng=6
 + as=7.2p ad=5.7p ps=42.88u pd=32.28u                ; near 0.33 V at 50 uA
 
-* START-UP
-* The G2 level and the mirror hold each other up, so a trickle into NG2 removes the zero-current state.
-XRST VDD NG2 VSS rhigh w=0.5u l=9u b=0               ; 30 kohm, brings NG2 up within a few ns
-
 * FEEDS
-XRG1 IBIAS G1 VSS rhigh w=1u l=10.5u b=0             ; 15.7 kohm, above 10 kohm at res bcs and 85 C
-XRG2 NG2 G2 VSS rhigh w=1u l=8u b=0                  ; 12 kohm, with the M2 bypass filters the level noise
+xrfeed1 replica G1 VSS rhigh w=1u l=10.5u b=0        ; 15.7 kohm, above 10 kohm at res bcs and 85 C
+xrfeed2 cascode_level G2 VSS rhigh w=1u l=8u b=0     ; 12 kohm, with the M2 bypass filters the level noise
 
 .ends bias

@@ -1,0 +1,40 @@
+* LNA start-up after a slow supply ramp, with the reference on time and late
+.include ../ip/lna.spice
+
+* SUPPLY AND REFERENCE
+vdd VDD 0 pwl(0 0 10u {vdd})
+iref VDD IBIAS pwl(0 0 10u 50u)
+vgain gain_drive 0 pwl(0 0 10u {vdd})
+rgain gain_drive GAIN_HI 1k
+
+* SOURCE AND LOAD
+rsource RF_IN 0 50
+rload RF_OUT 0 50
+
+* PADS
+.include pads.spice
+
+xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
+
+.control
+* RAMP WITH THE REFERENCE
+tran 20n 20u uic
+meas tran on_time avg i(l.xdut.xls.l1) from=19.5u to=20u
+let on_time_ma = 1e3 * on_time
+
+* REFERENCE 5 US AFTER THE SUPPLY
+alter @iref[pwl] = [ 0 0 15u 0 15.1u 50u ]
+tran 20n 20u uic
+meas tran late avg i(l.xdut.xls.l1) from=19.5u to=20u
+let late_ma = 1e3 * late
+
+* The first case's figure stays in the first plot.
+let on_time_ma = tran1.on_time_ma
+let core_ma = on_time_ma
+if late_ma < on_time_ma
+  let core_ma = late_ma
+end
+echo "on_time_ma = $&on_time_ma"
+echo "late_ma = $&late_ma"
+echo "core_ma = $&core_ma"
+.endc
