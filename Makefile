@@ -46,7 +46,7 @@ strong: venv
 	signoff sim sweeps/strong.toml strong --corner tt,ss_cold,ff_cold --schematic --out build/strong
 
 twotone: venv
-	signoff sim sweeps/twotone.toml twotone --corner $(CORNERS) --out build/twotone
+	signoff sim sweeps/twotone.toml twotone --corner $(CORNERS) -j 2 --out build/twotone
 
 tone: venv
 	signoff sim $(CONFIG) tone --corner tt --out build/tone

@@ -44,9 +44,15 @@ echo "m2_vds = $&m2_vds"
 let m3_id_ma = 1e3 * @n.xdut.xcore.xbuffer.xm3.nsg13_lv_nmos[ids]
 let m4_vds = @n.xdut.xcore.xbuffer.xm4.nsg13_lv_nmos[vds]
 let m4_vdsat = @n.xdut.xcore.xbuffer.xm4.nsg13_lv_nmos[vdss]
-let supply_ma = -1e3 * i(vdd)
 echo "m3_id_ma = $&m3_id_ma"
 echo "m4_vds = $&m4_vds"
 echo "m4_vdsat = $&m4_vdsat"
+
+* BIAS AND SUPPLY
+let replica_ua = 1e6 * @n.xdut.xcore.xbias.xm1replica.nsg13_lv_nmos[ids]
+let ibias_v = v(IBIAS)
+let supply_ma = -1e3 * i(vdd)
+echo "replica_ua = $&replica_ua"
+echo "ibias_v = $&ibias_v"
 echo "supply_ma = $&supply_ma"
 .endc

@@ -1,0 +1,59 @@
+* LNA two tones at 2.00 and 2.05 GHz, two levels a mode, for IM3 and the input intercept
+.include ../ip/lna.spice
+
+* SUPPLY AND REFERENCE
+vdd VDD 0 {vdd}
+iref VDD IBIAS 50u
+vgain gain_drive 0 {vdd}
+rgain gain_drive GAIN_HI 1k
+
+* SOURCE AND LOAD
+vtone1 emf tone2 dc 0 sin(0 1m 2e9 0)
+vtone2 tone2 0 dc 0 sin(0 1m 2.05e9 0)
+rsource emf RF_IN 50
+rload RF_OUT 0 50
+
+* PADS
+.include pads.spice
+
+xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
+
+* IM3 lies 50 to 60 dB under the tones, so the amplitudes need a tight reltol.
+.option reltol=1e-5
+
+.control
+set wr_singlescale
+set wr_vecnames
+save emf rf_out
+
+* The bias starts from the operating point and the tones settle within one 20 ns period,
+* so the post reads the two periods from 40 to 80 ns and compares them. Output is kept
+* from 36 ns, because the resampler needs points on both sides of 40 ns.
+
+* HIGH GAIN
+* EMF peaks a tone for -35 and -30 dBm available
+alter @vtone1[sin] = [ 0 11.247m 2e9 0 ]
+alter @vtone2[sin] = [ 0 11.247m 2.05e9 0 ]
+tran 2.5p 80n 36n
+wrdata twotone_hg_1.txt v(emf) v(rf_out)
+destroy all
+alter @vtone1[sin] = [ 0 20.000m 2e9 0 ]
+alter @vtone2[sin] = [ 0 20.000m 2.05e9 0 ]
+tran 2.5p 80n 36n
+wrdata twotone_hg_2.txt v(emf) v(rf_out)
+destroy all
+
+* LOW GAIN
+* EMF peaks a tone for -25 and -20 dBm available
+alter vgain dc = 0
+alter @vtone1[sin] = [ 0 35.566m 2e9 0 ]
+alter @vtone2[sin] = [ 0 35.566m 2.05e9 0 ]
+tran 2.5p 80n 36n
+wrdata twotone_lg_1.txt v(emf) v(rf_out)
+destroy all
+alter @vtone1[sin] = [ 0 63.246m 2e9 0 ]
+alter @vtone2[sin] = [ 0 63.246m 2.05e9 0 ]
+tran 2.5p 80n 36n
+wrdata twotone_lg_2.txt v(emf) v(rf_out)
+destroy all
+.endc

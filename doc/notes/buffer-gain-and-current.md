@@ -4,7 +4,7 @@
 
 The first buffer gave a voltage gain near 0.45 into 50 ohm, in a buffer bench of the first cut at tt (schematic, not kept). The output swing reached the gate of M4 through its Cgd, and the sink then loaded the output. An 8.4 pF cap_cmim from B4 to ground holds the M4 gate at AC ground. The gain is now 0.63 (-4.1 dB from D to RF_OUT), in a one-off probe of the tone bench at tt on 2026-12-24 (schematic).
 
-The bypass is charged by the 50 uA reference alone, so the buffer needs about 100 ns to bias up after the supply ramp (tran bench at tt, schematic).
+In the first cut the bypass was charged by the 50 uA reference alone, so the buffer needed about 100 ns to bias up after the supply ramp (tran bench at tt, schematic). The diode now carries 200 uA.
 
 ## Above the plan's current
 
