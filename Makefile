@@ -43,7 +43,7 @@ crossings: venv
 
 # Terminal voltages are read by device name, which only the schematic keeps.
 strong: venv
-	signoff sim sweeps/strong.toml strong --corner tt,ss_cold,ff_cold --schematic --out build/strong
+	signoff sim sweeps/strong.toml strong --corner tt,ss_cold,ff_cold --schematic -j 2 --out build/strong
 
 twotone: venv
 	signoff sim sweeps/twotone.toml twotone --corner $(CORNERS) -j 2 --out build/twotone

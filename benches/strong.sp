@@ -1,0 +1,51 @@
+* LNA single 2 GHz tones stepped in available power, for the terminal stress of every core MOS
+.include ../ip/lna.spice
+
+* SUPPLY AND REFERENCE
+vdd VDD 0 {vdd}
+iref VDD IBIAS 50u
+vgain gain_drive 0 {vdd}
+rgain gain_drive GAIN_HI 1k
+
+* SOURCE AND LOAD
+vemf emf 0 dc 0 sin(0 1m 2e9 0)
+rsource emf RF_IN 50
+rload RF_OUT 0 50
+
+* PADS
+.include pads.spice
+
+xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
+
+.control
+* RECORD
+* Every node voltage is kept, so the post finds each terminal of each core MOS from the netlist,
+* plus the channel and junction currents of the gain switch in the model's own frame (sdint).
+save all @n.xdut.xcore.xswitch.xmsw.nsg13_lv_pmos[ids] @n.xdut.xcore.xswitch.xmsw.nsg13_lv_pmos[ijd] @n.xdut.xcore.xswitch.xmsw.nsg13_lv_pmos[ijs] @n.xdut.xcore.xswitch.xmsw.nsg13_lv_pmos[sdint]
+
+* Levels are available power in dBm, 1 dB apart around each mode's compression and rating.
+* Each run starts from the operating point and stores only its last four periods, from 20 ns.
+set hg_levels = ( -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -12 -10 )
+set lg_levels = ( -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -2 0 )
+
+* HIGH GAIN
+foreach level $hg_levels
+  let peak = 2 * sqrt(0.1 * 10^($level / 10))
+  alter @vemf[sin] = [ 0 $&peak 2e9 0 ]
+  tran 5p 22n 20n 5p
+  set file = "strong_hg_{$level}.raw"
+  write $file
+  destroy all
+end
+
+* LOW GAIN
+alter vgain dc = 0
+foreach level $lg_levels
+  let peak = 2 * sqrt(0.1 * 10^($level / 10))
+  alter @vemf[sin] = [ 0 $&peak 2e9 0 ]
+  tran 5p 22n 20n 5p
+  set file = "strong_lg_{$level}.raw"
+  write $file
+  destroy all
+end
+.endc
