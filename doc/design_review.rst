@@ -124,4 +124,4 @@ The first cut was reviewed by simulation of the schematic (the five corners, the
    * - With the reference up before the supply, the core current overshot to 7.77 mA at ff_cold during the ramp.
      - low
      - The reference now reaches the core only through the pMOS mirror, which has no current until the supply is up.
-     - Not run again. Row startup covers a reference that is on time or late, not early.
+     - A one-off copy of the startup bench at ff_cold with the reference at 50 uA from the start, on 2026-12-24 (schematic): the core current never rose above its final 6.34 mA. Row startup covers a reference that is on time or late.

@@ -20,7 +20,7 @@ The figures come from `make op` with the replica current and the IBIAS pin volta
 - **Zero-current state.** In the first cut the M2 gate level and the pMOS mirror held each other up, so both could rest at zero current, and a 30 kohm rhigh from VDD into the level removed that state. The pMOS mirror now takes its current from the reference, so no loop is left, and the rhigh is gone.
 - **Mirror tolerance of B4.** A short pMOS mirror let the buffer current follow its drain voltage. The pMOS devices are 3 um long.
 - **Gate feed at 85 C.** The first G1 feed fell below 10 kohm at res bcs and 85 C. It is 15.7 kohm.
-- **Spread of a one-finger replica.** With one finger in the replica and one in its copy, 30 fixed-seed samples at tt gave a core current sigma of 0.40 mA and a supply current sigma of 0.71 mA, with one sample at 13.56 mA. The buffer current came through the same copy. More fingers on the same 50 uA would have cut the core current by the number of fingers. The replica is now four fingers at 200 uA from a one-to-four mirror of long devices, the copy is gone because the pMOS diode of that mirror does its work, and the buffer's diode grew from two fingers to eight at the same 25 uA a finger.
+- **Spread of a one-finger replica.** With one finger in the replica and one in its copy, a review run of 30 fixed-seed samples at tt gave a core current sigma of 0.40 mA and a supply current sigma of 0.71 mA, with one sample at 13.56 mA. The buffer current came through the same copy. More fingers on the same 50 uA would have cut the core current by the number of fingers. The replica is now four fingers at 200 uA from a one-to-four mirror of long devices, the copy is gone because the pMOS diode of that mirror does its work, and the buffer's diode grew from two fingers to eight at the same 25 uA a finger.
 - **Reference mirror in weak inversion.** The first one-to-four mirror (W/L of 10 at 2 um) ran its diode at a Vgs of 0.38 V, while its output sat at 0.68 V, so it copied 8.7 % high. The core took 6.58 mA and the supply 13.06 mA at tt in `signoff sim signoff/lna.toml op --corner tt --schematic`. At a W/L of 2.5 and 4 um the diode sits at 0.54 V, and the replica takes 205 uA at tt and 213 uA at ff_cold, where the supply is highest.
 
 ## Spread under mismatch
