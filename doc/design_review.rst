@@ -112,7 +112,7 @@ The first cut was reviewed by simulation of the schematic (the five corners, the
    * - A mode change with no tone puts 13 to 16 mV peak on RF_OUT.
      - low
      - None. The step is a settling transient of the tank, and no row bounds it.
-     - Not run again.
+     - A one-off copy of the tran bench at tt with no tone, on 2026-12-24 (schematic): RF_OUT moved by +13.3 mV and -9.6 mV peak within 0.5 ns of the change to low gain. The change back to high gain was not run.
    * - The replica source resistor is scaled to the 2 GHz loss of Ls, not to its DC resistance.
      - low
      - The lumped Ls of the specification has a fixed series loss of 1.13 ohm, so its DC and 2 GHz resistances are the same here. The README states the DC resistance of Ls that the bias assumes.
