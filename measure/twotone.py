@@ -6,13 +6,12 @@ import numpy as np
 
 from measure import MeasureError, report, run
 from measure.intercept import available_dbm
-from measure.spectrum import MINIMUM_POINTS, RESAMPLE, cubic_resample, read
+from measure.spectrum import period_phasors, read
 from measure.tone import vector
 
 MODES = ("hg", "lg")
 LEVELS = (1, 2)  # increasing drive
 LOAD = 50.0  # ohm
-MINIMUM_PERIODS = 2
 SETTLED_DB = 0.05  # largest change of any line between the last two common periods
 EQUAL_TONES_DB = 0.1
 MINIMUM_STEP_DB = 1.0  # least drive step for the IM3 slope
@@ -54,46 +53,6 @@ def tone_plan(low, high):
     return tones
 
 
-def period_phasors(time, signal, tones, start):
-    """Phasors of the four lines in each whole common period after start, ending at the last point."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or signal.shape != time.shape:
-        raise MeasureError(f"time ({time.shape}) and signal ({signal.shape}) differ in length")
-    if len(time) < 4:
-        raise MeasureError("record too short")
-    if not np.all(np.diff(time) > 0):
-        raise MeasureError("time not increasing")
-    if not np.isfinite(start):
-        raise MeasureError(f"start {start} is not finite")
-
-    # whole common periods
-    period = tones.period
-    begin = max(start, time[0])
-    count = int(np.floor((time[-1] - begin) / period * (1 + 1e-9)))
-    if count < MINIMUM_PERIODS:
-        raise MeasureError(
-            f"{(time[-1] - begin) / period:.2f} periods of {period * 1e9:g} ns after {start:g} s, need {MINIMUM_PERIODS}"
-        )
-    begin = time[-1] - count * period
-    cycles = int(round(tones.im3_high * period))
-    fastest = 1 / tones.im3_high
-    held = np.diff(np.searchsorted(time, begin + fastest * np.arange(count * cycles + 1), side="left"))
-    if held.min() < MINIMUM_POINTS:
-        raise MeasureError(f"a period of {tones.im3_high / 1e9:g} GHz holds {held.min()} points, need {MINIMUM_POINTS}")
-
-    # DFT of each common period on a uniform grid
-    # The lines are whole multiples of the spacing, so a whole common period puts no line into another's bin.
-    points_per_period = RESAMPLE * cycles
-    phasors = np.empty((count, len(tones.lines)), dtype=complex)
-    for index in range(count):
-        points = begin + period * (index + np.arange(points_per_period) / points_per_period)
-        values = cubic_resample(time, signal, points)
-        for column, frequency in enumerate(tones.lines):
-            phasors[index, column] = 2 * np.mean(values * np.exp(-2j * np.pi * frequency * points))
-    return phasors
-
-
 def power_dbm(phasor, resistance):
     magnitude = np.abs(phasor)
     if np.any(magnitude == 0):
@@ -128,8 +87,8 @@ def two_tone_level(path, tones, start):
     if "time" not in table:
         raise MeasureError(f"{path}: no time column")
     try:
-        drive = period_phasors(table["time"], vector(table, "emf", path), tones, start)
-        output = period_phasors(table["time"], vector(table, "rf_out", path), tones, start)
+        drive = period_phasors(table["time"], vector(table, "emf", path), tones.period, tones.lines, start)
+        output = period_phasors(table["time"], vector(table, "rf_out", path), tones.period, tones.lines, start)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from error
 

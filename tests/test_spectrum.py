@@ -30,6 +30,32 @@ def tone(time, amplitude, phase_deg):
     )
 
 
+# LINES OF A COMMON PERIOD
+
+def test_each_line_of_each_period():
+    period = 20e-9
+    lines = (1.95e9, 2.00e9, 2.05e9, 2.10e9)
+    amplitudes = (0.002, 0.3, 0.25, 0.004)
+    phases = (10.0, -40.0, 75.0, 160.0)
+    time = jittered_time(3.5 * period, 1 / 2.1e9 / 200, seed=4)
+    signal = 0.1 + sum(a * np.cos(2 * np.pi * f * time + np.radians(p)) for f, a, p in zip(lines, amplitudes, phases))
+    phasors = spectrum.period_phasors(time, signal, period, lines, 0.0)
+    assert phasors.shape == (3, 4)
+    assert np.abs(phasors) == pytest.approx(np.tile(amplitudes, (3, 1)), abs=2e-5)
+    assert np.degrees(np.angle(phasors[:, 1])) == pytest.approx([-40.0] * 3, abs=0.05)
+
+    # the columns follow the order of the lines asked for
+    swapped = spectrum.period_phasors(time, signal, period, lines[::-1], 0.0)
+    assert np.abs(swapped[:, 0]) == pytest.approx([0.004] * 3, abs=2e-5)
+
+
+def test_period_not_positive_fails():
+    time = jittered_time(40e-9, PERIOD / 200)
+    with pytest.raises(MeasureError, match="period"):
+        spectrum.period_phasors(time, tone(time, 0.2, 0), 0.0, [FREQUENCY], 0.0)
+
+
+
 # KNOWN PHASOR
 
 @pytest.mark.parametrize("amplitude, phase_deg", [(0.2, 40.0), (0.013, -120.0)])
