@@ -2,9 +2,10 @@ VENV := .venv
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG := signoff/lna.toml
+CORE_CONFIG := signoff/lna_core.toml
 CORNERS := tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold
 
-.PHONY: venv tt test pytest signoff pending corners mismatch crossings strong twotone tone compression op noise-sources clean
+.PHONY: venv gds layout-png rules tt test pytest signoff pending corners corners-schematic mismatch crossings strong twotone tone compression op noise-sources clean
 
 venv: $(VENV)/ready
 
@@ -13,45 +14,69 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
+# DRAWN CORE
+# The GDS is built from the script and never committed.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
+
+gds: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py $(wildcard ip/*.spice)
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/lna_core.py -rd gds=$@
+
+layout-png: build/gds/lna_core.gds
+	$(KLAYOUT) -zz -r layout/lna_core_png.py -rd gds=$< -rd png=layout/lna_core.png
+
 # MAIN JOB AT THE TYPICAL CORNER
-tt: venv
+tt: venv gds
 	signoff sim $(CONFIG) sp noise tran tone --corner tt --out build/tt
 
 # TESTS AND SIGN-OFF
-test: pytest
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+test: pytest rules
+	signoff run $(CONFIG); whole=$$?; \
+	signoff run $(CORE_CONFIG); core=$$?; \
+	$(MAKE) --no-print-directory pending; \
+	[ $$whole -eq 0 ] && [ $$core -eq 0 ]
 
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv
+signoff: venv gds
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
+
+# The kit's latch-up tie distance and wide-metal spacing, measured by an own script
+rules: venv gds
+	python3 -m measure.rules build/gds/lna_core.gds --cell lna_core
 
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"
 	@cat signoff/pending
 
 # SWEEPS OUTSIDE CI
-corners: venv
+corners: venv gds
 	signoff sim $(CONFIG) sp noise tran startup --corner $(CORNERS) --out build/corners
 
-mismatch: venv
+corners-schematic: venv
+	signoff sim $(CONFIG) sp noise tran startup --corner $(CORNERS) --schematic --out build/corners-schematic
+
+mismatch: venv gds
 	signoff sim $(CONFIG) tran --corner tt --samples 10 --out build/mismatch
 
-crossings: venv
+crossings: venv gds
 	signoff sim sweeps/crossings.toml sp noise tran startup --corner ff_hot_low,ff_hot_rhigh,ff_cold_rlow --samples 0 --out build/crossings
 
 # Terminal voltages are read by device name, which only the schematic keeps.
 strong: venv
 	signoff sim sweeps/strong.toml strong --corner tt,ss_cold,ff_cold --schematic -j 2 --out build/strong
 
-twotone: venv
+twotone: venv gds
 	signoff sim sweeps/twotone.toml twotone --corner $(CORNERS) -j 2 --out build/twotone
 
-tone: venv
+tone: venv gds
 	signoff sim $(CONFIG) tone --corner tt --out build/tone
 
-compression: venv
+compression: venv gds
 	signoff sim $(CONFIG) compression --corner tt --out build/compression
 
 # The operating-point bench names devices, which only the schematic keeps.

@@ -25,8 +25,8 @@ The plan was reviewed before design work, by hand calculation from the kit's dat
      - Rows step_min and step_max at all five corners, met on the schematic from 8.6 dB (ss_hot_rhigh) to 11.4 dB (ss_cold), `make corners` on 2026-12-24. At the three crossings the step runs from 8.08 dB (ff_hot_rhigh) to 11.65 dB (ff_cold_rlow), `make crossings` (note on crossings).
    * - Rows stated on extracted transistors would keep running on the schematic once the core is drawn.
      - high
-     - The drawn core gets its layout key in the sign-off configuration. Until then the pending list carries lna_core-layout and every figure is labelled schematic.
-     - The pending row lna_core-layout. Every figure in the README says schematic.
+     - The drawn core gets its layout key in the sign-off configuration, and its schematic loses the estimated wire loads.
+     - signoff/lna.toml names build/gds/lna_core.gds as the layout of lna_core, so every row simulates the extracted core. The README gives the extracted figure of every row beside the schematic one.
    * - A diode replica sits at Vds = Vgs while M1 sits near 0.35 V, so M1 runs 15 to 25 % low. A M2 gate set by the reference times an rhigh leaves 0.23 V across M1 at ss_hot.
      - medium
      - Cascoded replica with a scaled source resistor. The M2 gate comes from a ratio of like resistors or from the replica.
@@ -100,15 +100,15 @@ The first cut was reviewed by simulation of the schematic (the five corners, the
    * - CI on the extracted core has little time to spare. The tran bench scaled from the schematic takes about 17 min a corner.
      - medium
      - Fine steps inside tone windows only, faults aimed at the shortest bench, extraction of capacitance only, and each bench's time on the extracted core measured and stated.
-     - Not built yet. The core is drawn in the next stage of work, and the pending rows of the drawn core stand until then.
+     - The tran bench powers up on a 1 ns step and runs its tone from the operating point on an 8 ps step, after its post checks that the two idle currents agree within 1 %. On the extracted core it takes about 2 min a corner. The layout fault is caught by the own rule script, and the R_LG fault by the sp bench. The README states each bench's time and CI's.
    * - The corner work and the layout did not fit one stage of work.
      - medium
      - The circuit is closed on the schematic first. The drawing, extraction, rule script and faults follow.
-     - The pending rows lna_core-layout, lna_core-config, lna_core-drc, lna_core-lvs and lna_core-s21_hg.
+     - The drawing, its configuration, the rule script and the two faults landed together, after the corners were closed on the schematic.
    * - The gain step reached 11.71 to 11.74 dB at -40 C, 1.32 V and res bcs with fast devices.
      - low
-     - None needed yet. R_LG is left at 42.4 ohm, because the step keeps 0.08 dB above its floor at the hot fast crossings.
-     - `make crossings`: 11.65 dB at ff_cold_rlow and 8.08 dB at ff_hot_rhigh. The fs devices were not run. Note on crossings.
+     - None needed on the schematic, where R_LG of 42.4 ohm kept the step 0.08 dB above its floor at the hot fast crossings. After extraction R_LG became 39.8 ohm and Cd 0.49 pF (note on the drawn core).
+     - `make crossings` on the schematic: 11.65 dB at ff_cold_rlow and 8.08 dB at ff_hot_rhigh. The fs devices were not run. Note on crossings.
    * - A mode change with no tone puts 13 to 16 mV peak on RF_OUT.
      - low
      - None. The step is a settling transient of the tank, and no row bounds it.

@@ -6,11 +6,11 @@ from measure import MeasureError, read_table, report, run
 from measure.spectrum import fundamental
 
 FREQUENCY = 2e9
-IDLE_WINDOW = 100e-9  # before the tone
+IDLE_WINDOW = 100e-9  # at the end of power-up
 GAIN_PERIODS = 20
 SETTLED = 0.05  # envelope within 5 % of its final value
 STEADY = 0.01, 5e-9  # largest drift of the final value over the record's last 5 ns
-IDLE_DRIFT = 0.01  # largest change of the supply current across the idle window
+IDLE_DRIFT = 0.01  # largest change of the supply current across the idle window, and to the tone record
 
 
 def column(table, *names):
@@ -66,26 +66,35 @@ def settling(time, output, switch, frequency):
     return ends[outside[-1] + 1] - period - switch
 
 
-def figures(table, frequency=FREQUENCY):
+def figures(ramp, table, frequency=FREQUENCY):
     time = column(table, "time")
     emf = column(table, "v(emf)", "emf")
     output = column(table, "v(rf_out)", "rf_out")
     drive = column(table, "v(gain_drive)", "gain_drive")
     supply = column(table, "i(vdd)")
-    core = column(table, "i(l.xdut.xls.l1)")
 
     start = tone_start(time, emf)
     switch = falling_edge(time, drive)
     if not start + 2 * GAIN_PERIODS / frequency < switch < time[-1] - 2 * GAIN_PERIODS / frequency:
         raise MeasureError("the mode change leaves too little tone on either side")
 
-    # IDLE CURRENTS
-    idle = (start - IDLE_WINDOW, start)
+    # IDLE CURRENTS AFTER POWER-UP
+    ramp_time = column(ramp, "time")
+    ramp_supply = column(ramp, "i(vdd)")
+    ramp_core = column(ramp, "i(l.xdut.xls.l1)")
+    end = ramp_time[-1]
+    idle = (end - IDLE_WINDOW, end)
     fifth = IDLE_WINDOW / 5
-    early, late = average(time, supply, idle[0], idle[0] + fifth), average(time, supply, start - fifth, start)
+    early, late = average(ramp_time, ramp_supply, idle[0], idle[0] + fifth), average(ramp_time, ramp_supply, end - fifth, end)
     if abs(late / early - 1) > IDLE_DRIFT:
-        raise MeasureError(f"the supply current still moves by {100 * abs(late / early - 1):.1f} % before the tone")
-    result = {"idd_ma": -1e3 * average(time, supply, *idle), "core_ma": 1e3 * average(time, core, *idle)}
+        raise MeasureError(f"the supply current still moves by {100 * abs(late / early - 1):.1f} % at the end of power-up")
+    result = {"idd_ma": -1e3 * average(ramp_time, ramp_supply, *idle),
+              "core_ma": 1e3 * average(ramp_time, ramp_core, *idle)}
+
+    # The tone record starts from the operating point, which must be the powered-up state.
+    resting = -1e3 * average(time, supply, 0, start)
+    if abs(resting / result["idd_ma"] - 1) > IDLE_DRIFT:
+        raise MeasureError(f"the operating point draws {resting:.3f} mA against {result['idd_ma']:.3f} mA after power-up")
 
     # GAIN PER MODE
     # The incident wave is half the source EMF, since the source is matched.
@@ -99,10 +108,11 @@ def figures(table, frequency=FREQUENCY):
 
 def main():
     parser = argparse.ArgumentParser(description="Idle currents, tone gain per mode and settling of the mode change")
-    parser.add_argument("path")
+    parser.add_argument("ramp", help="power-up record")
+    parser.add_argument("path", help="tone record from the operating point")
     parser.add_argument("--frequency", type=float, default=FREQUENCY)
     args = parser.parse_args()
-    report(figures(read_table(args.path), args.frequency))
+    report(figures(read_table(args.ramp), read_table(args.path), args.frequency))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,488 @@
+import re
+from pathlib import Path
+
+import pya
+
+# SCHEMATIC SIZES
+# Every device size is read by instance name from the block files, so the drawing follows the schematic.
+SCALE = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3}
+
+
+def number(text):
+    match = re.fullmatch(r'([-+0-9.e]+)([fpnumk]?)', text.lower())
+    return float(match[1]) * SCALE.get(match[2], 1)
+
+
+def read_schematic(top_file):
+    devices = {}
+    for block in re.findall(r'^\.include\s+(\S+)', top_file.read_text(), re.M):
+        text = re.sub(r';.*', '', (top_file.parent / block).read_text())
+        for line in re.sub(r'\n\+', ' ', text).splitlines():
+            words = line.split()
+            if not words or not words[0].lower().startswith('x'):
+                continue
+            plain = [word for word in words if '=' not in word]
+            sizes = dict(word.split('=') for word in words if '=' in word)
+            devices[plain[0].lower()] = dict(model=plain[-1], **{k: number(v) for k, v in sizes.items()})
+    return devices
+
+
+DEV = read_schematic(Path(__file__).resolve().parent.parent / 'ip' / 'lna_core.spice')
+
+# DRAWING PRIMITIVES
+LAYERS = {'Activ': 1, 'GatPoly': 5, 'Cont': 6, 'M1': 8, 'V1': 19, 'M2': 10, 'V2': 29, 'M3': 30,
+          'V3': 49, 'M4': 50, 'V4': 66, 'M5': 67, 'TV1': 125, 'TM1': 126, 'TV2': 133, 'TM2': 134,
+          'NWell': 31}
+METALS = ['M1', 'M2', 'M3', 'M4', 'M5', 'TM1', 'TM2']
+# Via arrays at a 0.5 um pitch also clear the wider spacing of large arrays (V1.b1)
+CUTS = {'M1': ('V1', 0.19, 0.31, 0.06), 'M2': ('V2', 0.19, 0.31, 0.06), 'M3': ('V3', 0.19, 0.31, 0.06),
+        'M4': ('V4', 0.19, 0.31, 0.06), 'M5': ('TV1', 0.42, 0.42, 0.42), 'TM1': ('TV2', 0.9, 1.06, 0.5)}
+
+layout = pya.Layout()
+layout.technology_name = 'sg13g2'
+top = layout.create_cell('lna_core')
+
+
+def grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x0, y0, x1, y1, datatype=0):
+    shape = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+    top.shapes(layout.layer(LAYERS[layer], datatype)).insert(shape)
+
+
+def cuts(lower, x0, y0, x1, y1):
+    """Fill a rectangle with the via array between lower and the metal above it."""
+    via, size, space, margin = CUTS[lower]
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    pitch = size + space
+    columns = max(1, int((x1 - x0 - 2 * margin + space) / pitch + 1e-6))
+    rows = max(1, int((y1 - y0 - 2 * margin + space) / pitch + 1e-6))
+    left = grid((x0 + x1 - columns * pitch + space) / 2)
+    bottom = grid((y0 + y1 - rows * pitch + space) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            box(via, left + i * pitch, bottom + j * pitch, left + i * pitch + size, bottom + j * pitch + size)
+
+
+def stack(x0, y0, x1, y1, lower, upper):
+    levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
+    for metal in levels:
+        box(metal, x0, y0, x1, y1)
+    for metal in levels[:-1]:
+        cuts(metal, x0, y0, x1, y1)
+
+
+def pcell(name, x, y, **params):
+    cell = layout.create_cell(name, 'SG13_dev', params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x, y))))
+    return cell
+
+
+def port(name, layer, x0, y0, x1, y1):
+    box(layer, x0, y0, x1, y1)
+    box(layer, x0, y0, x1, y1, datatype=2)
+    text = pya.DText(name, pya.DTrans(pya.DVector((x0 + x1) / 2, (y0 + y1) / 2)))
+    top.shapes(layout.layer(LAYERS[layer], 2)).insert(text)
+
+
+def tie(kind, x, y, width, height=1.0):
+    """A ptap1 or ntap1 strip; returns its Metal1 span."""
+    cell = pcell(kind, x, y, w=f'{width:.3f}u', l=f'{height:.3f}u')
+    span = pya.DBox()
+    for shape in cell.each_shape(layout.layer(8, 0)):
+        span += shape.dbbox()
+    return x + span.left, y + span.bottom, x + span.right, y + span.top
+
+
+def cap(name, x, y):
+    """A cmim with its MIM corner at x, y; the top plate (TopMetal1) is the schematic's first node."""
+    device = DEV[name]
+    pcell('cmim', x, y, w=f'{device["w"] * 1e6:.3f}u', l=f'{device["l"] * 1e6:.3f}u')
+    return x, y, x + device['w'] * 1e6, y + device['l'] * 1e6
+
+
+def resistor(name, x, y):
+    """A straight rsil or rhigh, body upwards from x, y; returns the Metal1 heads (bottom, top)."""
+    device = DEV[name]
+    w, l = device['w'] * 1e6, device['l'] * 1e6
+    params = dict(w=f'{w:.3f}u', l=f'{l:.3f}u')
+    if device['model'] == 'rhigh':
+        params['b'] = '0'
+    pcell(device['model'], x, y, **params)
+    head = (0.07, 0.33) if device['model'] == 'rsil' else (0.15, 0.41)
+    return (x + 0.02, y - head[1], x + w - 0.02, y - head[0]), (x + 0.02, y + l + head[0], x + w - 0.02, y + l + head[1])
+
+
+class Fet:
+    """A MOS PCell with its finger columns found from its Metal1; x, y is its active corner."""
+
+    def __init__(self, name, x, y, parts=1):
+        device = DEV[name]
+        kind = 'pmos' if 'pmos' in device['model'] else 'nmos'
+        fingers = round(device['ng']) // parts
+        width = device['w'] * 1e6 / parts
+        self.finger = width / fingers
+        cell = pcell(kind, x, y, w=f'{width:.4f}u', l=f'{device["l"] * 1e6:.4f}u', ng=str(fingers))
+        stripes = sorted({(s.dbbox().left, s.dbbox().right) for s in cell.each_shape(layout.layer(8, 0))})
+        gates = sorted({(s.dbbox().left, s.dbbox().right) for s in cell.each_shape(layout.layer(5, 0))})
+        self.columns = [(x + a, x + b) for a, b in stripes]
+        self.gates = [(x + a, x + b) for a, b in gates]
+        self.x, self.y = x, y
+        self.x1 = self.columns[-1][1] + 0.07
+        self.y1 = y + self.finger
+
+    def strap(self, side, reach=()):
+        """Poly strap with contacts and a Metal1 bar across the gate ends, the bar stretched to
+        the x values in reach; returns the bar's y span."""
+        if side == 'below':
+            poly, cont, metal = [(self.y - a, self.y - b) for a, b in ((0.50, 0.16), (0.42, 0.26), (0.47, 0.21))]
+        else:
+            poly, cont, metal = [(self.y1 + a, self.y1 + b) for a, b in ((0.16, 0.50), (0.26, 0.42), (0.21, 0.47))]
+        centres = [(a + b) / 2 for a, b in self.gates]
+        box('GatPoly', centres[0] - 0.18, poly[0], centres[-1] + 0.18, poly[1])
+        for c in centres:
+            box('Cont', c - 0.08, cont[0], c + 0.08, cont[1])
+        ends = [centres[0] - 0.18, centres[-1] + 0.18, *reach]
+        box('M1', min(ends), metal[0], max(ends), metal[1])
+        return metal
+
+    def band(self, parity, y0, y1):
+        """Metal2 band joined by Via1 to every other finger column (0 source, 1 drain)."""
+        for a, b in self.columns[parity::2]:
+            c = (a + b) / 2
+            if y1 > self.y1:
+                box('M1', a, self.y1 - 0.1, b, y1)
+            if y0 < self.y:
+                box('M1', a, y0, b, self.y + 0.1)
+            box('M1', c - 0.105, y0, c + 0.105, y1)
+            cuts('M1', c - 0.105, y0, c + 0.105, y1)
+        box('M2', self.x, y0, self.x1, y1)
+
+    def bands(self, lower, upper, height=None):
+        """Bands at both finger ends, the lower one on the given parity; without a height they
+        split the finger length between them."""
+        height = height or self.finger / 2 - 0.25
+        spans = (self.y + 0.1, self.y + 0.1 + height), (self.y1 - 0.1 - height, self.y1 - 0.1)
+        self.band(lower, *spans[0])
+        self.band(upper, *spans[1])
+        return spans
+
+
+# FLOOR PLAN
+# The core column from x=103 stacks the S bus, M1, M2, the D bus and M3, with shared bands between
+# neighbours. Cb and the bias corridor are to its left, the tank and bias devices above it, Cg2 and
+# the buffer capacitors to its right, and the PMOS mirror bank along the top under the VDD rail.
+W, H = 338.0, 186.0
+X0 = 103.0
+Y1, Y2, Y3 = 5.6, 12.6, 19.7
+XD = 163.06  # drain riser, right of M2
+BAND = 0.6  # short bands put less Metal2 over the fingers, so less drain coupling
+
+# SUBSTRATE RING
+for x, y, w, h in [(0.5, 0.5, W - 1, 1), (0.5, H - 1.5, W - 1, 1), (0.5, 2, 1, H - 4), (W - 1.5, 2, 1, H - 4)]:
+    stack(*tie('ptap1', x, y, w, h), 'M1', 'M2')
+for x in (0.5, W - 1.5):
+    for y in (1.0, H - 2.5):
+        box('M1', x + 0.1, y, x + 0.9, y + 1.5)
+        box('M2', x + 0.1, y, x + 0.9, y + 1.5)
+
+# INPUT CAPACITOR
+cb = cap('xcb', 3, 3)
+port('G', 'TM1', 30, 0, 45, 3.5)
+
+# CASCODE
+m1 = Fet('xm1', X0, Y1)
+m2 = Fet('xm2', X0, Y2)
+m1.strap('below', reach=[98.3])
+m2.strap('below', reach=[98.3, 175])
+s_band, middle_low = m1.bands(0, 1, height=BAND)
+middle_high, d_band = m2.bands(0, 1, height=BAND)
+box('M2', X0, 2.0, m1.x1, s_band[1])
+box('M2', X0, middle_low[0], m1.x1, middle_high[1])
+box('M2', X0, d_band[0], XD + 5, 19.5)
+box('M3', X0, 16.5, XD + 5, 18.9)
+cuts('M2', X0, d_band[0], XD - 0.5, 18.9)
+box('M3', X0, 0, m1.x1, 4.6)
+cuts('M2', X0, 2.0, m1.x1, 4.6)
+port('S', 'M4', X0, 0, m1.x1, 4.6)
+cuts('M3', X0, 0, m1.x1, 4.6)
+
+# GATE FEEDS
+# G1 goes left on Metal5 to the bottom plate of Cb, G2 right on TopMetal1 to the top plate of Cg2.
+stack(98.3, 4.6, 101.7, 5.9, 'M1', 'M5')
+box('M5', cb[2] - 1, 4.6, 101.7, 5.9)
+stack(98.3, 11.4, 101.7, 13.1, 'M1', 'TM1')
+box('TM1', 98.3, 11.4, 101.7, 65.6)
+stack(170, 11.4, 175, 13.1, 'M1', 'TM1')
+cg2 = cap('xcg2', 186, 3)
+box('TM1', 170, 11.4, cg2[0] + 1.5, 13.1)
+stack(195, 0.5, 205, 2.9, 'M2', 'M5')
+
+# FOLLOWER
+m3 = Fet('xm3', X0, Y3)
+m3.strap('below')
+cuts('M1', X0 + 0.5, Y3 - 0.47, m2.x1 - 0.5, Y3 - 0.21)
+follower_band, vdd_band = (Y3 + 0.1, Y3 + 2.3), (m3.y1 - 0.1 - BAND, m3.y1 - 0.1)
+m3.band(0, *follower_band)
+m3.band(1, *vdd_band)
+for metal in ('M2', 'M3', 'M4'):
+    box(metal, X0, follower_band[0], 182.5, follower_band[1])
+cuts('M2', X0, follower_band[0], 182.5, follower_band[1])
+cuts('M3', X0, follower_band[0], 182.5, follower_band[1])
+stack(177.5, follower_band[0], 182.5, 23.5, 'M2', 'M5')
+box('M5', 177.5, follower_band[0], 182.5, 90)
+core_tie = tie('ptap1', 101, 25.3, 75.5)
+box('M2', X0, vdd_band[0], m3.x1, 29.5)
+for metal in ('M3', 'M4'):
+    box(metal, X0, 27, 175, 29.5)
+    box(metal, 170, 27, 175, 154)
+cuts('M2', X0, 27, m3.x1, 29.5)
+cuts('M3', X0, 27, 175, 29.5)
+cuts('M3', 170, 29.5, 175, 154)
+
+# DRAIN RISER AND TANK
+stack(XD, 15.8, XD + 5, 19.45, 'M2', 'TM2')
+box('TM2', XD, 0, XD + 5, 56.93)
+port('D', 'TM2', XD, 0, XD + 5, 2)
+cd = cap('xcd', 176 - DEV['xcd']['w'] * 1e6, 32)  # right edge on the VDD bar, which a retuned Cd keeps
+cuts('TM1', XD, 33, XD + 5, 37)
+cuts('M4', 170, cd[1], 175, cd[3])
+rlg_low, rlg_high = resistor('xrlg', 144, 57)
+rd_low, rd_high = resistor('xrd', 156, 57)
+stack(143.5, 54.6, 158.5, rd_low[3], 'M1', 'TM2')
+box('TM2', 143.5, 54.6, XD + 5, rd_low[3])
+stack(156, rd_high[1] - 0.5, 160, rd_high[3] + 0.9, 'M1', 'M4')
+for metal in ('M3', 'M4'):
+    box(metal, 160, rd_high[1] - 0.5, 175, rd_high[3] + 0.9)
+
+# REPLICA
+r1 = Fet('xm1replica', 95, Y1)
+r2 = Fet('xm2replica', 95, Y2)
+r1.strap('below', reach=[91.0])
+r2.strap('below', reach=[92.5])
+source_band, _ = r1.bands(0, 1)
+_, replica_band = r2.bands(0, 1)
+box('M2', 84, source_band[0], 95, source_band[1])
+box('M2', 89, replica_band[0], 95, replica_band[1])
+box('M2', 95, 8.75, r1.x1, 15.45)
+box('M1', 91.0, Y1 - 0.47, 91.3, replica_band[0] + 0.7)
+cuts('M1', 91.0, replica_band[0], 91.3, replica_band[0] + 0.7)
+stack(92.5, Y2 - 0.7, 94.0, Y2, 'M1', 'M3')
+box('M3', 92.5, Y2 - 0.7, 94.0, 154)
+box('M3', 89.0, replica_band[0], 90.5, 154)
+cuts('M2', 89.0, replica_band[0], 90.5, replica_band[1])
+bottom, top_head = resistor('xrreplica', 84, 9)
+box('M2', 84, source_band[0], 88, 9.0)
+cuts('M1', *bottom)
+box('M2', 79.6, 25.3, 102.6, top_head[3] + 0.15)
+cuts('M1', *top_head)
+cuts('M1', core_tie[0], core_tie[1], 102.5, core_tie[3])
+
+# GROUND TRUNK
+for metal in ('M2', 'M3', 'M4'):
+    box(metal, 79.6, 0.5, 82.6, 58)
+cuts('M2', 79.6, 0.5, 82.6, 58)
+cuts('M3', 79.6, 0.5, 82.6, 58)
+port('VSS', 'M4', 79.6, 0, 82.6, 2)
+
+# OUTPUT COUPLING
+cout1 = cap('xcout1', 186, 59)
+cbias = cap('xcbias', 258, 3)
+cout2 = cap('xcout2', 258, 80)
+box('M5', 177.5, 84, cout1[0], 90)
+box('M5', cout1[2], 90, cout2[0], 100)
+cuts('TM1', 235, 95, 245, 105)
+cuts('TM1', 259, 95, 269, 105)
+box('TM2', 235, 95, W, 105)
+port('RF_OUT', 'TM2', W - 2, 95, W, 105)
+stack(290, 0.5, 300, 2.9, 'M2', 'M5')
+
+# SINK
+m4 = Fet('xm4', 186, 142)
+diode = Fet('xmdiode', m4.x1 + 2.4, 142)
+m4.strap('above', reach=[diode.x + 1])
+diode.strap('above', reach=[286])
+m4_follower, m4_vss = m4.bands(1, 0, height=BAND)
+b4_band, diode_vss = diode.bands(1, 0, height=BAND)
+box('M2', 186, 140.2, m4.x1, m4_follower[1])
+stack(188, 140.2, 276, 141.8, 'M2', 'M5')
+box('M5', 190, cout1[3], 240, 141.8)
+sink_tie = tie('ptap1', 185, 149, W - 185.5 - 1.5)
+box('M2', 186, m4_vss[0], 284.9, 150)
+box('M2', 287, m4_vss[0], W - 0.5, 150)
+cuts('M1', 186, sink_tie[1], 284.9, sink_tie[3])
+cuts('M1', 287, sink_tie[1], sink_tie[2], sink_tie[3])
+box('M4', 186, m4_vss[0], W - 0.5, 150)
+for x0, x1 in ((186, 279), (287, W - 0.5)):
+    box('M3', x0, m4_vss[0], x1, 150)
+    cuts('M2', x0, m4_vss[0], x1, 150)
+    cuts('M3', x0, m4_vss[0], x1, 150)
+port('VSS', 'M4', W - 2, m4_vss[0], W, 150)
+
+# SINK BYPASS
+box('M2', diode.x1, b4_band[0], 286, b4_band[1])
+box('M2', 285.3, 141.2, 286, 148.6)
+cuts('M1', 285.3, 148.21, 286, 148.47)
+box('M2', 285.3, 141.2, 330, 143)
+stack(326, 141.2, 330, 143, 'M2', 'TM1')
+box('TM1', 326, 70, 330, 143)
+
+# GAIN SWITCH
+# The switch sits above the top head of R_LG, so a longer R_LG moves it up.
+YS = max(85.0, rlg_high[3] + 4.7)
+switch = Fet('xmsw', 103, YS)
+switch.strap('below')
+branch_band, _ = switch.bands(1, 0, height=BAND)
+box('NWell', 102.5, YS - 1.4, 153.3, YS + 7.3)
+ntap = tie('ntap1', 103, YS + 5.7, 49.5)
+box('M2', 103, switch.y1 - 0.7, switch.x1, ntap[3])
+cuts('M1', *ntap)
+box('M2', switch.x1, ntap[1], 175, ntap[3])
+cuts('M2', 170, ntap[1], 175, ntap[3])
+# The branch rises on Metal3, so a shorter R_LG does not cross the Metal2 VDD bars.
+head = (144, rlg_high[1] - 0.15, 148, rlg_high[3] + 0.15)
+box('M2', *head)
+cuts('M1', *rlg_high)
+cuts('M2', *head)
+box('M3', 144, head[1], 148, branch_band[1])
+cuts('M2', 144, branch_band[0], 148, branch_band[1])
+
+# MODE BUFFER
+inverters = []
+for n_name, p_name, x in (('xmn1', 'xmp1', 105), ('xmn2', 'xmp2', 108.5)):
+    n, p = Fet(n_name, x, 59.5), Fet(p_name, x, 69.5)
+    n.strap('above', reach=[x - 1.2])
+    p.strap('below', reach=[x - 1.2])
+    box('M1', x - 1.2, n.y1 + 0.21, x - 0.9, p.y - 0.21)
+    for a, b in n.columns[0::2]:
+        box('M1', a, 57.5, b, n.y + 0.1)
+    for a, b in p.columns[0::2]:
+        box('M1', a, p.y1 - 0.1, b, 74.5)
+    n.band(1, n.y + 0.05, n.y + 0.45)
+    p.band(1, p.y + 0.1, p.y + 0.9)
+    box('M2', n.x1, n.y + 0.05, n.x1 + 0.9, n.y + 0.45)
+    box('M2', p.x1, p.y + 0.1, p.x1 + 0.9, p.y + 0.9)
+    box('M2', n.x1 + 0.5, n.y + 0.05, n.x1 + 0.9, p.y + 0.9)
+    inverters.append(n)
+gain_lo_x = inverters[0].x1 + 0.5
+box('M1', gain_lo_x, 65, 107.9, 65.4)
+cuts('M1', gain_lo_x, 64.9, gain_lo_x + 0.4, 65.5)
+switch_x = inverters[1].x1 + 0.5
+box('M2', switch_x, 59.5, switch_x + 0.4, switch.y - 0.16)
+cuts('M1', switch_x, switch.y - 0.47, switch_x + 0.4, switch.y - 0.21)
+box('NWell', 103.5, 66.5, 118, 76.2)
+mode_ntap = tie('ntap1', 104, 74.3, 14)
+box('M2', switch_x + 0.9, mode_ntap[1], 175, mode_ntap[3])
+cuts('M1', switch_x + 0.9, mode_ntap[1], mode_ntap[2], mode_ntap[3])
+cuts('M2', 170, mode_ntap[1], 175, mode_ntap[3])
+stack(103.6, 64, 104.5, 65, 'M1', 'M4')
+box('M4', 103.6, 64, 104.5, 81)
+box('M4', 0, 79.5, 104.5, 81)
+port('GAIN_HI', 'M4', 0, 79.5, 2, 81)
+mode_tie = tie('ptap1', 103, 57, 16.5)
+
+# REFERENCE MIRROR
+YB = 41.5
+reference = Fet('xmreference', X0, YB)
+multiply = Fet('xmmultiply', reference.x1 + 0.6, YB)
+reference.strap('below', reach=[101.8, multiply.gates[0][1]])
+multiply.strap('below')
+for fet in (reference, multiply):
+    drain_band, vss_band = fet.bands(1, 0)
+box('M2', 101.8, YB - 0.6, X0 + 0.5, drain_band[1])
+cuts('M1', 101.9, YB - 0.47, 103.2, YB - 0.21)
+box('M3', 101.8, YB - 0.6, 103.3, 83.5)
+cuts('M2', 101.8, YB - 0.6, 103.3, drain_band[1])
+box('M4', 0, 82, 103.3, 83.5)
+port('IBIAS', 'M4', 0, 82, 2, 83.5)
+cuts('M3', 101.8, 82, 103.3, 83.5)
+box('M3', 140, drain_band[0], 143, 154)
+cuts('M2', 140, drain_band[0], 143, drain_band[1])
+bias_tie = tie('ptap1', 102, 48.5, 47)
+box('M2', bias_tie[0], vss_band[0], bias_tie[2], 49.5)
+cuts('M1', *bias_tie)
+
+# CASCODE LEVEL
+level = Fet('xmlevel', 126, 51)
+level_stack = Fet('xmstack', 124.5, 58)
+level.strap('below', reach=[124.0])
+level_drain, _ = level.bands(1, 0)
+box('M2', 124.0, 50.4, level.x1, level_drain[1])
+cuts('M1', 124.1, 50.53, 125.5, 50.79)
+level_stack.strap('below')
+_, stack_vss = level_stack.bands(1, 0)
+box('M2', 124.5, 54.15, level_stack.x1, 60.35)
+cuts('M1', 125.3, 57.53, 132.3, 57.79)
+stack_tie = tie('ptap1', 119, 63.7, 15)
+box('M2', 124.5, stack_vss[0], stack_tie[2], 64.7)
+cuts('M1', 124.5, stack_tie[1], stack_tie[2], stack_tie[3])
+box('M2', 119, 57, 120.5, 64.7)
+box('M2', 119, stack_tie[1], 124.5, stack_tie[3])
+stack(124, 51, 125.5, 52.5, 'M2', 'M4')
+box('M4', 92.5, 51, 125.5, 52.5)
+cuts('M3', 92.5, 51, 94, 52.5)
+
+# FEED RESISTORS
+feed1_low, feed1_high = resistor('xrfeed1', 85.75, 65)
+box('M5', cb[2] - 1, 62, 87.5, 64)
+stack(85, 62, 87.5, 64, 'M1', 'M5')
+box('M1', feed1_low[0], 63, feed1_low[2], feed1_low[3])
+box('M2', feed1_high[0], feed1_high[1] - 0.1, 90.5, feed1_high[3] + 0.1)
+cuts('M1', *feed1_high)
+cuts('M2', 89, feed1_high[1] - 0.1, 90.5, feed1_high[3] + 0.1)
+feed2_low, feed2_high = resistor('xrfeed2', 95.5, 65)
+stack(95.2, 63.8, 97.3, 65.6, 'M1', 'TM1')
+box('TM1', 95.2, 63.8, 101.7, 65.6)
+box('M1', feed2_low[0], 64.2, feed2_low[2], feed2_low[3])
+box('M2', 92.5, feed2_high[1] - 0.15, feed2_high[2], feed2_high[3] + 0.15)
+cuts('M1', *feed2_high)
+cuts('M2', 92.5, feed2_high[1] - 0.15, 94, feed2_high[3] + 0.15)
+
+# GROUND TIES TO THE TRUNK
+for y0, y1, x1 in ((48.5, 49.5, X0), (57, 58, 119)):
+    box('M2', 82.6, y0, x1, y1)
+cuts('M1', *mode_tie)
+box('M2', mode_tie[0], 57, mode_tie[2], 58)
+
+# PMOS MIRROR BANK
+# One N-well holds four rows. Each device is a column of four units, with its drain plate on one half
+# of the column (Metal3, down to its load) and VDD on the other half (up to the rail).
+YP = 154.5
+columns = [('xpreplica', 8, 'right'), ('xpcascode', 92.42, 'left'), ('xpdiode', 116, 'left'), ('xpbuffer', 200.42, 'right')]
+box('NWell', 6.5, 150.9, 283.5, 181.6)
+for name, x, drain_side in columns:
+    units = [Fet(name, x, YP + 6.5 * row, parts=4) for row in range(4)]
+    x1 = units[0].x1
+    half = (x + x1) / 2
+    drain = (x + 0.5, half - 0.5) if drain_side == 'left' else (half + 0.5, x1 - 0.5)
+    supply = (half + 0.5, x1 - 0.5) if drain_side == 'left' else (x + 0.5, half - 0.5)
+    split = (supply[0] + supply[1]) / 2
+    plates = [(supply[0], split - 0.6), (split + 0.6, supply[1])]  # two plates keep Metal3 under 30 um
+    for unit in units:
+        low, high = unit.bands(0, 1)
+        unit.strap('below', reach=[x - 1.5, x1 + 1.5])
+        for a, b in plates:
+            cuts('M2', a, low[0], b, low[1])
+        cuts('M2', drain[0], high[0], drain[1], high[1])
+        if name == 'xpdiode':
+            box('M2', drain[0], unit.y - 0.52, drain[1], unit.y - 0.16)
+            cuts('M1', drain[0], unit.y - 0.47, drain[1], unit.y - 0.21)
+            cuts('M2', drain[0], unit.y - 0.52, drain[1], unit.y - 0.16)
+    box('M3', drain[0], YP - 1.5, drain[1], YP + 24.6)
+    for y in (YP - 3, YP + 25.5):
+        strip = tie('ntap1', x, y, x1 - x)
+        box('M2', supply[0], strip[1], supply[1], strip[3])
+        cuts('M1', supply[0], strip[1], supply[1], strip[3])
+        for a, b in plates:
+            box('M3', a, YP - 3.1, b, H - 1.5)
+            cuts('M2', a, strip[1], b, strip[3])
+    stack(supply[0], H - 4, supply[1], H - 1.5, 'M3', 'TM2')
+box('M3', 88, YP - 1.5, 90.5, YP)
+box('M3', 279.5, 142, 283, YP)
+cuts('M2', 280.6, b4_band[0], 283, b4_band[1])
+box('TM2', 0, H - 4, W, H)
+port('VDD', 'TM2', 150, H - 2, 190, H)
+
+layout.write(gds)

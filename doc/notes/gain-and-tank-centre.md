@@ -17,3 +17,5 @@ The first-cut figures below come from the sp and operating-point runs of the fir
 - R_LG set to 42.4 ohm, so that the step sits at 9.5 to 10.4 dB at tt.
 
 After the fix, `make op` on 2026-12-24 reads gm1 of 83 mS, Cgs of 0.49 pF and Cgd of 0.29 pF at tt, which give Gm near 62 mS, and `make corners` on the same day reads S21 of 17.1 dB at 2 GHz and 16.5 dB at the band edge at tt. Both runs are of the schematic.
+
+Cd and R_LG were changed again after the core was drawn, to 0.49 pF and 39.8 ohm (note on the drawn core).
