@@ -66,12 +66,11 @@ mismatch: venv gds
 crossings: venv gds
 	signoff sim sweeps/crossings.toml sp noise tran startup --corner ff_hot_low,ff_hot_rhigh,ff_cold_rlow --samples 0 --out build/crossings
 
-# Terminal voltages are read by device name, which only the schematic keeps.
-strong: venv
-	signoff sim sweeps/strong.toml strong --corner tt,ss_cold,ff_cold --schematic -j 2 --out build/strong
+strong: venv gds
+	signoff sim sweeps/strong.toml strong --corner tt,ss_cold,ff_cold -j 3 --out build/strong
 
 twotone: venv gds
-	signoff sim sweeps/twotone.toml twotone --corner $(CORNERS) -j 2 --out build/twotone
+	signoff sim sweeps/twotone.toml twotone --corner $(CORNERS) -j 5 --out build/twotone
 
 tone: venv gds
 	signoff sim $(CONFIG) tone --corner tt --out build/tone

@@ -20,8 +20,12 @@ xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
 .control
 * RECORD
 * Every node voltage is kept, so the post finds each terminal of each core MOS from the netlist,
-* plus the channel and junction currents of the gain switch in the model's own frame (sdint).
-save all @n.xdut.xcore.xswitch.xmsw.nsg13_lv_pmos[ids] @n.xdut.xcore.xswitch.xmsw.nsg13_lv_pmos[ijd] @n.xdut.xcore.xswitch.xmsw.nsg13_lv_pmos[ijs] @n.xdut.xcore.xswitch.xmsw.nsg13_lv_pmos[sdint]
+* plus the channel and junction currents of every finger of the gain switch in the model's own frame.
+* Magic renumbers the devices at each extraction, so the fingers are looked up in the deck as run,
+* and the script that names them is read before the save list is set (a save inside it is lost).
+shell PYTHONPATH=$ROOT python3 -m measure.strong --netlist run.sp --probes switch.ngs
+source switch.ngs
+save all $switch_ids $switch_ijd $switch_ijs $switch_sdint
 
 * Levels are available power in dBm, 1 dB apart around each mode's compression and rating.
 * Each run starts from the operating point and stores only its last four periods, from 20 ns.

@@ -68,7 +68,7 @@ The first cut was reviewed by simulation of the schematic (the five corners, the
    * - A strong tone in high gain swings D from near ground to above 2 V (-10 dBm at tt), so M2 and M3 pass the card's 1.6 V limits and the drain junction of M2 forward-biases at 0 dBm.
      - high
      - The amplifier is rated. The strong-input bench finds, per mode and corner, the largest input at which every MOS of the core keeps its six terminal voltages within 1.6 V and no junction passes 0.4 V forward. The target of each mode is its own input 1 dB compression.
-     - `make strong` at tt, ss_cold and ff_cold (note on strong input). Ratings meet their targets at tt (-19 dBm in high gain, -8 dBm in low gain) and ss_cold, and miss at ff_cold, where D reaches 1.6 V against the substrate first (-22 dBm against -18.3 dBm in high gain, -10 dBm against -8.7 dBm in low gain). The miss stands in the pending list as strong-rating-ff_cold.
+     - `make strong` at tt, ss_cold and ff_cold (note on strong input). Ratings meet their targets at tt (-19 dBm in high gain, -8 dBm in low gain) and ss_cold, and miss at ff_cold, where D reaches 1.6 V against the substrate first (-22 dBm against -18.3 dBm in high gain, -10 dBm against -8.7 dBm in low gain, on the schematic). The extracted core reads -21 and -10 dBm there. The miss stands in the pending list as strong-rating-ff_cold.
    * - In high gain the off gain switch follows D through R_LG above its well. At -10 dBm its branch peaks 0.69 V over VDD and its channel carries 0.9 mA mean.
      - high
      - The switch is held to the high-gain rating rather than to any input. Up to the rating it must neither conduct nor forward-bias a junction.

@@ -13,6 +13,7 @@ from measure.spectrum import fundamental
 LIMIT_V = 1.6  # VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX and VSB_MAX of the sg13_lv cards
 FORWARD_V = 0.4  # a junction counts as forward-biased beyond this
 POLARITY = {"sg13_lv_nmos": +1, "sg13_lv_pmos": -1}
+MODEL = {polarity: cell for cell, polarity in POLARITY.items()}
 CORE = "lna_core"
 GROUND = "0"
 MODES = ("hg", "lg")
@@ -25,6 +26,8 @@ TERMINALS = {
     "vsb": ("s", "b"),
 }
 SWITCH_VECTORS = ("ids", "ijd", "ijs", "sdint")
+SWITCH_GATE = "xswitch_switch_gate"  # core nets, with the schematic's dots as Magic's underscores
+SWITCH_BRANCH = "xswitch_branch"
 
 
 @dataclass(frozen=True)
@@ -42,6 +45,12 @@ class Core:
 
     def name(self, device):
         return device.path.removeprefix(self.path + ".")
+
+    def net(self, node):
+        """A node as named inside the core, the same for the schematic and the flat extracted netlist."""
+        if node == GROUND:
+            return node
+        return node.removeprefix(self.path + ".").replace(".", "_")
 
 
 # NETLIST
@@ -252,42 +261,102 @@ def worst(entries):
     return max(entries, key=lambda entry: entry[2])
 
 
-def switch_path(table):
-    """The one device whose channel and junction currents the record holds."""
-    paths = set()
-    for name in table:
+def switch_fingers(core):
+    """Every pMOS of the core gated by the switch gate with its channel on the branch, one per finger once extracted."""
+    fingers = tuple(
+        device
+        for device in core.devices
+        if device.polarity < 0
+        and core.net(device.nodes["g"]) == SWITCH_GATE
+        and SWITCH_BRANCH in (core.net(device.nodes["d"]), core.net(device.nodes["s"]))
+    )
+    if not fingers:
+        raise MeasureError(f"no pMOS of {CORE} is gated by {SWITCH_GATE} with its channel on {SWITCH_BRANCH}")
+    return fingers
+
+
+def probe_script(fingers):
+    """An ngspice script that lists the own-frame vectors of the fingers, one variable a quantity."""
+    lines = ["*ng_script"]
+    for item in SWITCH_VECTORS:
+        names = " ".join(f"@n.{device.path}.n{MODEL[device.polarity]}[{item}]" for device in fingers)
+        lines.append(f"set switch_{item} = ( {names} )")
+    return "\n".join(lines) + "\n"
+
+
+def switch_vectors(table):
+    """The own-frame vectors that the record holds, by device path."""
+    found = {}
+    for name, values in table.items():
         match = re.fullmatch(r"@n\.(.+)\.[^.\[]+\[(\w+)\]", name)
         if match and match.group(2) in SWITCH_VECTORS:
-            paths.add(match.group(1))
-    if len(paths) != 1:
-        raise MeasureError(f"the record holds device currents of {len(paths)} devices, need the switch alone")
-    path = paths.pop()
-    vectors = {}
-    for item in SWITCH_VECTORS:
-        found = [name for name in table if re.fullmatch(rf"@n\.{re.escape(path)}\.[^.\[]+\[{item}\]", name)]
-        if len(found) != 1:
-            raise MeasureError(f"the record lacks [{item}] of {path}")
-        vectors[item] = table[found[0]]
-    return path, vectors
+            vectors = found.setdefault(match.group(1), {})
+            if match.group(2) in vectors:
+                raise MeasureError(f"the record holds [{match.group(2)}] of {match.group(1)} twice")
+            vectors[match.group(2)] = values
+    if not found:
+        raise MeasureError("the record holds no device currents of the gain switch")
+    for path, vectors in found.items():
+        for item in SWITCH_VECTORS:
+            if item not in vectors:
+                raise MeasureError(f"the record lacks [{item}] of {path}")
+    return found
+
+
+def switch_frame(core, paths):
+    """The fingers in the record and the switch's drain node, the channel side not tied to the body."""
+    devices = {device.path: device for device in core.devices}
+    fingers = []
+    for path in sorted(paths):
+        if path not in devices:
+            raise MeasureError(f"{path} is no MOS of {CORE}")
+        fingers.append(devices[path])
+    first = fingers[0]
+    channel = {first.nodes["d"], first.nodes["s"]}
+    for finger in fingers[1:]:
+        same = (finger.polarity, finger.nodes["g"], finger.nodes["b"]) == (first.polarity, first.nodes["g"], first.nodes["b"])
+        if not same or {finger.nodes["d"], finger.nodes["s"]} != channel:
+            raise MeasureError(f"{core.name(finger)} is not in parallel with {core.name(first)}")
+    free = channel - {first.nodes["b"]}
+    if len(free) != 1:
+        raise MeasureError(f"{core.name(first)} has no channel side tied to its body, so its frame is unknown")
+    return fingers, free.pop()
 
 
 def switch_figures(table, core, frequency):
-    """Channel current from drain to source, junction currents into the body (forward positive), drain node against the rails."""
-    path, vectors = switch_path(table)
-    device = next((device for device in core.devices if device.path == path), None)
-    if device is None:
-        raise MeasureError(f"{path} is no MOS of {CORE}")
+    """Channel current from drain to source, junction currents into the body (forward positive), drain node against the rails.
+
+    The fingers of an extracted switch are summed, each turned to the switch's frame."""
+    recorded = switch_vectors(table)
+    fingers, drain_node = switch_frame(core, recorded)
     time = table["time"]
 
-    # The model swaps drain and source internally when the drain passes the source.
-    swapped = vectors["sdint"] < 0
-    channel = device.polarity * vectors["sdint"] * vectors["ids"]
-    drain = np.where(swapped, vectors["ijs"], vectors["ijd"])
-    source = np.where(swapped, vectors["ijd"], vectors["ijs"])
+    channel = np.zeros_like(time)
+    drain = np.zeros_like(time)
+    source = np.zeros_like(time)
+    for finger in fingers:
+        vectors = recorded[finger.path]
 
-    node = voltage(table, device.nodes["d"])
+        # The model swaps drain and source internally when the drain passes the source.
+        swapped = vectors["sdint"] < 0
+        own_channel = finger.polarity * vectors["sdint"] * vectors["ids"]
+        own_drain = np.where(swapped, vectors["ijs"], vectors["ijd"])
+        own_source = np.where(swapped, vectors["ijd"], vectors["ijs"])
+
+        # Magic draws every other finger with drain and source exchanged.
+        if finger.nodes["d"] == drain_node:
+            channel += own_channel
+            drain += own_drain
+            source += own_source
+        else:
+            channel -= own_channel
+            drain += own_source
+            source += own_drain
+
+    node = voltage(table, drain_node)
     rail = voltage(table, core.ports["vdd"])
     return {
+        "fingers": len(fingers),
         "channel_peak_ua": 1e6 * float(np.max(np.abs(channel))),
         "channel_mean_ua": 1e6 * period_mean(time, channel, frequency),
         "drain_junction_peak_na": 1e9 * float(np.max(drain)),
@@ -394,12 +463,21 @@ def print_switch(levels):
 
 def main():
     parser = argparse.ArgumentParser(description="Terminal stress of every MOS in the core and the rating per gain mode.")
-    parser.add_argument("folder", help="folder with strong_hg_*.raw and strong_lg_*.raw")
+    parser.add_argument("folder", nargs="?", help="folder with strong_hg_*.raw and strong_lg_*.raw")
     parser.add_argument("--netlist", required=True, help="the deck as run, to find each MOS and its nodes")
-    parser.add_argument("--frequency", type=float, required=True, help="tone frequency, Hz")
+    parser.add_argument("--frequency", type=float, help="tone frequency, Hz")
+    parser.add_argument("--probes", help="write the ngspice script that names the switch's own-frame vectors here, and stop")
     arguments = parser.parse_args()
 
     core = find_core(arguments.netlist)
+    if arguments.probes:
+        fingers = switch_fingers(core)
+        Path(arguments.probes).write_text(probe_script(fingers))
+        print(f"{len(fingers)} fingers of the gain switch, from {core.name(fingers[0])}")
+        return
+    if arguments.folder is None or arguments.frequency is None:
+        parser.error("the folder and --frequency are needed unless --probes is given")
+
     results = {}
     for mode in MODES:
         paths = sorted(Path(arguments.folder).glob(f"strong_{mode}_*.raw"))
@@ -409,7 +487,7 @@ def main():
 
     print(f"Limits: {LIMIT_V} V on every terminal pair, {FORWARD_V} V forward on every junction, {len(core.devices)} MOS")
     print_stress([level for mode in MODES for level in results[mode]])
-    print("Gain switch in high gain")
+    print(f"Gain switch in high gain, {results['hg'][0].switch['fingers']} fingers summed")
     print_switch(results["hg"])
 
     figures = {}

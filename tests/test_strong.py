@@ -11,9 +11,13 @@ from measure.strong import Core, Device, Level
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "tests" / "cases" / "strong_core.sp"
+EXTRACTED = ROOT / "tests" / "cases" / "strong_extracted.sp"
+SCHEMATIC = ROOT / "tests" / "cases" / "strong_schematic.sp"
 FREQUENCY = 2e9
 PERIOD = 1 / FREQUENCY
 SWITCH = "@n.xdut.xcore.xswitch.nsg13_lv_pmos"
+FINGER = "@n.xdut.xcore.x2.nsg13_lv_pmos"  # drain on the branch
+REVERSED = "@n.xdut.xcore.x4.nsg13_lv_pmos"  # drain on VDD
 
 
 def record_time(periods=4, points=400):
@@ -40,12 +44,12 @@ def incident_for(dbm):
     return np.sqrt(10 ** (dbm / 10) * 1e-3 * 100)
 
 
-def level_record(path, dbm, high_gain, gain, dc=1.2, vdd=1.2):
+def level_vectors(dbm, high_gain, gain, dc=1.2, vdd=1.2):
     """D swings gain times the incident wave around dc, so VDB of xm1 reaches 1.6 V where gain * incident = 1.6 - dc."""
     time = record_time()
     phase = 2 * np.pi * FREQUENCY * time
     incident = incident_for(dbm)
-    vectors = {
+    return {
         "time": time,
         "v(emf)": 2 * incident * np.sin(phase),
         "v(in)": 0.5 + incident * np.sin(phase),
@@ -59,14 +63,38 @@ def level_record(path, dbm, high_gain, gain, dc=1.2, vdd=1.2):
         f"i({SWITCH}[ijs])": np.zeros_like(time),
         f"v({SWITCH}[sdint])": np.ones_like(time),
     }
+
+
+def level_record(path, dbm, high_gain, gain, dc=1.2, vdd=1.2):
+    return write_raw(path, level_vectors(dbm, high_gain, gain, dc, vdd))
+
+
+def extracted_record(path, dbm, high_gain, gain, vdd=1.2):
+    """The same drive on the flat core, whose two switch fingers face opposite ways and hold the branch at VDD."""
+    vectors = {name: values for name, values in level_vectors(dbm, high_gain, gain, vdd=vdd).items() if SWITCH not in name}
+    time = vectors["time"]
+    gate = vdd if high_gain else 0.0
+    vectors |= {
+        "v(xdut.xcore.xstage_mid)": vectors.pop("v(xdut.xcore.xstage.mid)"),
+        "v(xdut.xcore.xswitch_branch)": np.full_like(time, vdd),
+        "v(xdut.xcore.xswitch_switch_gate)": np.full_like(time, gate),
+        "v(xdut.xcore.xswitch_gain_lo)": np.full_like(time, vdd - gate),
+    }
+    for finger, sdint in ((FINGER, 1.0), (REVERSED, -1.0)):
+        vectors |= {
+            f"i({finger}[ids])": np.full_like(time, 1e-9),
+            f"i({finger}[ijd])": np.full_like(time, -1e-12),
+            f"i({finger}[ijs])": np.zeros_like(time),
+            f"v({finger}[sdint])": np.full_like(time, sdint),
+        }
     return write_raw(path, vectors)
 
 
-def ladder(folder, high_gain=10.0, low_gain=10 ** 0.5):
+def ladder(folder, high_gain=10.0, low_gain=10 ** 0.5, record=level_record):
     for dbm in range(-28, -13):
-        level_record(folder / f"strong_hg_{dbm}.raw", dbm, True, high_gain)
+        record(folder / f"strong_hg_{dbm}.raw", dbm, True, high_gain)
     for dbm in range(-18, -3):
-        level_record(folder / f"strong_lg_{dbm}.raw", dbm, False, low_gain)
+        record(folder / f"strong_lg_{dbm}.raw", dbm, False, low_gain)
     return folder
 
 
@@ -93,6 +121,15 @@ def test_core_devices_and_their_nodes():
     assert devices["xstage.xm1"].polarity == 1
     assert devices["xswitch"].nodes == {"d": "d", "g": "gain_hi", "s": "vdd", "b": "vdd"}
     assert devices["xswitch"].polarity == -1
+
+
+def test_flat_extracted_core():
+    core = strong.find_core(EXTRACTED)
+    assert core.path == "xdut.xcore"
+    devices = {core.name(device): device for device in core.devices}
+    assert sorted(devices) == ["x0", "x1", "x2", "x3", "x4"]
+    assert devices["x4"].nodes == {"d": "vdd", "g": "xdut.xcore.xswitch_switch_gate", "s": "xdut.xcore.xswitch_branch", "b": "vdd"}
+    assert devices["x3"].nodes == {"d": "d", "g": "in", "s": "xdut.xcore.xstage_mid", "b": "0"}
 
 
 def test_netlist_without_core_fails(tmp_path):
@@ -232,6 +269,73 @@ def test_switch_without_sdint_fails():
         strong.switch_figures(table, strong.find_core(NETLIST), FREQUENCY)
 
 
+def test_reversed_finger_adds_to_the_switch():
+    # X4 sees the same branch swing from its other side, so its own frame is swapped exactly when X2's is not.
+    table = {name.replace(SWITCH, FINGER): values for name, values in switch_table().items()}
+    table |= {name.replace(FINGER, REVERSED): values for name, values in table.items() if FINGER in name}
+    table[f"{REVERSED}[sdint]"] = -table[f"{FINGER}[sdint]"]
+    table["xdut.xcore.xswitch_branch"] = table.pop("d")
+
+    figures = strong.switch_figures(table, strong.find_core(EXTRACTED), FREQUENCY)
+    assert figures["fingers"] == 2
+    assert figures["channel_peak_ua"] == pytest.approx(2000.0, rel=1e-6)
+    assert figures["channel_mean_ua"] == pytest.approx(2000 / np.pi, rel=1e-3)
+    assert figures["drain_junction_peak_na"] == pytest.approx(4000.0, rel=1e-6)
+    assert figures["drain_junction_mean_na"] == pytest.approx(4000 / np.pi - 1.0, rel=1e-3)
+    assert figures["source_junction_mean_na"] == pytest.approx(-1.0, rel=0.01)
+    assert figures["branch_over_vdd_v"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_devices_not_in_parallel_fail():
+    table = {name.replace(SWITCH, FINGER): values for name, values in switch_table().items()}
+    table |= {name.replace(FINGER, "@n.xdut.xcore.x1.nsg13_lv_pmos"): values for name, values in table.items() if FINGER in name}
+    with pytest.raises(MeasureError, match="x2 is not in parallel with x1"):
+        strong.switch_figures(table, strong.find_core(EXTRACTED), FREQUENCY)
+
+
+@pytest.mark.parametrize(
+    "netlist, fingers",
+    [(SCHEMATIC, ["xswitch.xmsw"]), (EXTRACTED, ["x2", "x4"])],
+    ids=["schematic", "extracted"],
+)
+def test_switch_fingers_in_both_forms(netlist, fingers):
+    core = strong.find_core(netlist)
+    assert [core.name(device) for device in strong.switch_fingers(core)] == fingers
+
+
+def test_core_without_switch_fails():
+    with pytest.raises(MeasureError, match="no pMOS of lna_core is gated by xswitch_switch_gate"):
+        strong.switch_fingers(strong.find_core(NETLIST))
+
+
+def test_probe_script_names_every_finger(tmp_path):
+    script = tmp_path / "switch.ngs"
+    completed = subprocess.run(
+        [sys.executable, "-m", "measure.strong", "--netlist", str(EXTRACTED), "--probes", str(script)],
+        cwd=ROOT, capture_output=True, text=True, timeout=60,
+    )
+    assert completed.returncode == 0, completed.stderr
+    lines = script.read_text().splitlines()
+    assert lines[0] == "*ng_script"
+    assert lines[1] == "set switch_ids = ( @n.xdut.xcore.x2.nsg13_lv_pmos[ids] @n.xdut.xcore.x4.nsg13_lv_pmos[ids] )"
+    assert [line.split()[1] for line in lines[1:]] == ["switch_ids", "switch_ijd", "switch_ijs", "switch_sdint"]
+
+
+def test_schematic_probe_is_the_whole_device():
+    script = strong.probe_script(strong.switch_fingers(strong.find_core(SCHEMATIC)))
+    assert "set switch_sdint = ( @n.xdut.xswitch.xmsw.nsg13_lv_pmos[sdint] )" in script.splitlines()
+
+
+def test_probes_without_switch_fail(tmp_path):
+    completed = subprocess.run(
+        [sys.executable, "-m", "measure.strong", "--netlist", str(NETLIST), "--probes", str(tmp_path / "switch.ngs")],
+        cwd=ROOT, capture_output=True, text=True, timeout=60,
+    )
+    assert completed.returncode == 1
+    assert "no pMOS of lna_core" in completed.stderr
+    assert not (tmp_path / "switch.ngs").exists()
+
+
 # RATING
 
 def ladder_levels(volts, forward=None, start=-22.0):
@@ -286,6 +390,28 @@ def test_printed_ratings(tmp_path):
     assert printed["stress_hg_v"] == pytest.approx(1.2 + 10 * incident_for(-18), abs=1e-3)
     assert printed["switch_channel_peak_ua"] == pytest.approx(1e-3, rel=1e-6)
     assert printed["switch_branch_over_vdd_v"] == pytest.approx(10 * incident_for(-18), abs=1e-3)
+
+
+def test_printed_ratings_on_the_extracted_core(tmp_path):
+    completed = run_cli(ladder(tmp_path, record=extracted_record), netlist=EXTRACTED)
+    assert completed.returncode == 0, completed.stderr
+    printed = figures(completed.stdout)
+    assert printed["rating_hg_dbm"] == pytest.approx(-18.0, abs=0.01)
+    assert printed["edge_hg_dbm"] == pytest.approx(-17.96, abs=0.02)
+    assert printed["rating_lg_dbm"] == pytest.approx(-8.0, abs=0.01)
+    assert printed["switch_fingers"] == 2
+    assert printed["switch_channel_peak_ua"] == pytest.approx(2e-3, rel=1e-6)
+    assert printed["switch_branch_over_vdd_v"] == pytest.approx(0.0, abs=1e-9)
+    assert "5 MOS" in completed.stdout
+
+
+def test_folder_is_needed_without_probes():
+    completed = subprocess.run(
+        [sys.executable, "-m", "measure.strong", "--netlist", str(EXTRACTED), "--frequency", str(FREQUENCY)],
+        cwd=ROOT, capture_output=True, text=True, timeout=60,
+    )
+    assert completed.returncode != 0
+    assert "unless --probes is given" in completed.stderr
 
 
 def test_missing_mode_fails(tmp_path):

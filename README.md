@@ -42,7 +42,7 @@ The drawn core (lna_core) adds the pins G, S and D for Lg, Ls and Ld, which stay
 | Gain-mode driver | under 1 uA static | under 1 uA |
 | Total | 10.8 mA | 12.33 mA |
 
-The bias exceeds the plan by 0.4 mA because its replica grew to four fingers at 200 uA, fed from a one-to-four mirror of the reference, and the buffer's diode grew to eight fingers at 200 uA. Both cut the spread under mismatch (note on the bias replica). The figures are from `make op` on 2026-12-24 (schematic).
+The bias exceeds the plan by 0.4 mA because its replica grew to four fingers at 200 uA, fed from a one-to-four mirror of the reference, and the buffer's diode grew to eight fingers at 200 uA. Both cut the spread under mismatch (note on the bias replica). The figures are from `make op` on 2026-12-24 (schematic). The extracted core draws the same 12.32 mA at tt (`make corners`).
 
 ## Corners
 
@@ -58,64 +58,65 @@ Every bench takes its models, supply and temperature from signoff, which writes 
 
 ## Results
 
-Every figure below comes from the schematic, with junction areas on every MOS and estimated wire loads (50 fF on G, S, D and RF_OUT). None comes from an extracted layout yet, because the core is not drawn. The corner figures are from `make corners`, the mismatch figures from its 10 fixed-seed samples of the sp bench at tt and from `make mismatch`, all run on 2026-12-24.
+Every locked row is judged on the extracted core: signoff/lna.toml names the GDS built from layout/lna_core.py as the layout of lna_core, and signoff extracts it (capacitance only) before each run. The extracted figures below are from `make corners` and `make mismatch`, the schematic figures beside them from `make corners-schematic`, all run on 2026-12-24 with Cd of 0.49 pF and R_LG of 39.8 ohm. The schematic now carries no wire loads, so its tank centres higher than the drawn one and its step at ss_hot_rhigh falls to 7.93 dB. It is shown only to give the size of the layout's effect. The mismatch samples of the sp bench are the 10 fixed-seed samples that `make corners` runs at each corner.
 
-| Figure | Specification | tt | Worst of five corners |
-|---|---|---|---|
-| S21 in high gain, least over the band | 12 dB or more | 16.6 dB (17.2 dB at 2 GHz) | 15.3 dB (ss_cold) |
-| S21 in high gain, 10 mismatch samples at tt | 12 dB or more | 16.3 to 16.7 dB | |
-| S21 in low gain at 2 GHz | | 6.7 dB | |
-| Gain step, least over the band | 8 dB or more | 9.5 dB | 8.6 dB (ss_hot_rhigh) |
-| Gain step, greatest over the band | 12 dB or less | 10.4 dB | 11.4 dB (ss_cold) |
-| S11 in high gain, greatest over the band | -8 dB or less | -14.9 dB | -14.1 dB (ff_cold) |
-| S11 in low gain, greatest over the band | -8 dB or less | -13.6 dB | -12.9 dB (ss_hot) |
-| S22 at 2 GHz, high gain | | -4.0 dB | -3.3 dB (ff_cold) |
-| S22 at 2 GHz, low gain | | -3.6 dB | -3.1 dB (ff_cold) |
-| Rollett K in high gain, least from 0.1 to 10 GHz | above 1 | 9.4 | 8.4 (ss_hot_rhigh) |
-| Rollett K in low gain, least from 0.1 to 10 GHz | above 1 | 88 | 63 (ss_hot_rhigh) |
-| Noise figure in high gain, greatest over the band | 3.5 dB or less | 1.53 dB | 1.82 dB (ss_hot) |
-| Noise figure in low gain, at 2 GHz | | 2.41 dB | 2.81 dB (ss_hot) |
-| Noise figure in low gain, greatest over the band | | 2.52 dB | 2.93 dB (ss_hot) |
-| Supply current, idle, with the reference | 14 mA or less at tt | 12.3 mA | |
-| Supply current, 10 mismatch samples at tt | 14 mA or less | 11.7 to 12.8 mA | |
-| Core current (M1 and M2) | | 6.18 mA | 5.66 to 6.31 mA |
-| Core current after a slow supply ramp or a late reference | 5 mA or more | 6.18 mA | 5.66 mA (ss_cold) |
-| Tone gain in high gain, from power-up | 12 dB or more | 17.1 dB | 15.8 dB (ss_cold) |
-| Tone gain in low gain, from power-up | | 6.7 dB | |
-| Settling of the mode change | | 1.25 ns | 1.5 ns |
+| Figure | Specification | tt, extracted | tt, schematic | Worst of five corners, extracted | Worst, schematic |
+|---|---|---|---|---|---|
+| S21 in high gain, least over the band | 12 dB or more | 15.6 dB | 15.6 dB | 14.5 dB (ss_cold) | 14.6 dB (ss_cold) |
+| S21 in high gain at 2 GHz | | 16.2 dB | 16.9 dB | 15.0 dB (ss_cold) | 15.6 dB (ss_cold) |
+| S21 in high gain, 10 mismatch samples at tt | 12 dB or more | 15.4 to 15.7 dB | | | |
+| S21 in low gain at 2 GHz | | 5.8 dB | 6.4 dB | | |
+| Gain step, least over the band | 8 dB or more | 9.7 dB | 9.0 dB | 8.7 dB (ss_hot_rhigh) | 7.9 dB (ss_hot_rhigh) |
+| Gain step, greatest over the band | 12 dB or less | 10.4 dB | 10.9 dB | 11.4 dB (ss_cold) | 11.8 dB (ss_cold) |
+| S11 in high gain, greatest over the band | -8 dB or less | -11.5 dB | -13.4 dB | -11.2 dB (ff_cold) | -12.3 dB (ss_hot_rhigh) |
+| S11 in low gain, greatest over the band | -8 dB or less | -16.6 dB | -12.2 dB | -16.1 dB (ss_cold) | -11.4 dB (ss_hot) |
+| S22 at 2 GHz, high gain | | -4.0 dB | -3.4 dB | -3.4 dB (ff_cold) | -2.9 dB (ff_cold) |
+| S22 at 2 GHz, low gain | | -3.6 dB | -3.6 dB | -3.1 dB (ff_cold) | -3.1 dB (ff_cold) |
+| Rollett K in high gain, least from 0.1 to 10 GHz | above 1 | 8.5 | 8.3 | 7.5 (ss_hot_rhigh) | 7.4 (ss_hot_rhigh) |
+| Rollett K in low gain, least from 0.1 to 10 GHz | above 1 | 78 | 86 | 55 (ss_hot_rhigh) | 61 (ss_hot_rhigh) |
+| Noise figure in high gain, greatest over the band | 3.5 dB or less | 1.66 dB | 1.50 dB | 1.98 dB (ss_hot) | 1.78 dB (ss_hot) |
+| Noise figure in low gain, at 2 GHz | | 2.64 dB | 2.46 dB | 3.09 dB (ss_hot) | 2.87 dB (ss_hot) |
+| Noise figure in low gain, greatest over the band | | 2.78 dB | 2.55 dB | 3.25 dB (ss_hot) | 2.96 dB (ss_hot) |
+| Supply current, idle, with the reference | 14 mA or less at tt | 12.3 mA | 12.3 mA | | |
+| Supply current, 10 mismatch samples at tt | 14 mA or less | 11.8 to 12.5 mA | | | |
+| Core current (M1 and M2) | | 6.18 mA | 6.18 mA | 5.66 to 6.30 mA | 5.66 to 6.31 mA |
+| Core current after a slow supply ramp or a late reference | 5 mA or more | 6.18 mA | 6.18 mA | 5.66 mA (ss_cold) | 5.66 mA (ss_cold) |
+| Tone gain in high gain, from power-up | 12 dB or more | 16.2 dB | 16.9 dB | 14.9 dB (ss_cold) | 15.6 dB (ss_cold) |
+| Tone gain in low gain, from power-up | | 5.8 dB | 6.3 dB | | |
+| Settling of the mode change | | 1.25 ns | 1.25 ns | 1.5 ns | 1.5 ns |
 
-The three crossings of `make crossings` meet every row too, with the gain step 0.08 dB above its floor at ff_hot_rhigh (note on crossings).
+The extracted core loses 0.7 dB of S21 at 2 GHz and 0.16 dB of noise figure against the schematic, mostly through about 0.2 pF more on D and 0.1 pF on the M1 gate (note on the drawn core). Under mismatch the core current spreads with a sigma of 0.17 mA on the extracted core against 0.26 mA on the schematic, because each extracted finger draws its own mismatch. The three crossings of `make crossings` meet every row on the extracted core too, with the gain step 0.33 dB above its floor at the hot fast crossings (note on crossings).
 
-Against the plan's targets at tt, in the same runs, S21 at 2 GHz is 0.3 dB short of 17.5 dB, S11 in low gain is 1.4 dB short of -15 dB, the buffer takes 5.4 mA against 4.5 mA (see the note Buffer gain and current) and the bias 0.7 mA against 0.3 mA (current budget above). The step, K and the noise figure meet their targets.
+Against the plan's targets at tt, S21 at 2 GHz on the extracted core is 1.3 dB short of 17.5 dB, S11 in high gain is 3.5 dB short of -15 dB, the buffer takes 5.4 mA against 4.5 mA (see the note Buffer gain and current) and the bias 0.7 mA against 0.3 mA (current budget above). The step, K and the noise figure meet their targets.
 
 ### Linearity
 
-IIP3 rows are figures of the real-number model, which is not built yet, so they have no figure. The transistor figures below are from the schematic. The two-tone figures are from `make twotone`, the single-tone estimates from `make tone` and the compression points from `make compression`, all on 2026-12-24. Two-tone intercepts are the worse of the two IM3 sides.
+IIP3 rows are figures of the real-number model, which is not built yet, so they have no figure. The two-tone figures below are transistor runs of the two-tone bench at the five corners on 2026-12-24, on the extracted core with the schematic beside it (note on two tones). The single-tone estimates from `make tone` and the compression points from `make compression` are from the schematic before the retune of Cd and R_LG. Two-tone intercepts are the worse of the two IM3 sides.
 
-| Figure | Mode | tt | Worst of five corners |
-|---|---|---|---|
-| IIP3 from two tones at -35 dBm a tone | high gain | -6.8 dBm | -9.7 dBm (ss_hot_rhigh) |
-| IIP3 from two tones at -30 dBm a tone | high gain | -7.8 dBm | -11.2 dBm (ss_hot_rhigh) |
-| IIP3 from two tones at -25 dBm a tone | low gain | +2.5 dBm | -0.9 dBm (ss_hot_rhigh) |
-| IIP3 from two tones at -20 dBm a tone | low gain | +1.5 dBm | -2.55 dBm (ss_hot_rhigh) |
-| IIP3 estimate from single tones | high gain | -7.3 dBm | |
-| IIP3 estimate from single tones | low gain | +2.0 dBm | |
-| Input 1 dB compression | high gain | -19.4 dBm | |
-| Input 1 dB compression | low gain | -9.8 dBm | |
+| Figure | Mode | tt, extracted | tt, schematic | Worst of five, extracted | Worst, schematic |
+|---|---|---|---|---|---|
+| IIP3 from two tones at -35 dBm a tone | high gain | -7.1 dBm | -6.8 dBm | -9.7 dBm (ss_hot_rhigh) | -9.7 dBm (ss_hot_rhigh) |
+| IIP3 from two tones at -30 dBm a tone | high gain | -7.8 dBm | -7.8 dBm | -10.9 dBm (ss_hot_rhigh) | -11.2 dBm (ss_hot_rhigh) |
+| IIP3 from two tones at -25 dBm a tone | low gain | +2.5 dBm | +2.5 dBm | -0.8 dBm (ss_hot_rhigh) | -0.9 dBm (ss_hot_rhigh) |
+| IIP3 from two tones at -20 dBm a tone | low gain | +1.6 dBm | +1.5 dBm | -2.1 dBm (ss_hot_rhigh) | -2.5 dBm (ss_hot_rhigh) |
+| IIP3 estimate from single tones | high gain | | -7.3 dBm | | |
+| IIP3 estimate from single tones | low gain | | +2.0 dBm | | |
+| Input 1 dB compression | high gain | | -19.4 dBm | | |
+| Input 1 dB compression | low gain | | -9.8 dBm | | |
 
-IM3 rises 3.1 to 3.6 dB per dB of drive, so the intercept falls as the drive rises, and the model's cubic must be fitted at -35 dBm a tone or lower in high gain (note on two tones). Both modes compress in the buffer. The single-tone estimates rest on cubic coefficients that differ by 16 % and 18 % between level pairs, above the bench's own 10 % limit (pending row tone-spread).
+IM3 rises 3.0 to 3.5 dB per dB of drive on the extracted core, so the intercept falls as the drive rises, and the model's cubic must be fitted at -35 dBm a tone or lower in high gain (note on two tones). Both modes compress in the buffer. The single-tone estimates rest on cubic coefficients that differ by 16 % and 18 % between level pairs, above the bench's own 10 % limit (pending row tone-spread).
 
 ### Strong-input ratings
 
-The rating is the largest input at which every MOS of the core keeps all six of its terminal voltages within the card's 1.6 V and no junction passes 0.4 V forward. From `make strong` on 2026-12-24 (schematic), in 1 dB steps. The target of each mode is its input 1 dB compression at the same corner.
+The rating is the largest input at which every MOS of the core keeps all six of its terminal voltages within the card's 1.6 V and no junction passes 0.4 V forward. From the strong bench of `make strong` at its three corners on 2026-12-24, in 1 dB steps, on the extracted core with the schematic beside it (note on strong input). The target of each mode is its input 1 dB compression at the same corner, from the schematic.
 
-| Corner | High gain | Target | Low gain | Target |
-|---|---|---|---|---|
-| tt | -19 dBm | -19.4 dBm | -8 dBm | -9.8 dBm |
-| ss_cold | -18 dBm | -20.5 dBm | -4 dBm | -10.3 dBm |
-| ff_cold | -22 dBm | -18.3 dBm | -10 dBm | -8.7 dBm |
+| Corner | High gain, extracted | Schematic | Target | Low gain, extracted | Schematic | Target |
+|---|---|---|---|---|---|---|
+| tt | -18 dBm | -19 dBm | -19.4 dBm | -7 dBm | -8 dBm | -9.8 dBm |
+| ss_cold | -17 dBm | -18 dBm | -20.5 dBm | -4 dBm | -4 dBm | -10.3 dBm |
+| ff_cold | -21 dBm | -22 dBm | -18.3 dBm | -10 dBm | -10 dBm | -8.7 dBm |
 
-Both ratings miss their targets at ff_cold, where D rests at 1.294 V and reaches 1.6 V against the substrate first (pending row strong-rating-ff_cold, note on strong input). The operating limits are therefore -22 dBm in high gain and -10 dBm in low gain, and the receiver must select low gain before the high-gain rating is passed.
+Both ratings miss their targets at ff_cold, where D rests high and reaches 1.6 V against the substrate first (pending row strong-rating-ff_cold, note on strong input). The operating limits are therefore -21 dBm in high gain and -10 dBm in low gain, and the receiver must select low gain before the high-gain rating is passed.
 
 ### Operating point of M1
 
@@ -136,21 +137,53 @@ With the Miller part of Cgd, Cin = Cgs + (1 + gm1/gm2) Cgd is 1.09 pF and Gm nea
 
 ### Noise contributors
 
-From `make noise-sources` at tt on 2026-12-24 (schematic), whose run log lists the output noise density of every device at 2 GHz. The shares below are of the output noise power, where the noise figure is 1.48 dB.
+From `make noise-sources` at tt on 2026-12-24 (schematic), whose run log lists the output noise density of every device at 2 GHz. The shares below are of the output noise power, where the noise figure is 1.46 dB. The run is of the schematic with Cd of 0.49 pF and R_LG of 39.8 ohm, and the extracted core reads 0.12 dB more at 2 GHz.
 
 | Source | Share |
 |---|---|
-| 50 ohm source at 290 K | 71.2 % |
-| Loss of Lg | 12.4 % |
-| M1 | 5.1 % |
+| 50 ohm source at 290 K | 71.5 % |
+| Loss of Lg | 12.5 % |
+| M1 | 4.9 % |
 | M2 | 3.8 % |
 | Rd | 2.2 % |
 | Loss of Ld | 1.3 % |
 | Loss of Ls | 1.0 % |
 | G1 feed (rhigh) | 0.8 % |
-| M4 | 0.7 % |
-| M3 | 0.7 % |
+| M4 | 0.6 % |
+| M3 | 0.6 % |
 | Mode driver, second inverter | 0.4 % |
+
+## Drawn core
+
+![lna_core](layout/lna_core.png)
+
+The core is drawn by one KLayout script, layout/lna_core.py, from the kit's SG13_dev PCells, in one cell of 338 by 186 um (62,868 um2). The script reads every size by instance name from the block files in ip/, so the drawing always follows the schematic. `make gds` builds build/gds/lna_core.gds in about 3 s, and the GDS is never committed. The picture above is made from it by layout/lna_core_png.py (`make layout-png`).
+
+- M1, M2 and M3 stand in one column, with the four-finger replica beside M1 and M2 in the same orientation. Cb is to the left, Cg2 beside M2 and the buffer capacitors to the right.
+- The pMOS mirror runs along the top under the VDD rail. Each 96-finger device is four PCells of 24 fingers, side by side with its partners.
+- A substrate tie ring surrounds the cell and tie strips run inside it. The own rule script reads every N+ point within 12.7 um of a tie. There is one ground.
+- Every port is labelled on metal at the cell edge. G, S and D meet the lumped Lg, Ls and Ld outside the cell.
+
+Extraction is capacitance only. Magic's netlist keeps each finger as its own transistor, about 1,000 devices, and adds 2.6 pF of wiring in all. The signal nets carry the following (`signoff extract signoff/lna_core.toml lna_core`, 2026-12-24).
+
+| Net | Wiring capacitance | Of which to ground |
+|---|---|---|
+| G | 18 fF | 11 fF |
+| G1 (M1 gate) | 108 fF | 78 fF, the bottom plate of Cb |
+| D | 166 fF | 37 fF, with 80 fF to the source of M2 inside its fingers |
+| S | 113 fF | 22 fF |
+| RF_OUT | 34 fF | 17 fF |
+
+`signoff run signoff/lna_core.toml` holds the drawn core alone: DRC of the kit's deck with no error, an LVS match (31 devices and 8 ports after parallel fingers merge), and S21 in high gain of at least 12 dB over the band at tt, ss_cold and ff_cold (15.6, 14.5 and 15.9 dB). `make rules` runs the own script, measure/rules.py, which measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. On 2026-12-24 it read 12.7 um at most for LU.b and no spacing violation.
+
+### Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the project, after which it rebuilds the GDS. Each must turn a passing check into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| r_lg_decimal | R_LG drawn 2.15 um long for 21.5 um, in the schematic and so in the layout | row step_max on the sp bench: a patched copy read a step of 20.1 to 21.4 dB at tt, ss_hot_rhigh and ss_cold |
+| tie_strip_short | the tie strip under the core column drawn 7.55 um long for 75.5 um | the own rule script: N+ of M3 lies 23.2 um from a tie. The kit's DRC and LVS pass this layout |
 
 ## Use
 
@@ -159,15 +192,32 @@ The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Python 3 with 
 | Command | What it does |
 |---|---|
 | `make tt` | the sp, noise, tran and tone benches at the typical corner, with their figures printed |
-| `make test` | the measurement tests, then `signoff run signoff/lna.toml`, then the pending list |
-| `make corners` | the sp, noise, tran and startup benches at the five corners |
+| `make test` | the measurement tests, the GDS, the own rule script, then `signoff run` on signoff/lna.toml and signoff/lna_core.toml, then the pending list |
+| `make gds`, `make layout-png`, `make rules` | the drawn core's GDS, its picture, and the own rule script on it |
+| `make corners` | the sp, noise, tran and startup benches at the five corners, on the extracted core |
+| `make corners-schematic` | the same on the schematic |
 | `make mismatch` | the tran bench with ten fixed-seed mismatch samples at tt |
 | `make crossings` | the sp, noise, tran and startup benches at the three crossings, from sweeps/crossings.toml |
 | `make strong` | the strong-input ratings at tt, ss_cold and ff_cold, from sweeps/strong.toml |
 | `make twotone` | the transistor two-tone intercept at the five corners, from sweeps/twotone.toml |
 | `make tone`, `make compression`, `make op`, `make noise-sources` | the sweeps and probes quoted above |
 
-`make tt` ends with an error today, because the tone bench fails its own spread check. `.ci/run` installs what CI needs (make from the system's packages, scikit-rf, numpy, matplotlib and pytest in a virtual environment in the clone) and runs `make test`. On a fresh clone with an empty HOME it took 2 min 14 s on 8 cores on 2026-12-24, of which the spec rows took 73 s, all on the schematic.
+`make tt` ends with an error today, because the tone bench fails its own spread check. `.ci/run` installs what CI needs (make from the system's packages, scikit-rf, numpy, matplotlib, pytest and the klayout module in a virtual environment in the clone) and runs `make test`.
+
+### Run time
+
+Each bench's time at tt on one thread, measured by `signoff sim signoff/lna.toml BENCH --corner tt --samples 0 -j 1` on 2026-12-24 on this 8-core machine with other runs sharing it:
+
+| Bench | Extracted core | Schematic |
+|---|---|---|
+| sp, both modes | 11 s | 1.1 s |
+| noise, both modes | 10 s | 0.9 s |
+| tran | 118 s | 3.3 s |
+| startup | 32 s | 1.2 s |
+
+The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 60 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. A single record on an 8 ps step throughout took 63 s on the schematic, and about 30 minutes a corner would be expected on the extracted core.
+
+On a fresh clone with an empty HOME, `.ci/run` took 5 min 37 s on 8 cores on 2026-12-24, with two other ngspice runs sharing the machine. The spec rows of signoff/lna.toml took 236 s of it, the R_LG fault 18 s, the drawn core's configuration about 45 s and the tests 31 s. Held to two cores by taskset, the same run took 12 min 0 s, of which the spec rows took 597 s. Every row ran on the extracted core.
 
 ## Files
 
@@ -175,8 +225,9 @@ The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Python 3 with 
 |---|---|
 | ip/ | one subcircuit a block: cascode, tank, gain_switch, buffer, bias, lna_core, lna, inductor |
 | benches/ | ngspice decks: sp, noise, tran, startup, tone, compression, op, noise_sources, strong, twotone |
+| layout/ | the script that draws lna_core, and the script that makes its picture (committed beside them) |
 | sweeps/ | configurations for runs outside CI: crossings, strong input, two tones |
-| measure/ | Touchstone reduction, noise figure, DFT, cubic fit, compression, two-tone intercept, terminal stress and transient measurement |
-| tests/ | pytest tests of the measurement code, with their decks in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| measure/ | Touchstone reduction, noise figure, DFT, cubic fit, compression, two-tone intercept, terminal stress, transient measurement and the own layout rules |
+| tests/ | pytest tests of the measurement code, with their decks in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations of the whole LNA and of the drawn core, the locked limits and the pending list |
 | doc/ | the design review table and doc/notes/, one note per design failure |

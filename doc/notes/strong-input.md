@@ -12,7 +12,7 @@ A junction counts as forward-biased when its forward voltage passes 0.4 V at any
 
 The strong bench drives single 2 GHz tones from the 50 ohm source through the pads, stepped in available power, in high gain (GAIN_HI at VDD) and then in low gain (GAIN_HI at 0). High gain runs from -28 to -14 dBm and low gain from -18 to -4 dBm, 1 dB apart, each with two more levels 2 dB apart beyond. Each level starts from the operating point and runs 22 ns, and only the last four periods (20 to 22 ns, 5 ps steps, 100 points a period) are stored. A 60 ns copy at tt and ff_cold moved the worst peaks by under 1 mV at the levels next to each rating, and 2.5 ps steps moved the peak of D by under 1 mV at -10 dBm.
 
-The post (measure/strong.py) reads the deck as run, finds every MOS inside lna_core with its four nodes, and takes the peaks of the six terminal voltages and of each junction's forward voltage from the stored node voltages. It finds the 20 MOS of today's core by itself, so a changed block needs no change to the bench. Only the gain switch xmsw is named in the deck, whose channel and junction currents are stored too. The model reports those in its own frame, with drain and source swapped when the drain rises above the source, and the post turns them back. The rating is the highest level of the ladder below which every level holds. The edge is the level at which the first limit is reached, interpolated linearly in dB between the rating and the next level.
+The post (measure/strong.py) reads the deck as run, finds every MOS inside lna_core with its four nodes, and takes the peaks of the six terminal voltages and of each junction's forward voltage from the stored node voltages. It finds the 20 MOS of the schematic core, or the 999 fingers of the extracted one, by itself, so a changed block needs no change to the bench. The channel and junction currents of the gain switch are stored too. The deck names no device for them, because Magic renumbers the devices at each extraction. Before the first level it runs the post with --probes, which finds every pMOS gated by the switch gate with its channel on the branch and lists its vectors for the save list. That is xmsw alone in the schematic and its 96 fingers in the extracted core, half of them drawn with drain and source exchanged. The model reports the currents in its own frame, with drain and source swapped when the drain rises above the source, and the post turns them back to the switch's frame, whose source is the side tied to the well, and sums the fingers. The rating is the highest level of the ladder below which every level holds. The edge is the level at which the first limit is reached, interpolated linearly in dB between the rating and the next level.
 
 ## Ratings
 
@@ -56,10 +56,35 @@ What would close them lies outside the switch:
 - M2 and M3 in a body that is not the substrate
 - a limiter on D, which needs its own review
 
-Until then the datasheet states the ratings above, with -22 dBm in high gain and -10 dBm in low gain as the worst of the three corners. The receiver must select low gain before the high-gain rating is passed.
+Until then the datasheet states the ratings, with -22 dBm in high gain and -10 dBm in low gain as the worst of the three corners on the schematic, and -21 dBm and -10 dBm on the extracted core (section below). The receiver must select low gain before the high-gain rating is passed.
 
 At ss_cold the high-gain rating is set by the drain junction of the gain switch rather than by D, but it lies 2.5 dB above its target, so no change is needed there either.
 
+## On the extracted core
+
+The same bench was run on the extracted layout of lna_core (Magic's flat netlist with wiring capacitance, 999 MOS fingers) by `signoff sim sweeps/strong.toml strong --corner tt --out build/strong/dev_extracted` and `signoff sim sweeps/strong.toml strong --corner ss_cold,ff_cold -j 2 --out build/strong/cold` on 2026-12-24 (extracted layout). These are the corners and the command of `make strong`, split in two runs. The targets are the schematic compression points of the table above, since the compression sweep was not run on the extracted core.
+
+| Corner | Mode | Rating | Edge | Target | Rating less target | Limit reached at the next level |
+|---|---|---|---|---|---|---|
+| tt | high gain | -18 dBm | -17.8 dBm | -19.4 dBm | +1.4 dB | D to ground, 1.638 V at -17 dBm |
+| tt | low gain | -7 dBm | -6.6 dBm | -9.8 dBm | +2.8 dB | D to ground, 1.623 V at -6 dBm |
+| ss_cold | high gain | -17 dBm | -16.5 dBm | -20.5 dBm | +3.5 dB | drain junction of xmsw, 0.424 V forward at -16 dBm |
+| ss_cold | low gain | -4 dBm | -2.4 dBm | -10.3 dBm | +6.3 dB | source junction of M1, 0.419 V forward at -2 dBm |
+| ff_cold | high gain | -21 dBm | -20.5 dBm | -18.3 dBm | -2.7 dB | D to ground, 1.617 V at -20 dBm |
+| ff_cold | low gain | -10 dBm | -9.0 dBm | -8.7 dBm | -1.3 dB | D to ground, 1.600 V at -9 dBm |
+
+The post names the fingers by Magic's numbers. D to ground is the gate of an M3 finger against the substrate, the drain junction of xmsw is the branch side of a switch finger, and the source junction of M1 is the S side of an M1 finger, so every limit is the one that the schematic reaches at the same corner and mode. Every rating is 1 dB higher than on the schematic, except the low-gain ratings at ss_cold and ff_cold, which are unchanged, and the edges move up by 0.6 to 0.8 dB. Both ratings at ff_cold still miss their targets, by 2.7 dB in high gain and 1.3 dB in low gain, so the section Misses at ff_cold stands. At tt the high-gain edge also reaches the switch's drain junction, at 0.421 V forward at -17 dBm, just after D to ground.
+
+The gain switch at each rating, summed over its 96 fingers:
+
+| Corner | Level | Channel, peak | Channel, mean | Drain junction, peak | Drain junction, mean | Branch above VDD | Branch, least |
+|---|---|---|---|---|---|---|---|
+| tt | -18 dBm (rating) | 52 uA | 6.7 uA | 1.0 nA | 0.14 nA | 0.377 V | 0.780 V |
+| ss_cold | -17 dBm (rating) | 0.23 uA | 0.026 uA | 0.35 pA | 0.04 pA | 0.377 V | 0.669 V |
+| ff_cold | -21 dBm (rating) | 3.1 uA | 0.42 uA | 0.018 pA | 0.003 pA | 0.254 V | 1.018 V |
+
+The extracted core takes about 68 s a level, so a corner takes 38 min on one thread (2304 s at tt) and the two cold corners took 44 min with two at once. The records take about 380 MB a corner, because every node of the flat netlist is stored. The bench allows 90 minutes a run.
+
 ## Run time
 
-The bench takes 52 to 57 s a corner on one thread (34 levels of 22 ns), and the three corners take 2 min 1 s with two at once. The records take about 15 MB a corner.
+On the schematic the bench takes 52 to 57 s a corner on one thread (34 levels of 22 ns), and the three corners take 2 min 1 s with two at once. The records take about 15 MB a corner. On the extracted core `make strong` runs the three corners at once, about 45 minutes.

@@ -35,6 +35,35 @@ The slope is given on the row of the weaker level and holds between the two leve
 
 The high-gain intercept at -35 dBm a tone is -10 dBm or better from both sides at every corner, which keeps 2 dB on the -12 dBm row. The least is -9.74 dBm from the upper IM3 at ss_hot_rhigh, only 0.26 dB inside that target, so the buffer was left as it is. Every figure above comes from the buffer of 140 follower fingers over a sink of 22.5 times the 200 uA diode.
 
+## On the extracted core
+
+The same bench was run on the extracted layout of lna_core (Magic's flat netlist with wiring capacitance) on 2026-12-24, one corner or two at a time, with `signoff sim CONFIG twotone --corner CORNER --out build/twotone/RUN`. CONFIG held the bench entry of sweeps/twotone.toml with minutes = 90 added, which sweeps/twotone.toml now carries itself. Each ngspice run took 30 to 38 minutes, above signoff's default limit of 30 minutes a run. The columns give the lower and the upper IM3 side, and the schematic column is the worse side from the table above.
+
+| Corner | Mode | Level a tone | IIP3, lower IM3 | IIP3, upper IM3 | IM3 slope | Schematic, worse side |
+|---|---|---|---|---|---|---|
+| tt | high gain | -35 dBm | -6.6 dBm | -7.1 dBm | 3.29, 3.29 | -6.8 dBm |
+| tt | high gain | -30 dBm | -7.3 dBm | -7.8 dBm | | -7.8 dBm |
+| tt | low gain | -25 dBm | +2.5 dBm | +2.5 dBm | 3.32, 3.34 | +2.5 dBm |
+| tt | low gain | -20 dBm | +1.6 dBm | +1.6 dBm | | +1.5 dBm |
+| ss_hot | high gain | -35 dBm | -8.2 dBm | -8.6 dBm | 3.35, 3.35 | -8.5 dBm |
+| ss_hot | high gain | -30 dBm | -9.1 dBm | -9.6 dBm | | -9.7 dBm |
+| ss_hot | low gain | -25 dBm | +0.8 dBm | +0.7 dBm | 3.35, 3.35 | +0.7 dBm |
+| ss_hot | low gain | -20 dBm | -0.1 dBm | -0.2 dBm | | -0.5 dBm |
+| ss_hot_rhigh | high gain | -35 dBm | -9.2 dBm | -9.7 dBm | 3.42, 3.42 | -9.7 dBm |
+| ss_hot_rhigh | high gain | -30 dBm | -10.4 dBm | -10.9 dBm | | -11.2 dBm |
+| ss_hot_rhigh | low gain | -25 dBm | -0.6 dBm | -0.8 dBm | 3.48, 3.48 | -0.9 dBm |
+| ss_hot_rhigh | low gain | -20 dBm | -1.9 dBm | -2.1 dBm | | -2.5 dBm |
+| ss_cold | high gain | -35 dBm | -8.9 dBm | -9.4 dBm | 3.21, 3.21 | -9.1 dBm |
+| ss_cold | high gain | -30 dBm | -9.5 dBm | -10.0 dBm | | -9.8 dBm |
+| ss_cold | low gain | -25 dBm | +0.2 dBm | +0.2 dBm | 3.05, 3.04 | +0.6 dBm |
+| ss_cold | low gain | -20 dBm | 0.0 dBm | 0.0 dBm | | +0.2 dBm |
+| ff_cold | high gain | -35 dBm | -6.3 dBm | -6.8 dBm | 3.08, 3.07 | -6.4 dBm |
+| ff_cold | high gain | -30 dBm | -6.5 dBm | -7.0 dBm | | -6.7 dBm |
+| ff_cold | low gain | -25 dBm | +2.7 dBm | +2.6 dBm | 3.11, 3.11 | +3.1 dBm |
+| ff_cold | low gain | -20 dBm | +2.4 dBm | +2.3 dBm | | +2.6 dBm |
+
+At -35 dBm a tone in high gain the worse side lies within 0.4 dB of the schematic at every corner, lower by 0.3 dB at tt and 0.4 dB at ff_cold. The least is still -9.72 dBm from the upper IM3 at ss_hot_rhigh, 0.28 dB inside the -10 dBm that keeps 2 dB on the -12 dBm row. The upper side reads 0.4 to 0.5 dB lower than the lower side in high gain, a little more than on the schematic.
+
 ## Reading the table
 
 - IM3 rises by 3.1 to 3.6 dB per dB, never by 3, so neither level lies in the pure cubic range. Terms above the cubic add to the IM3, most of them from the buffer, which compresses first (see the note Buffer compression and the tone levels). The intercept therefore falls with drive, by 1.4 to 1.5 dB from -35 to -30 dBm at ss_hot_rhigh and by 0.3 dB at ff_cold. A cubic coefficient for the model must be fitted at -35 dBm a tone or lower in high gain.
@@ -45,4 +74,4 @@ The high-gain intercept at -35 dBm a tone is -10 dBm or better from both sides a
 
 - A one-off run at ss_hot_rhigh with the step halved to 1.25 ps and reltol 1e-6 moved every intercept by less than 0.006 dB and every slope by less than 0.001.
 - A one-off run at tt in high gain at -35 dBm, 160 ns long, read every line in consecutive 20 ns periods from 20 ns on within 0.005 dB, and the supply current within 0.001 mA.
-- One corner takes about 40 s (four runs of 80 ns). The five corners take 2 min 17 s with two at once.
+- On the schematic one corner takes about 40 s (four runs of 80 ns), and the five corners take 2 min 17 s with two at once. On the extracted core a corner takes 30 to 38 minutes, and `make twotone` runs the five at once.
