@@ -174,7 +174,7 @@ Extraction is capacitance only. Magic's netlist keeps each finger as its own tra
 | S | 113 fF | 22 fF |
 | RF_OUT | 34 fF | 17 fF |
 
-`signoff run signoff/lna_core.toml` holds the drawn core alone: DRC of the kit's deck with no error, an LVS match (31 devices and 8 ports after parallel fingers merge), and S21 in high gain of at least 12 dB over the band at tt, ss_cold and ff_cold (15.6, 14.5 and 15.9 dB). `make rules` runs the own script, measure/rules.py, which measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. On 2026-12-24 it read 12.7 um at most for LU.b and no spacing violation.
+`signoff run signoff/lna_core.toml` holds the drawn core alone: DRC of the kit's deck with no error, an LVS match (31 devices and 8 ports after parallel fingers merge), and S21 in high gain of at least 12 dB over the band at tt, ss_cold and ff_cold (15.6, 14.5 and 15.9 dB on the extracted core in the last `.ci/run`). `make rules` runs the own script, measure/rules.py, which measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. On 2026-12-24 it read 12.7 um at most for LU.b and no spacing violation.
 
 ### Planted faults
 
@@ -215,7 +215,7 @@ Each bench's time at tt on one thread, measured by `signoff sim signoff/lna.toml
 | tran | 118 s | 3.3 s |
 | startup | 32 s | 1.2 s |
 
-The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 60 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. A single record on an 8 ps step throughout took 63 s on the schematic, and about 30 minutes a corner would be expected on the extracted core.
+The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 60 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. The bench as it stood before, one record on an 8 ps step throughout, took 63 s on the schematic at tt (`signoff sim signoff/lna.toml tran --corner tt` on 2026-12-24), so about 30 minutes a corner would be expected on the extracted core.
 
 On a fresh clone of f162ce6 with an empty HOME, `.ci/run` took 4 min 37 s on 8 cores on 2026-12-24, with nothing else running. The spec rows of signoff/lna.toml took 184 s of it, the R_LG fault 17 s, the drawn core's configuration about 45 s and the tests 26 s. Held to two cores by taskset, a run of 5473aa2 took 12 min 0 s, of which the spec rows took 597 s. The commits since then change only the strong bench, its tests and documents. Every row ran on the extracted core.
 
