@@ -121,6 +121,8 @@ class Fet:
     def __init__(self, name, x, y, parts=1):
         device = DEV[name]
         kind = 'pmos' if 'pmos' in device['model'] else 'nmos'
+        if round(device['ng']) % parts:
+            raise ValueError(f"{name}: {round(device['ng'])} fingers do not split into {parts} equal PCells")
         fingers = round(device['ng']) // parts
         width = device['w'] * 1e6 / parts
         self.finger = width / fingers
