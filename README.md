@@ -217,7 +217,7 @@ Each bench's time at tt on one thread, measured by `signoff sim signoff/lna.toml
 
 The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 60 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. The bench as it stood before, one record on an 8 ps step throughout, took 63 s on the schematic at tt (`signoff sim signoff/lna.toml tran --corner tt` on 2026-12-24), so about 30 minutes a corner would be expected on the extracted core.
 
-On a fresh clone of f162ce6 with an empty HOME, `.ci/run` took 4 min 37 s on 8 cores on 2026-12-24, with nothing else running. The spec rows of signoff/lna.toml took 184 s of it, the R_LG fault 17 s, the drawn core's configuration about 45 s and the tests 26 s. Held to two cores by taskset, a run of 5473aa2 took 12 min 0 s, of which the spec rows took 597 s. The commits since then change only the strong bench, its tests and documents. Every row ran on the extracted core.
+On a fresh clone of 82f5838 with an empty HOME, `.ci/run` took 4 min 58 s on 8 cores on 2026-12-24, with nothing else running. The spec rows of signoff/lna.toml took 200 s of it, the R_LG fault 20 s, the drawn core's configuration about 45 s and the tests 25 s. Held to two cores by taskset, a run of 5473aa2 took 12 min 0 s, of which the spec rows took 597 s. The commits since then change only the strong bench, its tests and documents. Every row ran on the extracted core.
 
 ## Files
 
