@@ -5,7 +5,7 @@ CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 CORNERS := tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold
 
-.PHONY: venv gds layout-png rules tt test pytest signoff pending corners corners-schematic mismatch crossings strong twotone tone compression op noise-sources clean
+.PHONY: venv gds layout-png rules tt test pytest signoff pending corners corners-schematic mismatch crossings strong twotone tone model agreement compression op noise-sources datasheet clean
 
 venv: $(VENV)/ready
 
@@ -75,6 +75,16 @@ twotone: venv gds
 tone: venv gds
 	signoff sim $(CONFIG) tone --corner tt --out build/tone
 
+# The model bench at the five corners, then its intercepts against the transistor two-tone runs of make twotone
+model: venv gds
+	signoff sim $(CONFIG) model --corner $(CORNERS) --out build/model
+
+# MODEL_RUNS may name the model runs of a full sign-off run instead (build/signoff/lna/spec/model).
+MODEL_RUNS := build/model/spec/model
+
+agreement: venv
+	python3 -m measure.agreement --model $(MODEL_RUNS) --transistor build/twotone/spec/twotone --out build/agreement
+
 compression: venv gds
 	signoff sim $(CONFIG) compression --corner tt --out build/compression
 
@@ -84,6 +94,11 @@ op: venv
 
 noise-sources: venv
 	signoff sim $(CONFIG) noise_sources --corner tt --schematic --out build/noise_sources
+
+# DATASHEET
+# Reads the last signoff run, the runs of make compression and make twotone, and the model agreement.
+datasheet: venv
+	python3 doc/datasheet/build.py
 
 clean:
 	rm -rf build

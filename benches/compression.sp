@@ -20,14 +20,18 @@ xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
 .control
 set wr_singlescale
 set wr_vecnames
+save emf rf_out
 
-* EMF peaks in V, 2 dB apart from -44 to +2 dBm available
-set levels = ( 4m 5.04m 6.34m 7.98m 10.0m 12.6m 15.9m 20.0m 25.2m 31.7m 39.9m 50.2m 63.2m 79.6m 100m 126m 159m 200m 252m 317m 399m 502m 632m 796m )
+* EMF peaks in V, 3 dB apart from -44 to +1 dBm available
+set levels = ( 3.991m 5.637m 7.962m 11.25m 15.89m 22.44m 31.70m 44.77m 63.25m 89.34m 126.2m 178.3m 251.8m 355.7m 502.4m 709.6m )
+
+* Each level starts from the operating point, and the gain settles well inside 8 ns,
+* so 10 ns records are enough for a DFT over the last four periods.
 
 * HIGH GAIN
 foreach level $levels
   alter @vemf[sin] = [ 0 $level 2e9 0 ]
-  tran 2.5p 40n
+  tran 2.5p 10n
   set file = "compression_hg_{$level}.txt"
   wrdata $file v(emf) v(rf_out)
   destroy all
@@ -37,7 +41,7 @@ end
 alter vgain dc = 0
 foreach level $levels
   alter @vemf[sin] = [ 0 $level 2e9 0 ]
-  tran 2.5p 40n
+  tran 2.5p 10n
   set file = "compression_lg_{$level}.txt"
   wrdata $file v(emf) v(rf_out)
   destroy all

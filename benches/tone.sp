@@ -1,4 +1,4 @@
-* LNA single 2 GHz tones at three levels a mode, for the cubic fit
+* LNA single 2 GHz tones at three levels a mode, for the cubic fit and its check
 .include ../ip/lna.spice
 
 * SUPPLY AND REFERENCE
@@ -17,35 +17,45 @@ rload RF_OUT 0 50
 
 xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
 
-* A 3 dB error of the fit is 1e-3 of the fundamental, so the amplitudes need a tight reltol.
+* The lowest level compresses the gain by about 1e-3, so the amplitudes need a tight reltol.
 .option reltol=1e-5
 
 .control
 set wr_singlescale
 set wr_vecnames
+save emf rf_out
+
+* Each record starts from the operating point and is 10 ns long. The gain settles within a few
+* parts in 1e6 by then, and the post takes its DFT over the periods from 7 ns.
 
 * HIGH GAIN
-* EMF peaks 16, 11 and 6 dB below the input 1 dB compression at tt (-19.3 dBm)
-alter @vemf[sin] = [ 0 10.84m 2e9 0 ]
-tran 2.5p 40n
+* EMF peaks for -35, -32.5 and -30 dBm available
+alter @vemf[sin] = [ 0 11.2468m 2e9 0 ]
+tran 2.5p 10n 0 2.5p
 wrdata tone_hg_1.txt v(emf) v(rf_out)
-alter @vemf[sin] = [ 0 19.28m 2e9 0 ]
-tran 2.5p 40n
+destroy all
+alter @vemf[sin] = [ 0 14.9979m 2e9 0 ]
+tran 2.5p 10n 0 2.5p
 wrdata tone_hg_2.txt v(emf) v(rf_out)
-alter @vemf[sin] = [ 0 34.28m 2e9 0 ]
-tran 2.5p 40n
+destroy all
+alter @vemf[sin] = [ 0 20.0000m 2e9 0 ]
+tran 2.5p 10n 0 2.5p
 wrdata tone_hg_3.txt v(emf) v(rf_out)
+destroy all
 
 * LOW GAIN
-* EMF peaks 16, 11 and 6 dB below the input 1 dB compression at tt (-9.6 dBm)
+* EMF peaks for -25, -22.5 and -20 dBm available
 alter vgain dc = 0
-alter @vemf[sin] = [ 0 33.04m 2e9 0 ]
-tran 2.5p 40n
+alter @vemf[sin] = [ 0 35.5656m 2e9 0 ]
+tran 2.5p 10n 0 2.5p
 wrdata tone_lg_1.txt v(emf) v(rf_out)
-alter @vemf[sin] = [ 0 58.75m 2e9 0 ]
-tran 2.5p 40n
+destroy all
+alter @vemf[sin] = [ 0 47.4275m 2e9 0 ]
+tran 2.5p 10n 0 2.5p
 wrdata tone_lg_2.txt v(emf) v(rf_out)
-alter @vemf[sin] = [ 0 104.48m 2e9 0 ]
-tran 2.5p 40n
+destroy all
+alter @vemf[sin] = [ 0 63.2456m 2e9 0 ]
+tran 2.5p 10n 0 2.5p
 wrdata tone_lg_3.txt v(emf) v(rf_out)
+destroy all
 .endc

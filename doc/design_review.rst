@@ -18,7 +18,7 @@ The plan was reviewed before design work, by hand calculation from the kit's dat
    * - A 2.5 mA buffer clips at 125 mV into 50 ohm, so the high-gain IIP3 falls to -11.7 to -12.5 dBm.
      - high
      - Buffer raised to 4.5 mA. M1 must reach -8 dBm on its own. Total budget 10.8 mA against 14 mA.
-     - The tone bench at tt in both modes, its intercept estimates in the README (-7.3 dBm in high gain, `make tone` on 2026-12-24, schematic). Rows iip3_hg and iip3_lg once the model exists. The buffer sets compression in both modes (note on buffer compression).
+     - The tone bench at tt in both modes, its intercept estimates in the README (-7.3 dBm in high gain, `make tone` on 2026-12-24, schematic). Rows iip3_hg and iip3_lg from the model, -9.66 dBm least in high gain (ss_hot_rhigh, `signoff run signoff/lna.toml` on 2026-12-24, fitted on the extracted core). The buffer sets compression in both modes (note on buffer compression).
    * - Gain step budgeted at band centre, while the loss of Ld does not scale with rsil. With rsil 35 % high at 85 C the step at 2.1 GHz is 7.6 dB. The first corner set hid the rsil extremes.
      - high
      - Corner ss_hot_rhigh (res wcs at 85 C) added, ss_cold takes res bcs at -40 C. Step budgeted at both band edges with R_LG plus Ron near 35 to 40 ohm. The sp grid holds 1.8 and 2.1 GHz.
@@ -46,11 +46,11 @@ The plan was reviewed before design work, by hand calculation from the kit's dat
    * - A real cubic coefficient taken from gain compression reads only the part of the third-order term that is in phase with the linear one. With the second harmonic returning through Ls, IIP3 can read 2.5 dB high.
      - high
      - The tone fit is complex: a1 and a3 are fitted in magnitude and phase, and the intercept takes the magnitude of a3. The model will take that magnitude.
-     - The tone bench's test on a synthetic cubic with a3 at 56 degrees from a1. In `make tone` on 2026-12-24 (schematic) a3 lies within 11 degrees of anti-phase in both modes, because the buffer, not M1, compresses first. The transistor two-tone run exists (`make twotone`), and the check of the model against it, held to 1 dB at tt, ss_cold and ff_cold, waits for the model (pending row two-tone).
+     - The tone bench's test on a synthetic cubic with a3 at 56 degrees from a1. In `make tone` on 2026-12-24 (schematic) a3 lies within 11 degrees of anti-phase in both modes, because the buffer, not M1, compresses first. `make agreement` holds the model's intercept to the transistor two-tone run of `make twotone` within 1 dB at all five corners in both modes, and the largest difference is 0.13 dB (ff_cold, high gain, 2026-12-24, extracted core).
    * - A linear-plus-cubic model loses its output at strong inputs, and returns inverted above the intercept, where the amplifier clips.
      - medium
      - The model clamps the polynomial's input at its turning point, or at the measured clipping level where the coefficient is expansive, and its bench gets a strong-tone case that requires a non-falling output.
-     - Not built yet: the model and its bench are open items on the pending list.
+     - The model bench's strong-tone case, the model's output 10 dB above its own input 1 dB compression against that at compression, rises 2.98 dB at every corner (goals on strong_rise_hg and strong_rise_lg). tests/test_model.py covers the clamp and a tone far above it.
 
 Review of the first cut
 -----------------------
@@ -76,7 +76,7 @@ The first cut was reviewed by simulation of the schematic (the five corners, the
    * - The high-gain intercept was thin at ss_hot_rhigh (-9.5 dBm at -35 dBm a tone, -12.8 dBm at -25 dBm), and IM3 rises faster than 3 dB per dB.
      - medium
      - The transistor two-tone bench runs at all five corners in both modes, at -35 and -30 dBm a tone in high gain and -25 and -20 dBm in low gain. The buffer must keep the high-gain intercept at -10 dBm or better at -35 dBm a tone. The model's cubic is to be fitted at -35 dBm a tone or lower.
-     - `make twotone` (note on two tones, transistor level): -9.74 dBm least, from the upper IM3 at ss_hot_rhigh, with the buffer unchanged. IM3 rises 3.1 to 3.6 dB per dB. Rows iip3_hg and iip3_lg wait for the model.
+     - `make twotone` (note on two tones, transistor level): -9.74 dBm least, from the upper IM3 at ss_hot_rhigh, with the buffer unchanged. IM3 rises 3.1 to 3.6 dB per dB. Rows iip3_hg and iip3_lg from the model, fitted at -35 and -30 dBm in high gain, -9.66 dBm least (ss_hot_rhigh).
    * - No switch arrangement keeps the off branch inside the rails at -10 dBm in high gain, and D passes 1.6 V at -20 dBm at ff_cold.
      - high
      - The strong-input target became a rating per mode and corner, stated as the operating limit. No limiter was added, so no limiter review was needed.
@@ -92,7 +92,7 @@ The first cut was reviewed by simulation of the schematic (the five corners, the
    * - A model bench that exits on a failed fit would turn the planted bias fault into a crash, which counts as no catch.
      - high
      - The model is fitted from its two stated levels. A third level is compared and printed as a figure under a goal of the project, never by an exit.
-     - Not built yet. The model and the bias fault are open items on the pending list (model, fault-bias).
+     - The bias fault buffer_mirror_width in CI. A patched copy completes and prints -16.65 dBm in high gain at tt (note on the bias fault). The middle level lies 0.2 to 1.7 % from the fit over the five corners, under the goal of 10 %.
    * - More replica fingers on the same 50 uA would cut the core current by the number of fingers (1.45 mA with four).
      - high
      - Four fingers at four times 50 uA from the one-to-four mirror. The bias grows from 0.2 mA to about 0.7 mA.

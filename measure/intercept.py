@@ -29,14 +29,21 @@ class CubicFit:
     def phase_deg(self):
         return float(np.degrees(np.angle(self.a3 / self.a1)))
 
+    def compression(self, incident):
+        """Change of the complex gain that the cubic term predicts at this incident amplitude."""
+        return complex(0.75 * self.a3 * incident**2)
+
+    def gain(self, incident):
+        return self.a1 + self.compression(incident)
+
 
 def cubic_fit(incident, output):
     incident = np.asarray(incident, dtype=float)
     output = np.asarray(output, dtype=complex)
     if incident.ndim != 1 or incident.shape != output.shape:
         raise MeasureError("incident and output levels differ in number")
-    if len(incident) < 3:
-        raise MeasureError(f"{len(incident)} levels, need at least 3")
+    if len(incident) < 2:
+        raise MeasureError(f"{len(incident)} level, need at least 2")
     if not (np.all(np.isfinite(incident)) and np.all(np.isfinite(output))):
         raise MeasureError("level not finite")
     if np.any(incident <= 0):
@@ -68,3 +75,15 @@ def cubic_fit(incident, output):
         gain_db=float(20 * np.log10(abs(a1))),
         iip3_dbm=float(available_dbm(np.sqrt(intercept))),
     )
+
+
+def cubic_check(fit, incident, output):
+    """Miss of the fit at a level it was not fitted on, as a fraction of the compression it predicts there."""
+    if not (np.isfinite(incident) and incident > 0):
+        raise MeasureError(f"incident amplitude {incident} is not positive")
+    if not np.isfinite(output):
+        raise MeasureError("output not finite")
+    predicted = fit.compression(incident)
+    if predicted == 0:
+        raise MeasureError("the fit predicts no compression at the check level")
+    return float(abs(output / incident - fit.gain(incident)) / abs(predicted))

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.compression import compression_point
+from measure.compression import compression_point, level_gain
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 2e9
@@ -24,19 +24,19 @@ def cubic_gain(incident, p1db_dbm=P1DB_DBM, sign=-1):
     return np.abs(A1 + sign * 0.75 * a3 * np.asarray(incident) ** 2)
 
 
-LEVELS = incident_for(np.arange(-44.0, 0.0, 2.0))
+LEVELS = incident_for(np.arange(-44.0, 2.0, 3.0))
 
 
 def test_known_compression_point():
     small, p1db = compression_point(LEVELS, cubic_gain(LEVELS))
     assert small == pytest.approx(20 * np.log10(A1), abs=0.01)
-    assert p1db == pytest.approx(P1DB_DBM, abs=0.15)
+    assert p1db == pytest.approx(P1DB_DBM, abs=0.1)
 
 
 def test_stronger_cubic_compresses_earlier():
     _, low = compression_point(LEVELS, cubic_gain(LEVELS, p1db_dbm=-22.0))
     _, high = compression_point(LEVELS, cubic_gain(LEVELS, p1db_dbm=-16.0))
-    assert low == pytest.approx(-22.0, abs=0.15) and high == pytest.approx(-16.0, abs=0.15)
+    assert low == pytest.approx(-22.0, abs=0.1) and high == pytest.approx(-16.0, abs=0.1)
 
 
 def test_level_order_does_not_matter():
@@ -44,28 +44,36 @@ def test_level_order_does_not_matter():
     assert compression_point(reverse, cubic_gain(reverse)) == pytest.approx(compression_point(LEVELS, cubic_gain(LEVELS)))
 
 
+def test_crossing_at_either_end_of_the_sweep():
+    # 1 dB down at the third and last of three levels, then at the last of the sweep
+    first = compression_point(LEVELS[:3], A1 * 10 ** (-np.array([0.0, 0.01, 1.5]) / 20))[1]
+    assert -41.0 < first < -38.0
+    gain = cubic_gain(LEVELS, p1db_dbm=0.0)
+    assert compression_point(LEVELS, gain)[1] == pytest.approx(0.0, abs=0.1)
+
+
 def test_expansion_is_no_compression():
     with pytest.raises(MeasureError, match="falls by at most"):
-        compression_point(LEVELS[:15], cubic_gain(LEVELS[:15], sign=+1))
+        compression_point(LEVELS[:10], cubic_gain(LEVELS[:10], sign=+1))
 
 
 def test_sweep_that_starts_compressed_fails():
     with pytest.raises(MeasureError, match="start lower"):
-        compression_point(LEVELS[14:], cubic_gain(LEVELS[14:]))
+        compression_point(LEVELS[9:], cubic_gain(LEVELS[9:]))
 
 
-def write_record(path, incident, gain):
-    time = np.arange(0, 40e-9, 2.5e-12)
+def write_record(path, incident, gain, settle=0.0):
+    time = np.arange(0, 10e-9, 2.5e-12)
     omega = 2 * np.pi * FREQUENCY
     emf = 2 * incident * np.sin(omega * time)
-    out = gain * incident * np.sin(omega * time + 1.0)
+    out = gain * incident * (1 + settle * time / 10e-9) * np.sin(omega * time + 1.0)
     rows = [" time v(emf) v(rf_out)"] + [f" {t:.8e} {e:.8e} {o:.8e}" for t, e, o in zip(time, emf, out)]
     path.write_text("\n".join(rows) + "\n")
 
 
 def run_cli(folder):
     return subprocess.run(
-        [sys.executable, "-m", "measure.compression", str(folder), "--frequency", str(FREQUENCY), "--start", "30e-9"],
+        [sys.executable, "-m", "measure.compression", str(folder), "--frequency", str(FREQUENCY), "--start", "8e-9"],
         cwd=ROOT, capture_output=True, text=True, timeout=60,
     )
 
@@ -93,3 +101,24 @@ def test_command_line_fails_on_garbled_file(tmp_path):
     (tmp_path / "compression_hg_1m.txt").write_text(" time v(emf) v(rf_out)\n 0 1e-3 nan-ish\n")
     done = run_cli(tmp_path)
     assert done.returncode != 0 and "error" in done.stderr
+
+
+def test_level_gain_reads_known_gain(tmp_path):
+    path = tmp_path / "compression_hg_1.txt"
+    write_record(path, 0.01, 7.0)
+    incident, gain = level_gain(path, FREQUENCY, 8e-9)
+    assert incident == pytest.approx(0.01, rel=1e-4) and gain == pytest.approx(7.0, rel=1e-4)
+
+
+def test_unsettled_level_fails(tmp_path):
+    path = tmp_path / "compression_hg_1.txt"
+    write_record(path, 0.01, 7.0, settle=0.05)
+    with pytest.raises(MeasureError, match="not settled"):
+        level_gain(path, FREQUENCY, 8e-9)
+
+
+def test_start_past_the_record_fails(tmp_path):
+    path = tmp_path / "compression_hg_1.txt"
+    write_record(path, 0.01, 7.0)
+    with pytest.raises(MeasureError, match="periods"):
+        level_gain(path, FREQUENCY, 30e-9)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.intercept import cubic_fit
+from measure.intercept import cubic_check, cubic_fit
 
 A1 = 7.5 * np.exp(-1j * np.radians(100))
 GAIN_DB = 20 * np.log10(7.5)
@@ -53,12 +53,42 @@ def test_fifth_order_spreads_the_pairs():
     assert np.allclose(fit.a3_pairs, expected, rtol=1e-9)
 
 
+# TWO LEVELS AND A CHECK LEVEL
+
+def test_two_levels_fit_exactly():
+    fit = cubic_fit(LEVELS[[0, 1]], amplifier(LEVELS[[0, 1]]))
+    assert fit.a1 == pytest.approx(A1, rel=1e-9)
+    assert fit.a3 == pytest.approx(A3, rel=1e-9)
+    assert fit.spread == 0
+    assert cubic_check(fit, 0.012, amplifier(0.012)) == pytest.approx(0, abs=1e-6)
+
+
+def test_check_of_a_fifth_order_term():
+    # A gain a1 + b s + c s^2 in s = A^2, fitted through s1 and s2, misses by c (s - s1)(s - s2)
+    # at s and predicts a compression of (b + c (s1 + s2)) s there.
+    low, middle, high = 0.005, 0.008, 0.012
+    a5 = -0.3 * A3 / high**2
+    fit = cubic_fit([low, high], amplifier([low, high], a5=a5))
+    b, c = 0.75 * A3, 0.625 * a5
+    expected = abs(c * (middle**2 - low**2) * (middle**2 - high**2)) / abs((b + c * (low**2 + high**2)) * middle**2)
+    assert expected == pytest.approx(0.1198, abs=1e-4)
+    assert cubic_check(fit, middle, amplifier(middle, a5=a5)) == pytest.approx(expected, rel=1e-6)
+    assert fit.gain(middle) == pytest.approx(fit.a1 + 0.75 * fit.a3 * middle**2)
+
+
+@pytest.mark.parametrize("incident", [0.0, -0.008, np.nan])
+def test_bad_check_level_fails(incident):
+    fit = cubic_fit(LEVELS, amplifier(LEVELS))
+    with pytest.raises(MeasureError):
+        cubic_check(fit, incident, amplifier(0.008))
+
+
 # BAD LEVELS
 
 @pytest.mark.parametrize(
     "incident",
-    [[0.005, 0.012], [0.005, 0.012, 0.012], [0.0, 0.005, 0.012], [-0.005, 0.005, 0.012], [np.nan, 0.005, 0.012]],
-    ids=["two-levels", "repeated", "zero", "negative", "not-finite"],
+    [[0.005], [0.005, 0.012, 0.012], [0.0, 0.005, 0.012], [-0.005, 0.005, 0.012], [np.nan, 0.005, 0.012]],
+    ids=["one-level", "repeated", "zero", "negative", "not-finite"],
 )
 def test_bad_levels_fail(incident):
     with pytest.raises(MeasureError):

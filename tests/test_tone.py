@@ -7,7 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 2e9
-START = 30e-9
+START = 7e-9
+STOP = 10e-9
 LEVELS = (0.005, 0.012, 0.02)  # incident wave, V peak
 INPUT_PHASES = (0.0, 50.0, -70.0)  # deg, one a level
 
@@ -25,9 +26,9 @@ MODES = {
 
 
 def write_tone(path, incident, input_phase_deg, a1, a3, a5=0.0, names=("v(emf)", "v(rf_out)")):
-    steps = (1 / FREQUENCY / 200) * np.random.default_rng(int(incident * 1e4)).uniform(0.6, 1.4, 20000)
+    steps = (1 / FREQUENCY / 200) * np.random.default_rng(int(incident * 1e4)).uniform(0.6, 1.4, 5000)
     time = np.concatenate([[0], np.cumsum(steps)])
-    time = time[time <= 40e-9]
+    time = time[time <= STOP]
     omega = 2 * np.pi * FREQUENCY
     drive = np.exp(1j * np.radians(input_phase_deg))
     gain = a1 + 0.75 * a3 * incident**2 + 0.625 * a5 * incident**4
@@ -72,19 +73,33 @@ def test_printed_figures(tmp_path, names):
         assert printed[f"tone_gain_{mode}_db"] == pytest.approx(20 * np.log10(abs(a1)), abs=0.01)
         assert printed[f"cubic_{mode}"] == pytest.approx(abs(cubic_for(a1, setting["iip3_dbm"], 0)), rel=0.01)
         assert printed[f"cubic_phase_{mode}_deg"] == pytest.approx(setting["phase_deg"], abs=0.5)
-        assert printed[f"cubic_spread_{mode}_pct"] == pytest.approx(0, abs=0.5)
+        assert printed[f"cubic_check_{mode}_pct"] == pytest.approx(0, abs=0.5)
         assert printed[f"iip3_est_{mode}_dbm"] == pytest.approx(setting["iip3_dbm"], abs=0.01)
     assert printed["tone_gain_hg_db"] == pytest.approx(17.50, abs=0.01)
     assert printed["tone_gain_lg_db"] == pytest.approx(7.50, abs=0.01)
 
 
-def test_fifth_order_fails(tmp_path):
-    completed = run_cli(build(tmp_path, fifth="lg"))
+def expected_check_pct(a3, a5):
+    """A gain a1 + b s + c s^2 in s = A^2, fitted through the outer levels, misses the middle one
+    by c (s - s1)(s - s3) and predicts a compression of (b + c (s1 + s3)) s there."""
+    low, middle, high = np.square(LEVELS)
+    b, c = 0.75 * a3, 0.625 * a5
+    return 100 * abs(c * (middle - low) * (middle - high)) / abs((b + c * (low + high)) * middle)
+
+
+@pytest.mark.parametrize("mode", ["hg", "lg"])
+def test_fifth_order_fails(tmp_path, mode):
+    completed = run_cli(build(tmp_path, fifth=mode))
     assert completed.returncode != 0
     printed = parse(completed.stdout)
-    assert printed["cubic_spread_lg_pct"] > 10
-    assert printed["cubic_spread_hg_pct"] < 0.5
-    assert "lg" in completed.stderr and "10 %" in completed.stderr
+    setting = MODES[mode]
+    a3 = cubic_for(setting["a1"], setting["iip3_dbm"], setting["phase_deg"])
+    expected = expected_check_pct(a3, -0.3 * a3 / max(LEVELS) ** 2)
+    assert expected == pytest.approx(18.00, abs=0.01)
+    assert printed[f"cubic_check_{mode}_pct"] == pytest.approx(expected, rel=0.01)
+    other = "lg" if mode == "hg" else "hg"
+    assert printed[f"cubic_check_{other}_pct"] < 0.5
+    assert mode in completed.stderr and "10 %" in completed.stderr
 
 
 # BAD FOLDER
@@ -99,7 +114,7 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_line_fails(tmp_path):
     path = build(tmp_path) / "tone_hg_2.txt"
     lines = path.read_text().splitlines()
-    lines[5000] = lines[5000][:20] + " garbled"
+    lines[3000] = lines[3000][:20] + " garbled"
     path.write_text("\n".join(lines) + "\n")
     completed = run_cli(tmp_path)
     assert completed.returncode != 0

@@ -1,0 +1,219 @@
+import importlib.util
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "datasheet"
+SCRIPT = ROOT / "doc" / "datasheet" / "build.py"
+CORNERS = ["tt", "ss_hot", "ss_hot_rhigh", "ss_cold", "ff_cold"]
+
+specification = importlib.util.spec_from_file_location("datasheet_build", SCRIPT)
+datasheet = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(datasheet)
+
+
+def reversed_copy(tmp_path):
+    lines = (CASES / "values.csv").read_text().splitlines()
+    path = tmp_path / "values.csv"
+    path.write_text("\n".join([lines[0], *reversed(lines[1:])]) + "\n")
+    return path
+
+
+# VALUES
+@pytest.mark.parametrize("order", ["as written", "reversed"])
+def test_least_typical_and_greatest_come_from_their_corners(tmp_path, order):
+    path = CASES / "values.csv" if order == "as written" else reversed_copy(tmp_path)
+    values = datasheet.read_values(path)
+
+    gain = datasheet.summary(values["s21_hg"], CORNERS)
+    assert gain["least"] == ("ss_cold", 14.5)
+    assert gain["typical"] == ("tt", 15.6)
+    assert gain["greatest"] == ("ss_hot_rhigh", 15.9)
+
+    match = datasheet.summary(values["s11_hg"], CORNERS)
+    assert match["least"] == ("ss_cold", -12.6) and match["greatest"] == ("ff_cold", -11.2)
+
+
+def test_worst_follows_the_side_of_the_limit():
+    values = datasheet.read_values(CASES / "values.csv")
+    assert datasheet.worst({"min": 12}, values["s21_hg"], CORNERS) == ("ss_cold", 14.5)
+    assert datasheet.worst({"max": -8}, values["s11_hg"], CORNERS) == ("ff_cold", -11.2)
+
+
+def test_mismatch_rows_give_their_range():
+    values = datasheet.read_values(CASES / "values.csv")
+    spread = datasheet.summary(values["s21_hg_mismatch"], CORNERS)
+    assert spread["least"] == ("tt sample 1", 15.4) and spread["greatest"] == ("tt sample 2", 15.7)
+    assert spread["samples"] == 3
+    assert spread["typical"][1] == pytest.approx(15.5333, abs=1e-3)
+
+
+def test_model_rows_without_values_say_so_and_others_fail(tmp_path):
+    specs = [
+        {"name": "iip3_hg", "figure": "model.iip3_hg_dbm", "min": -12, "unit": "dBm", "about": "IIP3"},
+        {"name": "idd", "figure": "tran.idd_ma", "max": 14, "unit": "mA", "corners": ["tt"], "about": "Supply current"},
+    ]
+    values = datasheet.read_values(CASES / "values.csv")
+    text = datasheet.electrical(tmp_path, CORNERS, specs, values)
+    assert "| IIP3 | -12 or more | no figure yet | no figure yet | no figure yet | dBm | model |" in text
+    assert "| Supply current | 14 or less | 12.3 (tt) | 12.3 | 12.3 (tt) | mA | schematic |" in text
+
+    with pytest.raises(MeasureError, match="no value for row s21_lg"):
+        datasheet.electrical(tmp_path, CORNERS, [{**specs[1], "name": "s21_lg"}], values)
+
+
+def test_missing_corner_or_sample_fails(tmp_path):
+    values = datasheet.read_values(CASES / "values.csv")
+    values["s11_hg"] = [entry for entry in values["s11_hg"] if entry[0] != "ss_cold"]
+    spec = {"name": "s11_hg", "figure": "sp.s11_hg_max_db", "max": -8, "unit": "dB", "about": "S11"}
+    with pytest.raises(MeasureError, match="no value for row s11_hg at ss_cold"):
+        datasheet.electrical(tmp_path, CORNERS, [spec], values)
+
+    spec = {"name": "s21_hg_mismatch", "figure": "sp.s21_hg_min_db", "min": 12, "unit": "dB", "samples": 10,
+            "about": "S21"}
+    with pytest.raises(MeasureError, match="has 3 samples, expected 10"):
+        datasheet.electrical(tmp_path, CORNERS, [spec], values)
+
+
+def test_extracted_rows_name_the_extracted_core(tmp_path):
+    for corner in CORNERS:
+        folder = tmp_path / "spec" / "sp" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench sp\n* lna_core, extracted by Magic\n")
+    spec = {"name": "s21_hg", "figure": "sp.s21_hg_min_db", "min": 12, "unit": "dB", "about": "S21"}
+    text = datasheet.electrical(tmp_path, CORNERS, [spec], datasheet.read_values(CASES / "values.csv"))
+    assert "| S21 | 12 or more | 14.5 (ss_cold) | 15.6 | 15.9 (ss_hot_rhigh) | dB | extracted core |" in text
+
+
+def test_garbled_values_fail(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\ns21_hg,tt,fifteen,dB,configured\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        datasheet.read_values(path)
+    path.write_text("row,where,value\ns21_hg,tt,15.6\n")
+    with pytest.raises(MeasureError, match="header"):
+        datasheet.read_values(path)
+
+
+def test_missing_values_file_fails(tmp_path):
+    with pytest.raises(MeasureError, match="values.csv: no such file"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_command_line_names_the_missing_file(tmp_path):
+    document = tmp_path / "datasheet.md"
+    document.write_text("# datasheet\n")
+    done = subprocess.run(
+        [sys.executable, str(SCRIPT), "--signoff", str(tmp_path / "run"), "--doc", str(document),
+         "--figures", str(tmp_path / "figures")],
+        cwd=ROOT, capture_output=True, text=True, timeout=120,
+    )
+    assert done.returncode != 0
+    assert "values.csv: no such file" in done.stderr
+    assert document.read_text() == "# datasheet\n" and not (tmp_path / "figures").exists()
+
+
+# PLOT INPUTS
+def test_garbled_touchstone_fails(tmp_path):
+    folder = tmp_path / "spec" / "sp" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "garbled.s2p", folder / "hg.s2p")
+    shutil.copy(CASES / "garbled.s2p", folder / "lg.s2p")
+    with pytest.raises(MeasureError, match="hg.s2p: not a readable Touchstone file"):
+        datasheet.plot_sparameters(tmp_path, ["tt"], tmp_path)
+    assert not list(tmp_path.glob("*.png"))
+
+
+def test_transistor_points_take_the_worse_side(tmp_path):
+    for corner in CORNERS:
+        (tmp_path / corner).mkdir()
+        shutil.copy(CASES / "twotone_post.log", tmp_path / corner / "post.log")
+    points = datasheet.transistor_points(tmp_path, CORNERS)
+    assert points["tt", "hg"] == [(-35.0, -74.9), (-30.0, -58.5)]
+    assert points["tt", "lg"] == [(-25.0, -74.2), (-20.0, -57.6)]
+
+
+def test_transistor_points_at_other_levels_fail(tmp_path):
+    (tmp_path / "tt").mkdir()
+    text = (CASES / "twotone_post.log").read_text().replace("pin_hg_1_dbm = -35.0", "pin_hg_1_dbm = -40.0")
+    (tmp_path / "tt" / "post.log").write_text(text)
+    with pytest.raises(MeasureError, match="expected -35 dBm"):
+        datasheet.transistor_points(tmp_path, ["tt"])
+
+
+def test_model_im3_meets_the_fundamental_at_the_intercept():
+    parameters = {"gain_hg": 6.0, "cubic_hg": -400.0}
+    intercept_dbm = 10 * np.log10((4 / 3) * 6.0 / 400.0 / (2 * 50) / 1e-3)
+    linear_dbm = intercept_dbm + 20 * np.log10(6.0)
+    assert datasheet.model_im3_dbm(parameters, "hg", intercept_dbm) == pytest.approx(linear_dbm, abs=1e-9)
+    # IM3 rises 3 dB per dB, and a cubic of twice the size lifts it by 6 dB
+    step = datasheet.model_im3_dbm(parameters, "hg", -30.0) - datasheet.model_im3_dbm(parameters, "hg", -40.0)
+    assert step == pytest.approx(30.0)
+    double = datasheet.model_im3_dbm({"cubic_hg": -800.0}, "hg", -35.0) - datasheet.model_im3_dbm(parameters, "hg", -35.0)
+    assert double == pytest.approx(20 * np.log10(2))
+
+
+def test_missing_model_parameters_fail(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "model_params.txt", folder / "model_params.txt")
+    assert datasheet.model_parameters(tmp_path, ["tt"])["tt"]["cubic_hg"] == -431.0
+    with pytest.raises(MeasureError, match="ss_hot/model_params.txt: no such file"):
+        datasheet.model_parameters(tmp_path, ["tt", "ss_hot"])
+
+
+# AGREEMENT
+def test_agreement_table_keeps_misses():
+    rows = datasheet.read_agreement(CASES / "agreement.csv", CORNERS)
+    assert len(rows) == 10
+    text = datasheet.agreement_table(rows)
+    assert "| ss_hot | high gain | -9.90 dBm | -8.60 dBm | -1.30 dB | no, missed |" in text
+    assert "| tt | low gain | +2.20 dBm | +2.46 dBm | -0.26 dB | yes |" in text
+
+
+def test_agreement_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError, match="agreement.csv: no such file"):
+        datasheet.read_agreement(tmp_path / "agreement.csv", CORNERS)
+
+    lines = (CASES / "agreement.csv").read_text().splitlines()
+    path = tmp_path / "agreement.csv"
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    with pytest.raises(MeasureError, match="no row for ff_cold lg"):
+        datasheet.read_agreement(path, CORNERS)
+    path.write_text("\n".join([*lines[:-1], "ff_cold,lg,2.5,2.6,+0.1,1"]) + "\n")
+    with pytest.raises(MeasureError, match="not the model less the transistors"):
+        datasheet.read_agreement(path, CORNERS)
+
+
+# DOCUMENT
+def test_refill_replaces_each_block_once():
+    text = "Intro\n<!-- generated block a, old -->\nold\n<!-- end of generated block a -->\nHand text\n"
+    result = datasheet.refill(text, {"a": ("run x", "| new |")})
+    assert "old" not in result and "| new |" in result and "Hand text" in result
+    assert "from run x" in result
+
+    with pytest.raises(MeasureError, match="block b stands 0 times"):
+        datasheet.refill(text, {"b": ("run x", "new")})
+    with pytest.raises(MeasureError, match="block a stands 2 times"):
+        datasheet.refill(text + text, {"a": ("run x", "new")})
+
+
+def test_blank_cells_fail():
+    with pytest.raises(MeasureError, match="blank cell"):
+        datasheet.table(["A", "B"], [["1", " "]])
+
+
+def test_netlist_is_read_from_the_run(tmp_path):
+    (tmp_path / "cells.spice").write_text("* The cells of bench compression\n* lna_core\n.subckt cascode G S D\n")
+    assert datasheet.netlist_in(tmp_path) == "schematic"
+    (tmp_path / "cells.spice").write_text("* The cells of bench compression\n* lna_core, extracted by Magic\n")
+    assert datasheet.netlist_in(tmp_path) == "extracted core"
+    with pytest.raises(MeasureError, match="cells.spice: no such file"):
+        datasheet.netlist_in(tmp_path / "missing")

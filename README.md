@@ -91,20 +91,21 @@ Against the plan's targets at tt, S21 at 2 GHz on the extracted core is 1.3 dB s
 
 ### Linearity
 
-IIP3 rows are figures of the real-number model, which is not built yet, so they have no figure. The two-tone figures below are transistor runs of the two-tone bench at the five corners on 2026-12-24, on the extracted core with the schematic beside it (note on two tones). The single-tone estimates from `make tone` and the compression points from `make compression` are from the schematic before the retune of Cd and R_LG. Two-tone intercepts are the worse of the two IM3 sides.
+The IIP3 rows and the rows that compare the model with the transistors are figures of the real-number model, model/lna.sv, from the model bench of `signoff run signoff/lna.toml` on 2026-12-24. At each corner the bench fits the model to single 2 GHz tones on the extracted core, at -35 and -30 dBm in high gain and -25 and -20 dBm in low gain, and then runs the model in Icarus with two tones at 2.00 and 2.05 GHz (-35 and -25 dBm a tone). The transistor two-tone figures are from `make twotone` on the extracted core (note on two tones), the worse of the two IM3 sides at the weaker level, and the compression points from `make compression` at tt on the extracted core.
 
-| Figure | Mode | tt, extracted | tt, schematic | Worst of five, extracted | Worst, schematic |
-|---|---|---|---|---|---|
-| IIP3 from two tones at -35 dBm a tone | high gain | -7.1 dBm | -6.8 dBm | -9.7 dBm (ss_hot_rhigh) | -9.7 dBm (ss_hot_rhigh) |
-| IIP3 from two tones at -30 dBm a tone | high gain | -7.8 dBm | -7.8 dBm | -10.9 dBm (ss_hot_rhigh) | -11.2 dBm (ss_hot_rhigh) |
-| IIP3 from two tones at -25 dBm a tone | low gain | +2.5 dBm | +2.5 dBm | -0.8 dBm (ss_hot_rhigh) | -0.9 dBm (ss_hot_rhigh) |
-| IIP3 from two tones at -20 dBm a tone | low gain | +1.6 dBm | +1.5 dBm | -2.1 dBm (ss_hot_rhigh) | -2.5 dBm (ss_hot_rhigh) |
-| IIP3 estimate from single tones | high gain | | -7.3 dBm | | |
-| IIP3 estimate from single tones | low gain | | +2.0 dBm | | |
-| Input 1 dB compression | high gain | | -19.4 dBm | | |
-| Input 1 dB compression | low gain | | -9.8 dBm | | |
+| Figure | Mode | tt | Worst of five | From |
+|---|---|---|---|---|
+| IIP3, two tones | high gain | -6.96 dBm | -9.66 dBm (ss_hot_rhigh) | model |
+| IIP3, two tones | low gain | +2.37 dBm | -0.75 dBm (ss_hot_rhigh) | model |
+| IIP3, two tones at -35 dBm a tone | high gain | -7.06 dBm | -9.72 dBm (ss_hot_rhigh) | extracted core |
+| IIP3, two tones at -25 dBm a tone | low gain | +2.46 dBm | -0.77 dBm (ss_hot_rhigh) | extracted core |
+| Model less transistors, IIP3 | both | +0.10, -0.09 dB | 0.13 dB at most (ff_cold, high gain) | model and extracted core |
+| Model S21 at 2 GHz less the transistors' | both | 0.003, 0.002 dB | 0.004 dB at most | model and extracted core |
+| Middle tone level against the cubic fit | high, low gain | 0.7 %, 0.9 % | 1.7 % (ss_hot_rhigh, low gain) | extracted core |
+| Input 1 dB compression | high gain | -19.0 dBm | | extracted core |
+| Input 1 dB compression | low gain | -9.5 dBm | | extracted core |
 
-IM3 rises 3.0 to 3.5 dB per dB of drive on the extracted core, so the intercept falls as the drive rises, and the model's cubic must be fitted at -35 dBm a tone or lower in high gain (note on two tones). Both modes compress in the buffer. The single-tone estimates rest on cubic coefficients that differ by 16 % and 18 % between level pairs, above the bench's own 10 % limit (pending row tone-spread).
+`make agreement MODEL_RUNS=build/signoff/lna/spec/model` compares the model's intercepts with the transistor two-tone runs at the five corners in both modes, and every one lies within 1 dB (table in the datasheet). IM3 rises 3.0 to 3.5 dB per dB of drive on the transistors, so the intercept falls as the drive rises and the fit is made where IM3 still rises close to 3 dB per dB. Both modes compress in the buffer. The planted bias fault moves the model's high-gain intercept to -16.65 dBm at tt (note on the bias fault).
 
 ### Strong-input ratings
 
@@ -184,10 +185,13 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|
 | r_lg_decimal | R_LG drawn 2.15 um long for 21.5 um, in the schematic and so in the layout | row step_max on the sp bench: a patched copy read a step of 20.1 to 21.4 dB at tt, ss_hot_rhigh and ss_cold |
 | tie_strip_short | the tie strip under the core column drawn 7.55 um long for 75.5 um | the own rule script: N+ of M3 lies 23.2 um from a tie. The kit's DRC and LVS pass this layout |
+| buffer_mirror_width | the buffer's copy of the pMOS mirror drawn 120 um wide, the width of the one-unit copy, for 480 um, in the schematic and so in the layout | row iip3_hg on the model bench: a patched copy read -16.65 dBm at tt, against -6.96 dBm (note on the bias fault) |
 
 ## Use
 
-The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Python 3 with venv, make, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that all that fails stands in signoff/pending, which the project carries today.
+The electrical characteristics, pins, external parts, ratings and the use of the real-number model are in the datasheet, doc/datasheet.md. The IP has no clocked logic, so no RTL bench, reset test or OpenROAD flow applies. The gain-mode driver is two transistor-level inverters inside the switch block.
+
+The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 (iverilog -g2012, for the model), Python 3 with venv, make, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that all that fails stands in signoff/pending, which the project carries today.
 
 | Command | What it does |
 |---|---|
@@ -200,9 +204,12 @@ The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Python 3 with 
 | `make crossings` | the sp, noise, tran and startup benches at the three crossings, from sweeps/crossings.toml |
 | `make strong` | the strong-input ratings at tt, ss_cold and ff_cold, from sweeps/strong.toml |
 | `make twotone` | the transistor two-tone intercept at the five corners, from sweeps/twotone.toml |
+| `make model` | the model bench at the five corners, on the extracted core |
+| `make agreement` | the model's intercepts against the transistor runs of `make twotone`, held to 1 dB (MODEL_RUNS names the model runs to read) |
+| `make datasheet` | doc/datasheet.md's generated tables and its plots, from the last `signoff run`, `make compression`, `make twotone` and `make agreement` |
 | `make tone`, `make compression`, `make op`, `make noise-sources` | the sweeps and probes quoted above |
 
-`make tt` ends with an error today, because the tone bench fails its own spread check. `.ci/run` installs what CI needs (make from the system's packages, scikit-rf, numpy, matplotlib, pytest and the klayout module in a virtual environment in the clone) and runs `make test`.
+`make tt` ends without an error, with the tone bench's middle level 0.73 % and 0.90 % off its cubic fit at tt (taskset to four cores, 6 min 28 s, on 2026-12-24). `.ci/run` installs what CI needs (make and Icarus Verilog from the system's packages where missing, scikit-rf, numpy, matplotlib, pytest and the klayout module in a virtual environment in the clone) and runs `make test`.
 
 ### Run time
 
@@ -213,6 +220,7 @@ Each bench's time at tt on one thread, measured by `signoff sim signoff/lna.toml
 | sp, both modes | 11 s | 1.1 s |
 | noise, both modes | 10 s | 0.9 s |
 | tran | 118 s | 3.3 s |
+| model (eight ngspice runs at once, then Icarus) | 132 s wall, 67 s its longest run | |
 | startup | 32 s | 1.2 s |
 
 The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 60 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. The bench as it stood before, one record on an 8 ps step throughout, took 63 s on the schematic at tt (`signoff sim signoff/lna.toml tran --corner tt` on 2026-12-24), so about 30 minutes a corner would be expected on the extracted core.
@@ -223,6 +231,7 @@ On a fresh clone of 82f5838 with an empty HOME, `.ci/run` took 4 min 58 s on 8 c
 
 | Folder | Contents |
 |---|---|
+| model/ | the real-number model lna.sv and its testbench for Icarus |
 | ip/ | one subcircuit a block: cascode, tank, gain_switch, buffer, bias, lna_core, lna, inductor |
 | benches/ | ngspice decks: sp, noise, tran, startup, tone, compression, op, noise_sources, strong, twotone |
 | layout/ | the script that draws lna_core, and the script that makes its picture (committed beside them) |
@@ -230,4 +239,4 @@ On a fresh clone of 82f5838 with an empty HOME, `.ci/run` took 4 min 58 s on 8 c
 | measure/ | Touchstone reduction, noise figure, DFT, cubic fit, compression, two-tone intercept, terminal stress, transient measurement and the own layout rules |
 | tests/ | pytest tests of the measurement code, with their decks in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the whole LNA and of the drawn core, the locked limits and the pending list |
-| doc/ | the design review table and doc/notes/, one note per design failure |
+| doc/ | the datasheet with its generator and plots in doc/datasheet/, the design review table and doc/notes/, one note per design failure |

@@ -1,8 +1,8 @@
 # Buffer compression and the tone levels
 
-## Compression sweep
+## Compression sweep on the schematic
 
-`make compression`, run on 2026-12-24 on the schematic, drives single 2 GHz tones from -44 to +2 dBm available, 2 dB apart, in both modes at tt (schematic). It reads:
+`make compression`, run on 2026-12-24 on the schematic before the retune of Cd and R_LG, drove single 2 GHz tones of 40 ns from -44 to +2 dBm available, 2 dB apart, in both modes at tt (schematic). The post then drew a straight line between the two levels around the 1 dB point. It read:
 
 | Mode | Small-signal gain | Input 1 dB compression |
 |---|---|---|
@@ -28,3 +28,30 @@ The attempts ran the tone bench at tt on 2026-12-24, on the schematic.
 The follower runs out of current on the negative half of the output swing, so it compresses like a clipper rather than like a cubic. With 5 dB between levels, a fifth-order term that is a tenth of the cubic at the low pair grows to a third at the high pair, which gives the 16 to 25 % measured. Attempt 3 lowered the spread only because the same levels then lie further below the new compression point, and it costs 1.1 mA more. The spread stays listed in signoff/pending.
 
 The intercept estimates of attempt 2 are -7.2 dBm in high gain and +2.3 dBm in low gain at tt. They carry the uncertainty of the spread, about 0.7 dB. The model must take its cubic coefficient knowing this, and the transistor two-tone check will show which level's coefficient predicts the intermodulation.
+
+## Compression sweep on the extracted core
+
+On the extracted core a 20 ns tone on a 2.5 ps step takes about 115 s, so the 48 records of 40 ns would take over three hours. We shortened the sweep as follows:
+
+- Each level runs 10 ns from the operating point, and the DFT takes the four whole periods from 8 to 10 ns.
+- The levels are 3 dB apart, 16 a mode from -44 to +1 dBm available.
+- The deck saves only the EMF and RF_OUT.
+
+With levels 3 or 4 dB apart a straight line can read the 1 dB point about 0.5 dB early, because the loss of gain bends sharply there (0.36, 0.76 and 1.51 dB at -22, -20 and -18 dBm in the old high-gain records). The post therefore fits a quadratic through the two levels around the crossing and the neighbour nearer to it. Thinned to 4 dB steps, the old records moved against the quadratic on all their levels by at most 0.18 dB with the quadratic and by 0.55 dB with the straight line. The post also fails any level whose gain moves by more than 0.05 dB between the first and the last of the four periods. Deep in compression the bias still drifts, by up to 0.03 dB over those periods at +1 dBm on the extracted core, which the limit lets pass. Near the 1 dB points the drift is under 0.008 dB.
+
+The short sweep was checked against 40 ns records 2 dB apart on the schematic of today (Cd of 0.49 pF, R_LG of 39.8 ohm), both read by the new post, with `signoff sim CONFIG compression --corner tt --schematic` and the old deck beside it. CONFIG held the compression bench entry of signoff/lna.toml with the post's start at 8e-9. A probe of 40 ns at -20 and -8 dBm read the mean gain from 8 to 10 ns within 0.007 dB of the last period before 40 ns in both modes, except in high gain at -8 dBm, 8 dB into compression, where it was 0.04 dB high.
+
+| Sweep, schematic at tt | High gain, small signal | High gain, input 1 dB compression | Low gain, small signal | Low gain, input 1 dB compression |
+|---|---|---|---|---|
+| 10 ns, 3 dB apart | 16.95 dB | -18.82 dBm | 6.37 dB | -9.52 dBm |
+| 40 ns, 2 dB apart | 16.95 dB | -18.82 dBm | 6.37 dB | -9.46 dBm |
+| 40 ns, 2 dB apart, straight line | 16.95 dB | -18.94 dBm | 6.37 dB | -9.54 dBm |
+
+On the extracted core the short sweep ran once at tt, with `signoff sim CONFIG compression --corner tt` and the same CONFIG, on 2026-12-24 (extracted layout). It took 33 min 39 s on one thread with other runs sharing the machine, about 63 s a level. It reads:
+
+| Mode | Small-signal gain | Input 1 dB compression |
+|---|---|---|
+| High gain | 16.23 dB | -18.97 dBm |
+| Low gain | 5.79 dB | -9.54 dBm |
+
+The extracted core compresses 0.15 dB lower in high gain than the schematic of today and at nearly the same input in low gain, although its gain is 0.7 and 0.6 dB lower. At tt the strong-input ratings on the extracted core (-18 and -7 dBm) stay above these points by 1.0 and 2.5 dB.

@@ -1,0 +1,255 @@
+# stave-lna datasheet
+
+stave-lna is a hard IP low-noise amplifier for the 1800 to 2100 MHz carriers of a cellular receiver, on IHP SG13G2 with sg13_lv devices at 1.2 V. A single pin selects one of two gain ranges. High gain serves weak signals, and low gain, about 10 dB lower, serves strong ones. The input match and the noise figure hardly change with the mode, because the gain is switched at the load and never at the input.
+
+## Block description
+
+The amplifier is an inductively degenerated nMOS cascode (M1 and M2) with a tuned load and a source-follower buffer to 50 ohm. The drawn core, lna_core, contains every transistor, resistor and capacitor. The three inductors are lumped parts outside it.
+
+- The input network has a low Q, set by a wide M1, so the match holds when Cgs and gm of M1 move over the corners. Cb blocks DC at the gate.
+- The load is Ld with Cd, its Q lowered by a parallel rsil resistor Rd.
+- In low gain a pMOS switch puts a second rsil resistor (R_LG) across the tank.
+- The buffer is a source follower (M3) over a current sink (M4), AC-coupled to RF_OUT.
+- The bias mirrors the reference on IBIAS into a replica of the core and feeds the gates of M1 and M2 through rhigh resistors.
+
+## Pins
+
+| Pin | Kind | Description |
+|---|---|---|
+| RF_IN | RF input | from a 50 ohm source through Lg, DC at 0 V |
+| RF_OUT | RF output | into a 50 ohm load, AC-coupled on the core |
+| GAIN_HI | CMOS input | gain mode, 1.2 V logic, high selects high gain |
+| IBIAS | analog input | 50 uA reference current, sunk by the IP |
+| VDD | supply | 1.2 V nominal |
+| VSS | ground | substrate and every ground |
+
+The drawn core adds the pins G, S and D for the inductors. Every pin is labelled on metal at the cell edge.
+
+## External parts
+
+The inductors are placed outside the core and must match the lumped models that every figure below was simulated with. Each is a series resistance behind an ideal inductance, sized for a Q of 10 at 2 GHz, so its DC resistance equals that series resistance.
+
+| Part | Between | Inductance | Q at 2 GHz | DC resistance |
+|---|---|---|---|---|
+| Lg | RF_IN and G | 6.7 nH | 10 | 8.42 ohm |
+| Ls | S and VSS | 0.9 nH | 10 | 1.13 ohm |
+| Ld | VDD and D | 3.3 nH | 10 | 4.15 ohm |
+
+- The bias replica carries a source resistor scaled to the 1.13 ohm of Ls. An Ls with less DC resistance raises the core current, by about 0.05 mA for each 0.1 ohm less at tt.
+- IBIAS must be fed with 50 uA. The IP sinks it into an nMOS diode that sits at 0.48 to 0.60 V, so the source must hold its current down to that level.
+- GAIN_HI drives a CMOS inverter in the VDD domain and draws no static current beyond leakage (under 1 uA). It must be driven to VDD for high gain and to VSS for low gain.
+
+## Operating conditions
+
+| Condition | Min | Typ | Max |
+|---|---|---|---|
+| VDD | 1.08 V | 1.20 V | 1.32 V |
+| Temperature | -40 C | 27 C | 85 C |
+| IBIAS | | 50 uA | |
+| Source and load impedance | | 50 ohm | |
+
+Every figure is simulated at five corners. Each corner sets the MOS process, the supply, the temperature and the corners of the kit's resistors (res), MIM capacitors (cap) and bipolar devices (hbt).
+
+| Corner | Process | VDD | Temp | res | cap | hbt | Stands for |
+|---|---|---|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typ | typ | typ | typical part |
+| ss_hot | ss | 1.08 V | 85 C | bcs | wcs | wcs | least gain and most noise |
+| ss_hot_rhigh | ss | 1.08 V | 85 C | wcs | wcs | wcs | least gain step, with rsil high and the switch weakest |
+| ss_cold | ss | 1.08 V | -40 C | bcs | bcs | wcs | least headroom and greatest gain step, with rsil low |
+| ff_cold | ff | 1.32 V | -40 C | wcs | bcs | bcs | most gain and current, least stability margin |
+
+## Electrical characteristics
+
+Each row is a row of the specification, judged by signoff at every corner it names. Min and Max are the extremes over the corners, with the corner that gives them, and Typ is the figure at tt. The IIP3 rows and the rows that compare the model with the transistors are figures of the real-number model.
+
+<!-- generated block electrical, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/values.csv, `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+| Parameter | Limit | Min | Typ (tt) | Max | Unit | From |
+|---|---|---|---|---|---|---|
+| S21 in high gain, least over 1.8 to 2.1 GHz | 12 or more | 14.5 (ss_cold) | 15.6 | 15.9 (ss_hot_rhigh) | dB | extracted core |
+| High-gain S21 less low-gain S21, least over the band | 8 or more | 8.71 (ss_hot_rhigh) | 9.71 | 10.7 (ss_cold) | dB | extracted core |
+| High-gain S21 less low-gain S21, greatest over the band | 12 or less | 9.33 (ss_hot_rhigh) | 10.4 | 11.4 (ss_cold) | dB | extracted core |
+| S11 in high gain, greatest over the band | -8 or less | -12.6 (ss_cold) | -11.5 | -11.2 (ff_cold) | dB | extracted core |
+| S11 in low gain, greatest over the band | -8 or less | -17.3 (ff_cold) | -16.6 | -16.1 (ss_cold) | dB | extracted core |
+| Rollett K in high gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 7.54 (ss_hot_rhigh) | 8.49 | 11.0 (ss_cold) | none | extracted core |
+| Rollett K in low gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 54.6 (ss_hot_rhigh) | 77.7 | 115 (ss_cold) | none | extracted core |
+| Noise figure in high gain from .noise, source at 290 K, noiseless load, greatest over the band | 3.5 or less | 1.32 (ff_cold) | 1.66 | 1.98 (ss_hot) | dB | extracted core |
+| IIP3 in high gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -9.66 (ss_hot_rhigh) | -6.96 | -6.66 (ff_cold) | dBm | model |
+| IIP3 in low gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -0.751 (ss_hot_rhigh) | 2.37 | 2.58 (ff_cold) | dBm | model |
+| Model S21 at 2 GHz against the transistors, high gain, magnitude of the difference | 0.5 or less | 0.00252 (ff_cold) | 0.00301 | 0.00376 (ss_hot) | dB | model |
+| Model S21 at 2 GHz against the transistors, low gain, magnitude of the difference | 0.5 or less | 0.000223 (ss_hot_rhigh) | 0.00177 | 0.00292 (ss_cold) | dB | model |
+| Supply current with the reference current, idle, from a transient | 14 or less | 12.3 (tt) | 12.3 | 12.3 (tt) | mA | extracted core |
+| Tone gain in high gain, whole circuit from power-up, typical corner | 12 or more | 16.2 (tt) | 16.2 | 16.2 (tt) | dB | extracted core |
+| Tone gain in high gain, whole circuit from power-up, every corner | 12 or more | 14.9 (ss_cold) | 16.2 | 16.7 (ss_hot_rhigh) | dB | extracted core |
+| Core current after a slow supply ramp and after a late reference, the lesser of the two, whole circuit from 0 V | 5 or more | 5.66 (ss_cold) | 6.18 | 6.34 (ff_cold) | mA | extracted core |
+| S21 in high gain over the band, ten mismatch samples at the typical corner | 12 or more | 15.4 (sample 1) | 15.6 (mean) | 15.7 (sample 9) | dB | extracted core, 10 mismatch samples at tt |
+
+From `signoff run signoff/lna.toml` of 2026-12-24, on the extracted core unless the last column says otherwise.
+<!-- end of generated block electrical -->
+
+The following figures are printed by the same benches but carry no limit.
+
+<!-- generated block typical, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/BENCH/CORNER/post.log, `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+| Parameter | Min | Typ (tt) | Max | Unit | From |
+|---|---|---|---|---|---|
+| S21 in high gain at 2 GHz | 15.0 (ss_cold) | 16.2 | 16.8 (ss_hot_rhigh) | dB | extracted core |
+| S21 in low gain at 2 GHz | 3.58 (ss_cold) | 5.80 | 7.52 (ss_hot_rhigh) | dB | extracted core |
+| S22 in high gain at 2 GHz | -4.98 (ss_hot_rhigh) | -4.05 | -3.39 (ff_cold) | dB | extracted core |
+| S22 in low gain at 2 GHz | -4.16 (ss_hot_rhigh) | -3.56 | -3.10 (ff_cold) | dB | extracted core |
+| Noise figure in high gain at 2 GHz | 1.25 (ff_cold) | 1.58 | 1.89 (ss_hot) | dB | extracted core |
+| Noise figure in low gain at 2 GHz | 2.21 (ff_cold) | 2.64 | 3.09 (ss_hot) | dB | extracted core |
+| Noise figure in low gain, greatest over the band | 2.33 (ff_cold) | 2.78 | 3.25 (ss_hot) | dB | extracted core |
+| Core current (M1 and M2), idle | 5.66 (ss_cold) | 6.18 | 6.30 (ff_cold) | mA | extracted core |
+| Tone gain in low gain, whole circuit from power-up | 3.54 (ss_cold) | 5.75 | 7.48 (ss_hot_rhigh) | dB | extracted core |
+| Settling of the mode change, within 5 % at 2 GHz | 1.25 (tt) | 1.25 | 1.50 (ss_hot_rhigh) | ns | extracted core |
+
+From `signoff run signoff/lna.toml` of 2026-12-24, on the extracted core.
+<!-- end of generated block typical -->
+
+### S-parameters
+
+<!-- generated block sparameters, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/sp, `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+![S21](datasheet/s21.png)
+
+![S11](datasheet/s11.png)
+
+![S22](datasheet/s22.png)
+
+S-parameters from `signoff run signoff/lna.toml` of 2026-12-24, on the extracted core, at tt, ss_hot_rhigh, ss_cold, ff_cold. Solid lines are high gain, dashed lines low gain, and the band is shaded.
+<!-- end of generated block sparameters -->
+
+### Noise figure
+
+<!-- generated block noise, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/noise, `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+![Noise figure](datasheet/noise.png)
+
+Noise figure from `signoff run signoff/lna.toml` of 2026-12-24, on the extracted core, at tt, ss_hot. Solid lines are high gain, dashed lines low gain.
+<!-- end of generated block noise -->
+
+## Linearity
+
+Both modes compress in the buffer while the tank is still linear. The follower runs out of current on the negative half of the output swing, so it clips rather than following a pure cubic.
+
+<!-- generated block compression, by doc/datasheet/build.py (make datasheet) from build/compression/spec/compression/tt, `make compression` of 2026-12-24; edit the script -->
+| Mode | Small-signal gain | Input 1 dB compression | Output at compression |
+|---|---|---|---|
+| high gain | 16.23 dB | -19.0 dBm | -3.7 dBm |
+| low gain | 5.79 dB | -9.5 dBm | -4.7 dBm |
+
+![Output against input](datasheet/compression.png)
+
+From `make compression` of 2026-12-24 at tt, on the extracted core, single 2 GHz tones 3 dB apart. The dotted lines extend the small-signal gain, and the diamonds mark the input 1 dB compression.
+<!-- end of generated block compression -->
+
+The specification judges IIP3 on the model at each corner. The transistor two-tone bench drives the whole amplifier with two tones at 2.00 and 2.05 GHz, and its intercept is the worse of the two IM3 sides. IM3 rises by 3.0 to 3.5 dB per dB of drive on the extracted core, never by exactly 3, so the intercept falls as the drive rises. The model's cubic is therefore held against the weaker level of each mode, -35 dBm a tone in high gain and -25 dBm in low gain.
+
+<!-- generated block twotone, by doc/datasheet/build.py (make datasheet) from build/twotone/spec/twotone and build/signoff/lna/spec/model, `make twotone` of 2026-12-24 and `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+![Two-tone IM3](datasheet/twotone.png)
+
+Transistor points (dots) from `make twotone` of 2026-12-24, on the extracted core, the worse IM3 side at each level. The model's lines follow its cubic, with the parameters of `signoff run signoff/lna.toml` of 2026-12-24, up to its clamp.
+<!-- end of generated block twotone -->
+
+The model agrees with the transistors when its IIP3 lies within 1 dB of the transistor intercept at the weaker level. A row that misses is kept in the table.
+
+<!-- generated block agreement, by doc/datasheet/build.py (make datasheet) from build/agreement/agreement.csv; edit the script -->
+| Corner | Mode | Model | Transistors | Model less transistors | Within 1 dB |
+|---|---|---|---|---|---|
+| tt | high gain | -6.96 dBm | -7.06 dBm | +0.10 dB | yes |
+| tt | low gain | +2.37 dBm | +2.46 dBm | -0.09 dB | yes |
+| ss_hot | high gain | -8.59 dBm | -8.64 dBm | +0.05 dB | yes |
+| ss_hot | low gain | +0.67 dBm | +0.74 dBm | -0.06 dB | yes |
+| ss_hot_rhigh | high gain | -9.66 dBm | -9.72 dBm | +0.06 dB | yes |
+| ss_hot_rhigh | low gain | -0.75 dBm | -0.77 dBm | +0.02 dB | yes |
+| ss_cold | high gain | -9.26 dBm | -9.35 dBm | +0.09 dB | yes |
+| ss_cold | low gain | +0.06 dBm | +0.16 dBm | -0.10 dB | yes |
+| ff_cold | high gain | -6.66 dBm | -6.79 dBm | +0.13 dB | yes |
+| ff_cold | low gain | +2.58 dBm | +2.64 dBm | -0.06 dB | yes |
+
+Read from build/agreement/agreement.csv. The transistor side is the two-tone bench on the extracted core.
+<!-- end of generated block agreement -->
+
+## Strong input and gain-mode selection
+
+D sits at VDD through Ld and swings around it, so at strong inputs it rises well above the supply. The amplifier is therefore rated per mode. The rating is the largest available input at 2 GHz at which every MOS of the core keeps all six terminal voltages within the 1.6 V of its model card and no junction passes 0.4 V forward. The ratings below are from the strong-input bench on the extracted core at tt, ss_cold and ff_cold, in 1 dB steps (`signoff sim sweeps/strong.toml strong --corner tt` and `--corner ss_cold,ff_cold`, the corners of `make strong`, on 2026-12-24). The target of each mode is its input 1 dB compression at the same corner, from the compression bench on the schematic.
+
+| Corner | High gain, rating | Target | Low gain, rating | Target |
+|---|---|---|---|---|
+| tt | -18 dBm | -19.4 dBm | -7 dBm | -9.8 dBm |
+| ss_cold | -17 dBm | -20.5 dBm | -4 dBm | -10.3 dBm |
+| ff_cold | -21 dBm | -18.3 dBm | -10 dBm | -8.7 dBm |
+
+Both ratings miss their targets at ff_cold, by 2.7 dB in high gain and 1.3 dB in low gain. There D rests close to VDD and reaches 1.6 V against the substrate before the buffer compresses, and no change to the gain switch can mend it. The part is therefore rated over all corners as follows:
+
+- In high gain the input must stay at or below -21 dBm. The receiver must select low gain before the input passes -21 dBm.
+- In low gain the input must stay at or below -10 dBm. Above it no mode keeps the core within its device limits at ff_cold, so the receiver must limit the input ahead of the LNA.
+
+The gain settles within the time of the settling row above after a change on GAIN_HI, so the mode can be changed between bursts.
+
+## Layout
+
+![lna_core](../layout/lna_core.png)
+
+The core is one cell of 338 by 186 um (62,868 um2), drawn from the kit's device cells. It is clean in the kit's DRC, matches its schematic in LVS, and every figure marked as extracted is simulated on its extracted netlist, with wiring capacitance only. A substrate tie ring surrounds the cell. The inductors connect at G, S and D on the cell edge.
+
+## Real-number model
+
+model/lna.sv is a timed real-number model of the whole amplifier, for the chip's simulations in Icarus Verilog. Each mode is a delayed, clamped cubic at 2 GHz, and a change on gain_hi blends from one mode to the other over the settling time of the transistors.
+
+| Port | Direction | Type | Description |
+|---|---|---|---|
+| rf_in | input | real | incident wave from a 50 ohm source, V |
+| gain_hi | input | logic | high selects high gain, X and Z select low gain |
+| rf_out | output | real | voltage across the 50 ohm load, V |
+
+| Parameter | Unit | Description |
+|---|---|---|
+| GAIN_HG, GAIN_LG | V/V | gain from rf_in to rf_out at 2 GHz |
+| DELAY_HG_PS, DELAY_LG_PS | ps | delay at 2 GHz, from 0 to under 500 ps |
+| CUBIC_HG, CUBIC_LG | V/V^3 | cubic coefficient, negative when compressive |
+| CLAMP_HG_V, CLAMP_LG_V | V | limit on the incident wave, below the turning point of the cubic |
+| SETTLE_NS | ns | time for the 2 GHz envelope to come within 5 % of its final value after a mode change |
+
+Each mode computes rf_out = GAIN u + CUBIC u^3, where u is rf_in clamped to plus or minus CLAMP and delayed by DELAY. rf_out is evaluated at each event of rf_in, so the bench must update rf_in on a step fine enough for 2 GHz (the model bench uses 2.5 ps).
+
+The model bench runs single tones and a mode change on the transistors at each corner, fits the parameters to them, and writes them to model_params.txt in its run folder, build/signoff/lna/spec/model/CORNER/ after `signoff run signoff/lna.toml`. The file names the parameters in lower case (gain_hg). The values of the last full run are these:
+
+<!-- generated block model-parameters, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/model/CORNER/model_params.txt, `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+| Corner | GAIN_HG | DELAY_HG_PS | CUBIC_HG | CLAMP_HG_V | GAIN_LG | DELAY_LG_PS | CUBIC_LG | CLAMP_LG_V | SETTLE_NS |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 6.483 | 421.4 | -426.9 | 0.07115 | 1.949 | 412 | -14.98 | 0.2082 | 1.5 |
+| ss_hot | 6.204 | 429.5 | -594 | 0.05901 | 1.921 | 414.9 | -21.76 | 0.1716 | 1.75 |
+| ss_hot_rhigh | 6.889 | 429.7 | -842.3 | 0.05222 | 2.378 | 413.6 | -37.27 | 0.1458 | 2 |
+| ss_cold | 5.614 | 417.6 | -626.9 | 0.05464 | 1.51 | 412.1 | -19.66 | 0.16 | 1.5 |
+| ff_cold | 6.554 | 415.3 | -402.8 | 0.07364 | 1.86 | 410.3 | -13.64 | 0.2132 | 1.5 |
+
+From the model bench of `signoff run signoff/lna.toml` of 2026-12-24.
+<!-- end of generated block model-parameters -->
+
+A chip bench sets the parameters of the corner that it simulates when it instantiates the model:
+
+<!-- generated block model-instance, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/model/tt/model_params.txt, `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+```systemverilog
+// tt parameters
+lna #(
+  .GAIN_HG(6.48302), .DELAY_HG_PS(421.448), .CUBIC_HG(-426.927), .CLAMP_HG_V(0.0711461),
+  .GAIN_LG(1.94859), .DELAY_LG_PS(411.981), .CUBIC_LG(-14.9776), .CLAMP_LG_V(0.208247),
+  .SETTLE_NS(1.5)
+) lna_tt (
+  .rf_in(lna_in),      // incident wave, V
+  .gain_hi(gain_hi),
+  .rf_out(lna_out)     // across the 50 ohm load, V
+);
+```
+<!-- end of generated block model-instance -->
+
+The model needs SystemVerilog 2012 in Icarus (`iverilog -g2012 -o chip_tb.vvp model/lna.sv chip_tb.sv`, then `vvp chip_tb.vvp`). Parameters of the top bench can also be set from the command line with `-Pchip_tb.NAME=VALUE`.
+
+The model does not cover the following:
+
+- noise
+- the input and output match (S11 and S22), so rf_in is taken as the incident wave whatever the load
+- the frequency response away from 2 GHz, since gain and delay are defined there alone
+- the supply, the bias and the reference current, which are taken as present and settled
+
+## Regenerating this datasheet
+
+`make datasheet` refills every generated block and redraws the plots in doc/datasheet/ from the last full `signoff run signoff/lna.toml`, the compression bench of `make compression`, the two-tone runs of `make twotone` and the model agreement that `make agreement` writes to build/agreement/agreement.csv. It fails, naming the file, when any of them is missing or garbled.
