@@ -8,15 +8,30 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
-    """Columns of an ngspice wrdata file by lower-case vector name."""
+def read_lines(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     try:
-        lines = path.read_text().splitlines()
+        return path.read_text().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: unreadable ({error})") from error
+
+
+def finite_number(text, where):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise MeasureError(f"{where}: {text!r} is not a number") from error
+    if not np.isfinite(value):
+        raise MeasureError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def read_table(path):
+    """Columns of an ngspice wrdata file by lower-case vector name."""
+    path = Path(path)
+    lines = read_lines(path)
     rows = [(number, line.split()) for number, line in enumerate(lines, 1) if line.strip()]
     if not rows:
         raise MeasureError(f"{path}: empty file")

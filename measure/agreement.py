@@ -1,10 +1,9 @@
 import argparse
 import csv
-import math
 import re
 from pathlib import Path
 
-from measure import MeasureError, run
+from measure import MeasureError, finite_number, run
 
 MODES = ("hg", "lg")
 CORNERS = ("tt", "ss_hot", "ss_hot_rhigh", "ss_cold", "ff_cold")
@@ -27,12 +26,7 @@ def read_figures(path):
         if not match:
             continue
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError as error:
-            raise MeasureError(f"{path}: {name} = {text} is not a number") from error
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}: {name} is not finite")
+        value = finite_number(text, f"{path}: {name}")
         if name in figures:
             raise MeasureError(f"{path}: {name} is printed twice")
         figures[name] = value

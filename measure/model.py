@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, read_table
+from measure import MeasureError, read_lines, read_table
 from measure.intercept import SOURCE, available_dbm
 from measure.spectrum import fundamental, period_phasors
 from measure.tran import settling
@@ -74,12 +74,7 @@ def validate(parameters, source="parameters"):
 
 def read_parameters(path):
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    try:
-        lines = path.read_text().splitlines()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: unreadable ({error})") from error
+    lines = read_lines(path)
 
     parameters = {}
     for number, line in enumerate(lines, 1):

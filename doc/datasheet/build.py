@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, run  # noqa: E402
+from measure import finite_number as number  # noqa: E402
 from measure import noise, touchstone  # noqa: E402
 from measure.agreement import read_figures  # noqa: E402
 from measure.compression import compression_point, level_gain  # noqa: E402
@@ -69,16 +70,6 @@ def need_file(path):
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     return path
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise MeasureError(f"{where}: {text!r} is not a number") from error
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: {text!r} is not finite")
-    return value
 
 
 def read_limits(path):
