@@ -34,7 +34,7 @@ The plan was reviewed before design work, by hand calculation from the kit's dat
    * - The cubic fit rested on a 0.06 dB difference, so IIP3 was uncertain by about 0.7 dB.
      - medium
      - Three levels per mode, coefficients that agree within 10 % or the bench fails, step of a 200th of the period, reltol 1e-5.
-     - The tone bench and its test on a synthetic cubic. In `make tone` on 2026-12-24 (schematic) the pairs differ by 16 to 18 %, above the 10 % limit, because the buffer compresses like a clipper (pending row tone-spread). The transistor two-tone run, `make twotone`, gives the intercept at five corners (note on two tones).
+     - The tone bench and its test on a synthetic cubic. The levels now sit where IM3 rises close to 3 dB per dB (-35, -32.5 and -30 dBm in high gain, -25, -22.5 and -20 dBm in low gain), and the fit takes the outer two. The middle level lies 0.73 % and 0.90 % from the fit at tt (`signoff sim signoff/lna.toml tone --corner tt` on 2026-12-24, extracted core), and 1.7 % at most over the five corners in the model bench. At the earlier levels, 16 to 6 dB below compression, the pairs differed by 16 to 18 % because the buffer compresses like a clipper. The transistor two-tone run, `make twotone`, gives the intercept at five corners (note on two tones).
    * - The noise figure was referred to the wrong temperature. temp= on the source does not hold it at 290 K, and a noisy load adds 3 dB.
      - medium
      - The source resistor gets dtemp of 16.85 C less the circuit temperature, and the load is noiseless.

@@ -191,7 +191,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 The electrical characteristics, pins, external parts, ratings and the use of the real-number model are in the datasheet, doc/datasheet.md. The IP has no clocked logic, so no RTL bench, reset test or OpenROAD flow applies. The gain-mode driver is two transistor-level inverters inside the switch block.
 
-The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 (iverilog -g2012, for the model), Python 3 with venv, make, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that all that fails stands in signoff/pending, which the project carries today.
+The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 (iverilog -g2012, for the model), Python 3 with venv, make, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that all that fails stands in signoff/pending. In the last `.ci/run` both configurations ended SIGNOFF PASS, and signoff/pending holds only the project's own row on the strong-input rating at ff_cold.
 
 | Command | What it does |
 |---|---|
@@ -225,7 +225,7 @@ Each bench's time at tt on one thread, measured by `signoff sim signoff/lna.toml
 
 The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 60 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. The bench as it stood before, one record on an 8 ps step throughout, took 63 s on the schematic at tt (`signoff sim signoff/lna.toml tran --corner tt` on 2026-12-24), so about 30 minutes a corner would be expected on the extracted core.
 
-On a fresh clone of 82f5838 with an empty HOME, `.ci/run` took 4 min 58 s on 8 cores on 2026-12-24, with nothing else running. The spec rows of signoff/lna.toml took 200 s of it, the R_LG fault 20 s, the drawn core's configuration about 45 s and the tests 25 s. Held to two cores by taskset, a run of 5473aa2 took 12 min 0 s, of which the spec rows took 597 s. The commits since then change only the strong bench, its tests and documents. Every row ran on the extracted core.
+On a fresh clone of aba162e with an empty HOME, `.ci/run` took 16 min 26 s on 8 cores on 2026-12-24, with nothing else running. The spec rows of signoff/lna.toml took 540 s of it, its two faults 356 s (the bias fault reruns the model bench at the five corners), the drawn core's configuration about 40 s and the tests 36 s. Both configurations ended SIGNOFF PASS. The model bench starts one ngspice run a deck, up to the number of cores, at each of the five corners at once. The two-core figure of 12 min 0 s is from 5473aa2, before the model bench, and was not measured again.
 
 ## Files
 
