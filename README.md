@@ -220,8 +220,10 @@ Each bench's time at tt on one thread, measured by `signoff sim signoff/lna.toml
 | sp, both modes | 11 s | 1.1 s |
 | noise, both modes | 10 s | 0.9 s |
 | tran | 118 s | 3.3 s |
-| model (eight ngspice runs at once, then Icarus) | 132 s wall, 67 s its longest run | |
+| model | 132 s | |
 | startup | 32 s | 1.2 s |
+
+The model bench is the exception to one thread: it starts its nine ngspice runs at once, each on one thread, and then runs the model in Icarus. Its 132 s are the wall time of `signoff sim signoff/lna.toml model --corner tt` on 2026-12-24 on the machine unloaded, of which the longest ngspice run took 67 s.
 
 The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 60 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. The bench as it stood before, one record on an 8 ps step throughout, took 63 s on the schematic at tt (`signoff sim signoff/lna.toml tran --corner tt` on 2026-12-24), so about 30 minutes a corner would be expected on the extracted core.
 

@@ -29,6 +29,13 @@ The follower runs out of current on the negative half of the output swing, so it
 
 The intercept estimates of attempt 2 are -7.2 dBm in high gain and +2.3 dBm in low gain at tt. They carry the uncertainty of the spread, about 0.7 dB. The model must take its cubic coefficient knowing this, and the transistor two-tone check will show which level's coefficient predicts the intermodulation.
 
+## Fix: fit levels where IM3 rises 3 dB per dB
+
+The tone bench and the model bench now place their levels by the two-tone runs rather than by compression, at -35, -32.5 and -30 dBm available in high gain and -25, -22.5 and -20 dBm in low gain. The cubic is fitted through the outer two levels, and the middle one is compared with the fit, as its miss over the compression that the fit predicts there. At the upper level the single tone still lies 11 dB below the input 1 dB compression in high gain and 10.5 dB below it in low gain (compression sweep on the extracted core below), so the fifth-order terms stay small.
+
+- `signoff sim signoff/lna.toml tone --corner tt --out build/tone` on 2026-12-24 (extracted core) reads a miss of 0.73 % in high gain and 0.90 % in low gain, against the bench's own limit of 10 %. Its intercept estimates are -6.94 dBm and +2.39 dBm.
+- The model bench of `signoff run signoff/lna.toml` on 2026-12-24 (extracted core) reads 0.19 to 1.67 % over the five corners and both modes.
+
 ## Compression sweep on the extracted core
 
 On the extracted core a 20 ns tone on a 2.5 ps step takes about 115 s, so the 48 records of 40 ns would take over three hours. We shortened the sweep as follows:
