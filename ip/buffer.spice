@@ -1,7 +1,7 @@
-.subckt buffer D RF_OUT B4 VDD VSS
+.subckt buffer D RF_OUT B4 VDD_BUF VSS
 
 * FOLLOWER
-xm3 VDD D follower VSS sg13_lv_nmos w=700u l=0.13u ng=140
+xm3 VDD_BUF D follower VSS sg13_lv_nmos w=700u l=0.13u ng=140
 + as=134.5p ad=133p ps=763.8u pd=753.2u  ; gm near 70 mS for a gain near 0.63 into 50 ohm, Vgs 0.61 V at ss_cold
 
 * SINK MIRROR

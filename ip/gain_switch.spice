@@ -1,4 +1,4 @@
-.subckt gain_switch D GAIN_HI VDD VSS
+.subckt gain_switch D GAIN_HI VDD VDD_TANK VSS
 
 * MODE BUFFER
 xmn1 gain_lo GAIN_HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -14,7 +14,7 @@ xmp2 switch_gate gain_lo VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * The branch of 44 ohm centres the step in its window on the extracted core: 8.7 dB at
 * ss_hot_rhigh, where rsil is 35 % high, and 11.4 dB at ss_cold, where it is 32 % low.
 xrlg D branch VSS rsil w=4u l=21.5u b=0  ; 39.8 ohm
-xmsw branch switch_gate VDD VDD sg13_lv_pmos w=480u l=0.13u ng=96
+xmsw branch switch_gate VDD_TANK VDD_TANK sg13_lv_pmos w=480u l=0.13u ng=96
 + as=92.7p ad=91.2p ps=527.1u pd=516.5u  ; Ron 4.2 ohm, 9 % of the branch, so the step hardly follows the pMOS corner
 
 .ends gain_switch

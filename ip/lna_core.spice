@@ -3,12 +3,14 @@
 .include gain_switch.spice
 .include buffer.spice
 .include bias.spice
+.include decoupling.spice
 
-.subckt lna_core G S D RF_OUT GAIN_HI IBIAS VDD VSS
+.subckt lna_core G S D RF_OUT GAIN_HI IBIAS VDD VDD_BUF VDD_TANK VSS
 xcascode G S D G1 G2 VSS cascode
-xtank D VDD VSS tank
-xswitch D GAIN_HI VDD VSS gain_switch
-xbuffer D RF_OUT B4 VDD VSS buffer
+xtank D VDD_TANK VSS tank
+xswitch D GAIN_HI VDD VDD_TANK VSS gain_switch
+xbuffer D RF_OUT B4 VDD_BUF VSS buffer
 xbias IBIAS G1 G2 B4 VDD VSS bias
+xdecoupling VDD VDD_BUF VSS decoupling
 
 .ends lna_core
