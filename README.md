@@ -5,18 +5,20 @@ stave-lna is a hard IP low-noise amplifier for the 1800 to 2100 MHz carriers of 
 The amplifier is an inductively degenerated cascode with a tuned load and a source-follower buffer to 50 ohms. Gain is switched at the load and never at the input: in low gain a pMOS switch puts a second rsil resistor across the tank, so the input match and the noise figure do not change with the mode. The input network has a low Q (near 0.75), set by a wide M1 of 696 um, so that Lg stays near 6.7 nH and its loss stays small, and the match hardly moves when Cgs and gm1 shift over the corners.
 
 ```
-                            VDD
+                          board VDD
                              |
                              Ld 3.3 nH              lna_core
                +-------------|-------------------------------------------------+
-  RF_IN --Lg---+- G -> Cb -> M1/M2 cascode -- D --+-- tank: Cd, Rd             |
+  RF_IN --Lg---+- G -> Cb -> M1/M2 cascode -- D --+-- tank: Cd, Rd ------------+-- VDD_TANK
       6.7 nH   |               |     ^            +-- gain switch: R_LG, pMOS <-+-- GAIN_HI
                |               S     |            +-- buffer: M3, M4, Cout -----+--> RF_OUT
-               |               |     +-- bias: mirror, replica, rhigh feeds <--+-- IBIAS
+               |               |     |                    M3 drain -------------+-- VDD_BUF
+               |               |     +-- bias: mirror, replica, rhigh feeds <--+-- IBIAS, VDD
+               |               |         decoupling on VDD and VDD_BUF         |
                +---------------|-----------------------------------------------+
                                Ls 0.9 nH
                                |
-                              VSS
+                          board ground (never through VSS)
 ```
 
 ## Pins
@@ -27,8 +29,12 @@ The amplifier is an inductively degenerated cascode with a tuned load and a sour
 | RF_OUT | RF output | 50 ohm load, AC-coupled by Cout |
 | GAIN_HI | CMOS input | high selects high gain, low selects low gain, 1.2 V logic |
 | IBIAS | analog input | 50 uA reference current, sunk by the IP into an nMOS diode at 0.48 to 0.60 V |
-| VDD | supply | 1.2 V nominal, 1.08 to 1.32 V |
+| VDD | supply | 1.2 V nominal, 1.08 to 1.32 V: the bias, the mode driver and the on-die decoupling |
+| VDD_BUF | supply | the drain of the follower M3 alone, with its own on-die decoupling |
+| VDD_TANK | supply | the return of the tank's on-die parts (Rd, Cd) and of the gain switch, bonded beside Ld's supply end |
 | VSS | ground | substrate and every ground |
+
+Ls returns to the board's ground on its own, never through VSS, and Ld's supply end sits on the board's VDD with the board's decoupling beside it. VDD_TANK is bonded to that same board node, so that the tank's three parts return to one AC node, and the follower's drain current flows in the VDD_BUF bond wire alone (note on the package). The benches of the locked rows tie VDD, VDD_BUF and VDD_TANK to one ideal supply (ip/lna.spice), and the package bench gives each pin its own bond wire.
 
 The drawn core (lna_core) adds the pins G, S and D for Lg, Ls and Ld, which stay outside it as lumped inductors with a Q of 10 at 2 GHz. The bias replica carries a source resistor scaled to a DC resistance of 1.13 ohm in Ls, the series loss of the lumped model. An Ls with less DC resistance raises the core current, by about 0.05 mA for each 0.1 ohm less at tt (gm of M1 times the drop that is lost).
 

@@ -20,8 +20,10 @@ The amplifier is an inductively degenerated nMOS cascode (M1 and M2) with a tune
 | RF_OUT | RF output | into a 50 ohm load, AC-coupled on the core |
 | GAIN_HI | CMOS input | gain mode, 1.2 V logic, high selects high gain |
 | IBIAS | analog input | 50 uA reference current, sunk by the IP |
-| VDD | supply | 1.2 V nominal |
-| VSS | ground | substrate and every ground |
+| VDD | supply | 1.2 V nominal: the bias, the mode driver and the on-die decoupling |
+| VDD_BUF | supply | 1.2 V nominal: the drain of the follower alone |
+| VDD_TANK | supply | 1.2 V nominal: the return of the tank's on-die parts and the gain switch, carrying no DC current |
+| VSS | ground | substrate and every ground of the IP, except Ls |
 
 The drawn core adds the pins G, S and D for the inductors. Every pin is labelled on metal at the cell edge.
 
@@ -32,8 +34,8 @@ The inductors are placed outside the core and must match the lumped models that 
 | Part | Between | Inductance | Q at 2 GHz | DC resistance |
 |---|---|---|---|---|
 | Lg | RF_IN and G | 6.7 nH | 10 | 8.42 ohm |
-| Ls | S and VSS | 0.9 nH | 10 | 1.13 ohm |
-| Ld | VDD and D | 3.3 nH | 10 | 4.15 ohm |
+| Ls | S and the board ground | 0.9 nH | 10 | 1.13 ohm |
+| Ld | the board VDD and D | 3.3 nH | 10 | 4.15 ohm |
 
 - The bias replica carries a source resistor scaled to the 1.13 ohm of Ls. An Ls with less DC resistance raises the core current, by about 0.05 mA for each 0.1 ohm less at tt.
 - IBIAS must be fed with 50 uA. The IP sinks it into an nMOS diode that sits at 0.48 to 0.60 V, so the source must hold its current down to that level.
