@@ -1,9 +1,11 @@
 * LNA noise figure in both gain modes
 .include ../ip/lna.spice
 
+.param iref=50u
+
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}
-iref VDD IBIAS 50u
+iref VDD IBIAS {iref}
 vgain gain_drive 0 {vdd}
 rgain gain_drive GAIN_HI 1k
 

@@ -1,9 +1,11 @@
 * LNA start-up after a slow supply ramp, with the reference on time and late
 .include ../ip/lna.spice
 
+.param iref=50u
+
 * SUPPLY AND REFERENCE
 vdd VDD 0 pwl(0 0 10u {vdd})
-iref VDD IBIAS pwl(0 0 10u 50u)
+iref VDD IBIAS pwl(0 0 10u {iref})
 vgain gain_drive 0 pwl(0 0 10u {vdd})
 rgain gain_drive GAIN_HI 1k
 
@@ -16,20 +18,25 @@ rload RF_OUT 0 50
 
 xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
 
+.csparam iref={iref}
+
 .control
 * RAMP WITH THE REFERENCE
 tran 20n 20u uic
 meas tran on_time avg i(l.xdut.xls.l1) from=19.5u to=20u
 let on_time_ma = 1e3 * on_time
+meas tran supply avg i(vdd) from=19.5u to=20u
+let idd_ma = -1e3 * supply
 
 * REFERENCE 5 US AFTER THE SUPPLY
-alter @iref[pwl] = [ 0 0 15u 0 15.1u 50u ]
+alter @iref[pwl] = [ 0 0 15u 0 15.1u $&iref ]
 tran 20n 20u uic
 meas tran late avg i(l.xdut.xls.l1) from=19.5u to=20u
 let late_ma = 1e3 * late
 
 * The first case's figure stays in the first plot.
 let on_time_ma = tran1.on_time_ma
+let idd_ma = tran1.idd_ma
 let core_ma = on_time_ma
 if late_ma < on_time_ma
   let core_ma = late_ma
@@ -37,4 +44,5 @@ end
 echo "on_time_ma = $&on_time_ma"
 echo "late_ma = $&late_ma"
 echo "core_ma = $&core_ma"
+echo "idd_ma = $&idd_ma"
 .endc

@@ -4,14 +4,14 @@
 * The M1 gate feed charges Cb with a time constant near 150 ns, so the power-up record is long
 * and coarse. The tone record then starts from the operating point, and the post script holds
 * its idle current to the powered-up one, so only the tone runs at the fine step.
-.param t_ramp=20n t_settle=1500n
+.param t_ramp=20n t_settle=1500n iref=50u
 .param t_tone=2n t_switch=30n t_stop=60n
 * Incident wave of 3.162 mV peak, -40 dBm available from 50 ohm
 .param emf_peak=6.3246m
 
 * SUPPLY AND REFERENCE
 vdd VDD 0 pwl(0 0 {t_ramp} {vdd})
-iref VDD IBIAS pwl(0 0 {t_ramp} 50u)
+iref VDD IBIAS pwl(0 0 {t_ramp} {iref})
 vgain gain_drive 0 pwl(0 0 {t_ramp} {vdd})
 rgain gain_drive GAIN_HI 1k
 
@@ -26,6 +26,7 @@ rload RF_OUT 0 50
 xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
 
 .csparam t_settle={t_settle} t_switch={t_switch} t_tone={t_tone} emf_peak={emf_peak} t_stop={t_stop}
+.csparam iref={iref}
 
 .control
 set wr_singlescale
@@ -41,7 +42,7 @@ let edge = t_switch + 100p
 * TONE FROM THE OPERATING POINT
 * An 8 ps step keeps more than 60 points in each period of the tone.
 alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
-alter @iref[pwl] = [ 0 50u 1 50u ]
+alter @iref[pwl] = [ 0 $&iref 1 $&iref ]
 alter @vgain[pwl] = [ 0 $&supply $&t_switch $&supply $&edge 0 ]
 alter @vemf[sin] = [ 0 $&emf_peak 2e9 $&t_tone ]
 tran 8p $&t_stop
