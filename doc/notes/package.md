@@ -1,0 +1,103 @@
+# The LNA in its package
+
+The package bench (benches/package.sp) puts the IP on a board through bond wires of 0.5 nH and 0.1 ohm on each of VDD, VDD_BUF, VDD_TANK and VSS, with the ESD pads on the die side. Ls returns to the board's ground on its own, and Ld and the VDD_TANK wire sit on the board's VDD, which the board decouples. Both 50 ohm ports are on the board. The post script reads the single-test factor mu of Edwards and Sinsky in both gain modes, S11 in both modes and S21 in high gain, and rows package_mu_hg, package_mu_lg, package_s11_hg, package_s11_lg and package_s21_hg hold them at every corner with the specification's limits.
+
+All figures below are from the schematic, run on 2026-12-24. Nothing here has been run on an extracted core, because the drawn core does not yet have the VDD_BUF and VDD_TANK pins.
+
+## Failure
+
+With every supply of the core on one die VDD, 40 pF with about 1 ohm of decoupling on it and Ld on the board's VDD, high gain is not unconditionally stable. We ran this as a scratch copy of the package bench (not committed) with VDD_BUF and VDD_TANK tied to the die VDD at the core.
+
+| Corner | Least mu above 0.5 GHz, high gain | Where | Low gain |
+|---|---|---|---|
+| tt | 0.875 | 2.24 GHz | 1.332 |
+| ss_hot | 0.959 | 2.19 GHz | 1.391 |
+| ss_hot_rhigh | 0.880 | 2.18 GHz | 1.371 |
+| ss_cold | 1.035 | 2.27 GHz | 1.375 |
+| ff_cold | 0.834 | 2.29 GHz | 1.278 |
+
+The tank then returns partly through the board (Ld) and partly through the die's VDD wire (Rd, Cd and the gain switch), and the follower's drain current flows in that same wire. The wire's voltage carries the output back to D, which closes a loop near the tank's centre.
+
+## Fix
+
+- The follower's drain has its own pin, VDD_BUF, with its own on-die decoupling, so its current returns on the die and stays out of the tank's return.
+- Rd, Cd and the gain switch return on VDD_TANK, which is bonded to the board's VDD beside Ld, so the whole tank returns to one AC node.
+- The die VDD keeps the bias and the mode inverters, with its own damped decoupling.
+
+Either pin alone is not enough. With today's decoupling and one pin tied back to the die VDD at the core (scratch runs, all five corners), the follower's pin alone leaves high gain at 1.017 at ff_cold (2.22 GHz), and the tank's pin alone gives 0.904 in high gain and 0.988 in low gain at ff_cold. Both pins together are now in the netlist.
+
+## Decoupling
+
+Each capacitor is a pMOS gate from its supply to a damping rsil to VSS.
+
+| Instance | Device | Capacitance at tt | Damping | rsil at tt | Channel ESR at tt |
+|---|---|---|---|---|---|
+| xcvdd, xrvdd | sg13_lv_pmos w=1640u l=1u ng=82 | 20.2 pF | rsil w=10u l=2u | 2.30 ohm | 0.77 ohm |
+| xcbuf, xrbuf | sg13_lv_pmos w=3280u l=1u ng=164 | 40.3 pF | rsil w=8u l=2u | 2.87 ohm | 0.39 ohm |
+
+The sizes were set by sweeping both capacitors (20 to 40 pF on VDD, 30 to 60 pF on VDD_BUF) and both rsil widths (10 to 40 um, then 5 to 14 um) at all five corners on the package bench, from a scratch copy that rewrote ip/decoupling.spice for each point. The least mu above 0.5 GHz stayed between 1.09 and 1.17 over that grid. Less damping on VDD_BUF hurt most, because a supply resonance near 0.6 to 0.8 GHz then sets the least mu, so the follower's rsil was made narrower than the first cut. The first cut (40 pF and 1.15 ohm on each) read 1.123 at ff_cold. The chosen sizes read 1.170. More capacitance on VDD_BUF bought less than 0.01 in mu for 20 pF more, and on the die VDD 15 pF read 1.177 and 10 pF read 1.066 (at 1.95 GHz), so 20 pF keeps clear of that supply resonance.
+
+The series resistances give the supply loops (bond wire on the supply and on VSS, about 1 nH in all) a Q near 2.8 on VDD and 1.6 on VDD_BUF by hand estimate, with the rsil and the wires' 0.2 ohm.
+
+### Channel resistance
+
+The quasi-static model puts the gate capacitance straight onto the source and drain, so the channel's distributed resistance never shows in a run. Contacted at both ends, the channel adds a twelfth of its end-to-end resistance in series. The decoupling bench takes that resistance from the model's channel conductance at zero drain voltage, and the estimates are in the table above (1.04 and 0.52 ohm at ss_hot, 0.58 and 0.29 ohm at ff_cold). The resistance grows with the square of L at fixed capacitance, so the channel is 1 um long. At 2 um the first-cut 40 pF read 1.49 ohm, more than its rsil. With each rsil raised by its channel estimate (scratch run, widths 7.5 and 7.05 um) the least mu above 0.5 GHz is 1.159 at ff_cold.
+
+### Leakage and rsil at the corners
+
+From `signoff sim sweeps/package.toml decoupling --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --schematic --samples 0 -j 2`: leakage is the DC supply current of the decoupling alone, and R and C are read at 2 GHz.
+
+| Corner | Leakage, VDD plus VDD_BUF | rsil on VDD | rsil on VDD_BUF | C on VDD | C on VDD_BUF |
+|---|---|---|---|---|---|
+| tt | 0.41 uA | 2.30 ohm | 2.87 ohm | 20.2 pF | 40.3 pF |
+| ss_hot | 0.11 uA | 2.48 ohm | 3.10 ohm | 19.4 pF | 38.8 pF |
+| ss_hot_rhigh | 0.11 uA | 2.94 ohm | 3.68 ohm | 19.4 pF | 38.8 pF |
+| ss_cold | 0.06 uA | 1.67 ohm | 2.08 ohm | 19.9 pF | 39.7 pF |
+| ff_cold | 1.13 uA | 1.98 ohm | 2.47 ohm | 20.9 pF | 41.7 pF |
+
+The 0.41 uA at tt counts against the power-down row's 1 uA for the whole IP. The first cut leaked 0.52 uA.
+
+## Stability and match with the package
+
+From `signoff sim signoff/lna.toml package --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --schematic --samples 0 -j 2`.
+
+| Corner | mu HG, least | mu HG above 0.5 GHz | mu LG, least | mu LG above 0.5 GHz | S11 HG | S11 LG | S21 HG |
+|---|---|---|---|---|---|---|---|
+| tt | 1.046 | 1.252 at 2.18 GHz | 1.046 | 1.262 at 4.79 GHz | -14.7 dB | -12.0 dB | 15.59 dB |
+| ss_hot | 1.063 | 1.288 at 8.59 GHz | 1.063 | 1.348 at 5.16 GHz | -13.8 dB | -11.3 dB | 15.47 dB |
+| ss_hot_rhigh | 1.063 | 1.300 at 8.59 GHz | 1.063 | 1.377 at 4.71 GHz | -13.4 dB | -11.5 dB | 16.23 dB |
+| ss_cold | 1.042 | 1.315 at 8.59 GHz | 1.042 | 1.257 at 5.27 GHz | -14.5 dB | -11.5 dB | 14.43 dB |
+| ff_cold | 1.033 | 1.170 at 2.26 GHz | 1.033 | 1.173 at 4.86 GHz | -15.2 dB | -13.1 dB | 15.56 dB |
+
+The least mu over 0.1 to 10 GHz always falls at 0.1 GHz. There both ports are almost lossless reflections (|S11| 0.995 and |S22| 0.968 at ff_cold), so mu tends to 1/|S22| whatever the design. This is why the post script also prints the least mu above 0.5 GHz, where the design's margin shows. Above 0.5 GHz, high gain is least just above the band at tt and ff_cold and near 8.6 GHz at the slow corners, and low gain near 4.7 to 5.3 GHz.
+
+The supply bond wires are the sensitive part. With all three supply wires at 0.75 nH (VSS at 0.5 nH) low gain drops to 0.993 at 4.67 GHz at ff_cold. Alone at 1 nH, the die VDD wire takes high gain to 1.019, the VDD_TANK wire takes low gain to 1.030 and the VDD_BUF wire leaves 1.066 (scratch runs with one wire changed at a time). The decoupling sizes barely move these figures. The datasheet must therefore give 0.5 nH as the bond wire on the supply pins.
+
+## Ground inductance
+
+`make ground-inductance` sweeps lground, the VSS bond wire, at ff_cold in both modes.
+
+| lground | 0.5 nH | 0.75 nH | 1 nH | 1.25 nH | 1.5 nH | 2 nH | 3 nH |
+|---|---|---|---|---|---|---|---|
+| mu HG above 0.5 GHz | 1.170 | 1.131 | 1.108 | 1.094 | 1.084 | 1.071 | 1.057 |
+| mu LG above 0.5 GHz | 1.173 | 1.138 | 1.119 | 1.107 | 1.099 | 1.088 | 1.077 |
+
+The least mu over the whole span stays at 1.033 (at 0.1 GHz) throughout, so mu stays above 1 in both modes up to the largest value swept, 3 nH, against the goal of 1 nH. A scratch run at 6 nH still read 1.049. Ls returns on its own, so the VSS wire carries only the follower's sink and the bias.
+
+## Supply step
+
+`make supply-step` steps the board's VDD (both supply pins and Ld's end) by 50 mV in 20 ps, with RF_IN on a 20 ohm source and RF_OUT on 50 ohm, at tt and ff_cold. The decay is the peak of RF_OUT in the window 8 to 10 ns after the step over that in the first 2 ns. The ring frequency comes from the last four swings, counted from the first peak, that exceed 1 % of it, and the ring end is the time of the last such swing.
+
+| Corner | Mode | First peak | Decay | Ring | Ring end |
+|---|---|---|---|---|---|
+| tt | high gain | 43.6 mV | -62.4 dB | 2.11 GHz | 1.24 ns |
+| tt | low gain | 33.3 mV | -60.1 dB | none | 0.23 ns |
+| ff_cold | high gain | 44.9 mV | -65.7 dB | 2.11 GHz | 1.23 ns |
+| ff_cold | low gain | 33.4 mV | -62.9 dB | none | 0.22 ns |
+
+The first peak is nearly the whole step, because the step reaches D through Ld, which the board must filter. In high gain the tank rings at its own frequency for about 1.2 ns. With the first-cut decoupling the same bench at tt read -53.5 dB, with a 0.66 GHz supply ring that lasted 4.8 ns in both modes.
+
+## Not run
+
+- The package bench, the ground sweep and the supply step on an extracted core. They need the redrawn core.
+- The supply rejection at 2 GHz from the die's VDD pin, and the reference tolerance.
