@@ -57,4 +57,18 @@ None of the three expected paths dominates. The bias moves the result by 0.1 dB 
 
 The follower's drain is the second path. With no decoupling, the die's VDD_BUF follows the pin (+0.9 dB) and RF_OUT reads -9.7 dB, 10.6 dB below the die's VDD_BUF, so the follower alone would just miss the goal without some filtering of VDD_BUF.
 
-The decoupling's size is not the lever, since four or eight times the capacitance leaves the high-gain figure within 0.2 dB. What meets the goal is a quieter ground under the decoupling. Returning both capacitors on a VSS bond wire of their own (0.5 nH and 0.1 ohm, with the RF devices' VSS on the other wire) read -13.5 dB at tt, -13.3 dB at ss_hot_rhigh and -12.6 dB at ff_cold. A die ground of 0.0625 nH (eight wires in parallel, or a down-bond) read -11.5, -11.4 and -11.1 dB at the same corners. Neither variant was checked for stability on the package bench, which sets the decoupling's damping, so either must pass the package bench's mu rows before it is adopted.
+The decoupling's size is not the lever, since four or eight times the capacitance leaves the high-gain figure within 0.2 dB. What meets the goal is a quieter ground under the decoupling. Returning both capacitors on a VSS bond wire of their own (0.5 nH and 0.1 ohm, with the RF devices' VSS on the other wire) read -13.5 dB at tt, -13.3 dB at ss_hot_rhigh and -12.6 dB at ff_cold. A die ground of 0.0625 nH (eight wires in parallel, or a down-bond) read -11.5, -11.4 and -11.1 dB at the same corners. The table above was run with the first-cut decoupling (40 pF and about 1.15 ohm on each supply).
+
+### With the decoupling as sized on the package bench
+
+The decoupling was then set by the package bench to 20 pF on VDD and 40 pF on VDD_BUF, with more damping (note on the package). With it the high-gain figure barely moves. Both pins together read 0.0 dB at tt, -0.4 dB at ss_hot, +0.7 dB at ss_hot_rhigh, -2.1 dB at ss_cold and +0.2 dB at ff_cold, and low gain -12.3 to -18.9 dB (`signoff sim signoff/lna.toml supply --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --schematic --samples 0`, 2026-12-24, schematic).
+
+We then tried a separate ground for the decoupling on the package bench and the supply bench together, from scratch copies of the netlist and of benches/package.spice with a fifth bond wire of 0.5 nH and 0.1 ohm (not committed, 2026-12-24, schematic, five corners):
+
+| Variant | Supply rejection, high gain, both pins | Least mu above 0.5 GHz | S11, high gain | S21, high gain |
+|---|---|---|---|---|
+| As built, one VSS wire | -2.1 to +0.7 dB | 1.17 (ff_cold) | -13.4 dB at worst | 14.4 to 16.2 dB |
+| Both capacitors on their own ground wire | -12.2 to -15.5 dB | 1.04 (ss_hot, at 10 GHz, the sweep's edge) | -9.3 dB at worst | 15.3 to 17.5 dB |
+| Only the VDD capacitor on its own ground wire | -2.8 to -5.2 dB | 0.92 (ff_cold, 2.49 GHz), unstable | -13.7 dB at worst | 14.3 to 16.1 dB |
+
+A decoupling ground of its own meets the goal, but the die's VSS then has no path to a quiet supply at RF. The sink's current bounces it, the bounce reaches the input through the bulk of M1, and S21 rises by about 1.2 dB while S11 loses 4 dB and mu falls to 1.04 at the edge of the sweep. We keep the single VSS wire, because stability and match are rows and supply rejection is a goal. The high-gain goal therefore stays unmet and is listed in signoff/pending. A board that gives the die a ground of 0.0625 nH or less (a down-bond or many wires) meets it.
