@@ -172,23 +172,59 @@ class Fet:
         return spans
 
 
+def decap(name, x, y, columns, reach, span=0, bottom_tie=True):
+    """A MOS capacitor in rows of two-finger PCells from x, y upwards, the bottom row taking the
+    remainder. Each row has its gate strap below, joined out to reach, and its channel band and
+    N-well tie at the top, the band stacked to TopMetal2 out to span. Each tie is as wide as the
+    wider of its two rows, so every finger end lies within 20 um of one (LU.a). Returns the rows as
+    (x0, x1, band bottom, band top, strap bottom, strap top) and the top of the last tie."""
+    device = DEV[name]
+    fingers = round(device['ng'])
+    if fingers % 2:
+        raise ValueError(f"{name}: {fingers} fingers do not split into two-finger PCells")
+    count = fingers // 2
+    rows = -(-count // columns)
+    sizes = [count - (rows - 1) * columns] + [columns] * (rows - 1)
+    finger = device['w'] * 1e6 / fingers
+    pitch_y = 0.7 + finger + 0.8 + 1.0
+    placed = []
+    for row, size in enumerate(sizes):
+        y0 = y + row * pitch_y
+        top_y = y0 + finger
+        units = [Fet(name, x, y0, parts=count)]
+        width = units[0].x1 - x
+        pitch_x = width + 0.3  # the pSD of neighbours merges
+        units += [Fet(name, x + i * pitch_x, y0, parts=count) for i in range(1, size)]
+        if row == 0 and bottom_tie:
+            tie('ntap1', x, y0 - 1.7, size * pitch_x - 0.3)
+            box('NWell', x - 0.31, y0 - 1.94, x + size * pitch_x + 0.01, y0)
+        band = (top_y - 2.3, top_y - 0.1)
+        for unit in units:
+            bar = unit.strap('below')
+            unit.band(0, *band)
+            unit.band(1, *band)
+        x1 = units[-1].x1
+        box('M1', x, bar[0], reach, bar[1])
+        wider = max(sizes[row:row + 2])
+        strip = tie('ntap1', x, top_y + 0.8, wider * pitch_x - 0.3)
+        box('M2', x, band[0], max(x1, strip[2]), strip[3])
+        cuts('M1', *strip)
+        stack(x, band[0], max(x1, span), band[1], 'M2', 'TM2')
+        box('NWell', x - 0.31, y0 - 0.5, x1 + 0.31, top_y + 0.8)
+        box('NWell', x - 0.31, top_y + 0.5, x + wider * pitch_x + 0.01, top_y + 2.04)
+        placed.append((x, x1, *band, *bar))
+    return placed, top_y + 1.8
+
+
 # FLOOR PLAN
 # The core column from x=103 stacks the S bus, M1, M2, the D bus and M3, with shared bands between
 # neighbours. Cb and the bias corridor are to its left, the tank and bias devices above it, Cg2 and
 # the buffer capacitors to its right, and the PMOS mirror bank along the top under the VDD rail.
-W, H = 338.0, 186.0
+W = 338.0
 X0 = 103.0
 Y1, Y2, Y3 = 5.6, 12.6, 19.7
 XD = 163.06  # drain riser, right of M2
 BAND = 0.6  # short bands put less Metal2 over the fingers, so less drain coupling
-
-# SUBSTRATE RING
-for x, y, w, h in [(0.5, 0.5, W - 1, 1), (0.5, H - 1.5, W - 1, 1), (0.5, 2, 1, H - 4), (W - 1.5, 2, 1, H - 4)]:
-    stack(*tie('ptap1', x, y, w, h), 'M1', 'M2')
-for x in (0.5, W - 1.5):
-    for y in (1.0, H - 2.5):
-        box('M1', x + 0.1, y, x + 0.9, y + 1.5)
-        box('M2', x + 0.1, y, x + 0.9, y + 1.5)
 
 # INPUT CAPACITOR
 cb = cap('xcb', 3, 3)
@@ -238,11 +274,22 @@ box('M5', 177.5, follower_band[0], 182.5, 90)
 core_tie = tie('ptap1', 101, 25.3, 75.5)
 box('M2', X0, vdd_band[0], m3.x1, 29.5)
 for metal in ('M3', 'M4'):
-    box(metal, X0, 27, 175, 29.5)
-    box(metal, 170, 27, 175, 154)
-cuts('M2', X0, 27, m3.x1, 29.5)
-cuts('M3', X0, 27, 175, 29.5)
-cuts('M3', 170, 29.5, 175, 154)
+    box(metal, X0, 27, 168, 29.5)
+    box(metal, 170, 31, 175, 150)
+cuts('M2', X0, 27, 168, 29.5)
+cuts('M3', X0, 27, 168, 29.5)
+cuts('M3', 170, 31, 175, 150)
+
+# FOLLOWER SUPPLY
+# VDD_BUF rises on TopMetal2 from the drain bus to its capacitor left of the bias corridor.
+stack(104, 27, 160, 29.5, 'M3', 'TM2')
+box('TM2', 104, 27, 114, 148)
+
+# TANK RETURN
+# VDD_TANK leaves on TopMetal2 to the right edge, between Cg2 and the output plates.
+stack(170.5, 53.5, 175, 58.5, 'M3', 'TM2')
+box('TM2', 170.5, 53.5, W, 58.5)
+port('VDD_TANK', 'TM2', W - 2, 53.5, W, 58.5)
 
 # DRAIN RISER AND TANK
 stack(XD, 15.8, XD + 5, 19.45, 'M2', 'TM2')
@@ -376,9 +423,9 @@ box('M2', switch_x, 59.5, switch_x + 0.4, switch.y - 0.16)
 cuts('M1', switch_x, switch.y - 0.47, switch_x + 0.4, switch.y - 0.21)
 box('NWell', 103.5, 66.5, 118, 76.2)
 mode_ntap = tie('ntap1', 104, 74.3, 14)
-box('M2', switch_x + 0.9, mode_ntap[1], 175, mode_ntap[3])
+box('M2', switch_x + 0.9, mode_ntap[1], 122.5, mode_ntap[3])
 cuts('M1', switch_x + 0.9, mode_ntap[1], mode_ntap[2], mode_ntap[3])
-cuts('M2', 170, mode_ntap[1], 175, mode_ntap[3])
+stack(119, mode_ntap[1], 122, mode_ntap[3], 'M2', 'M4')
 stack(103.6, 64, 104.5, 65, 'M1', 'M4')
 box('M4', 103.6, 64, 104.5, 81)
 box('M4', 0, 79.5, 104.5, 81)
@@ -448,12 +495,47 @@ for y0, y1, x1 in ((48.5, 49.5, X0), (57, 58, 119)):
 cuts('M1', *mode_tie)
 box('M2', mode_tie[0], 57, mode_tie[2], 58)
 
+# FOLLOWER DECOUPLING
+# Fifteen units a row left of the bias corridor, its damping resistor in the short bottom row.
+buf_rows, _ = decap('xcbuf', 3, 81, 15, reach=87.8)
+box('M1', 87.0, buf_rows[0][4], 87.8, buf_rows[-1][5])
+for _, _, low, high, _, _ in buf_rows:
+    box('TM2', 0, low - 1.9, 114, high + 1.9)
+port('VDD_BUF', 'TM2', 0, buf_rows[1][2] - 1.9, 2, buf_rows[1][3] + 1.9)
+damp_low, damp_high = resistor('xrbuf', buf_rows[0][1] + 2.3, 84)
+box('M1', damp_high[0], damp_high[1], 87.8, damp_high[3])
+box('M2', damp_low[0], damp_low[1] - 0.1, damp_low[2], damp_low[3] + 0.1)
+cuts('M1', *damp_low)
+for metal in ('M2', 'M3'):
+    box(metal, 79.6, 58, 82.6, damp_low[3] + 0.1)
+cuts('M2', 79.6, 58, 82.6, damp_low[1] - 0.2)
+
+# GROUND LINK
+# The trunk and the sink bus are joined on wide Metal2, so either VSS pin can carry the whole current.
+for metal in ('M2', 'M3'):
+    box(metal, 97.6, 57, 101.5, 150)
+cuts('M2', 97.6, 57, 101.5, 150)
+box('M2', 97.6, 138, 185.3, 150)
+
 # PMOS MIRROR BANK
 # One N-well holds four rows. Each device is a column of four units, with its drain plate on one half
 # of the column (Metal3, down to its load) and VDD on the other half (up to the rail).
 YP = 154.5
 columns = [('xpreplica', 8, 'right'), ('xpcascode', 92.42, 'left'), ('xpdiode', 116, 'left'), ('xpbuffer', 200.42, 'right')]
-box('NWell', 6.5, 150.9, 283.5, 181.6)
+# CORE SUPPLY DECOUPLING
+# One row on top of the mirror bank, in its N-well, under a rail grown down over the row's band.
+YC = YP + 27.5
+vdd_rows, well_top = decap('xcvdd', 8, YC, 49, reach=309.98, span=283, bottom_tie=False)
+H = well_top + 2.3
+box('NWell', 6.5, 150.9, 283.5, YC)
+vdd_low, vdd_high = resistor('xrvdd', 290, YC + 3)
+box('M1', 290.02, YC - 0.47, 309.98, vdd_low[3])
+box('M2', 290, vdd_high[1] - 0.1, 310, H - 0.5)
+cuts('M1', *vdd_high)
+box('M3', 300, m4_vss[0], 310, H - 2.5)
+box('M4', 119, mode_ntap[1], 122, vdd_rows[0][3])
+cuts('M2', 300, vdd_high[3] + 0.5, 310, H - 2.5)
+
 for name, x, drain_side in columns:
     units = [Fet(name, x, YP + 6.5 * row, parts=4) for row in range(4)]
     x1 = units[0].x1
@@ -480,11 +562,18 @@ for name, x, drain_side in columns:
         for a, b in plates:
             box('M3', a, YP - 3.1, b, H - 1.5)
             cuts('M2', a, strip[1], b, strip[3])
-    stack(supply[0], H - 4, supply[1], H - 1.5, 'M3', 'TM2')
 box('M3', 88, YP - 1.5, 90.5, YP)
 box('M3', 279.5, 142, 283, YP)
 cuts('M2', 280.6, b4_band[0], 283, b4_band[1])
-box('TM2', 0, H - 4, W, H)
+box('TM2', 0, vdd_rows[0][2], W, H)
 port('VDD', 'TM2', 150, H - 2, 190, H)
+
+# SUBSTRATE RING
+for x, y, w, h in [(0.5, 0.5, W - 1, 1), (0.5, H - 1.5, W - 1, 1), (0.5, 2, 1, H - 4), (W - 1.5, 2, 1, H - 4)]:
+    stack(*tie('ptap1', x, y, w, h), 'M1', 'M2')
+for x in (0.5, W - 1.5):
+    for y in (1.0, H - 2.5):
+        box('M1', x + 0.1, y, x + 0.9, y + 1.5)
+        box('M2', x + 0.1, y, x + 0.9, y + 1.5)
 
 layout.write(gds)
