@@ -334,7 +334,12 @@ for metal in ('M2', 'M3', 'M4'):
     box(metal, 79.6, 0.5, 82.6, 58)
 cuts('M2', 79.6, 0.5, 82.6, 58)
 cuts('M3', 79.6, 0.5, 82.6, 58)
-port('VSS', 'M4', 79.6, 0, 82.6, 2)
+# The pin is wide enough for every VSS current; its vias keep clear of the trunk's grid.
+for metal in ('M2', 'M3', 'M4'):
+    box(metal, 79.6, 0.5, 92, 4.2)
+cuts('M2', 83.2, 0.5, 92, 4.2)
+cuts('M3', 83.2, 0.5, 92, 4.2)
+port('VSS', 'M4', 79.6, 0, 92, 2)
 
 # OUTPUT COUPLING
 cout1 = cap('xcout1', 186, 59)
@@ -359,22 +364,23 @@ box('M2', 186, 140.2, m4.x1, m4_follower[1])
 stack(188, 140.2, 276, 141.8, 'M2', 'M5')
 box('M5', 190, cout1[3], 240, 141.8)
 sink_tie = tie('ptap1', 185, 149, W - 185.5 - 1.5)
-box('M2', 186, m4_vss[0], 284.9, 150)
-box('M2', 287, m4_vss[0], W - 0.5, 150)
-cuts('M1', 186, sink_tie[1], 284.9, sink_tie[3])
-cuts('M1', 287, sink_tie[1], sink_tie[2], sink_tie[3])
-box('M4', 186, m4_vss[0], W - 0.5, 150)
-for x0, x1 in ((186, 279), (287, W - 0.5)):
-    box('M3', x0, m4_vss[0], x1, 150)
-    cuts('M2', x0, m4_vss[0], x1, 150)
-    cuts('M3', x0, m4_vss[0], x1, 150)
-port('VSS', 'M4', W - 2, m4_vss[0], W, 150)
+# The bus runs unbroken on Metal2 to Metal4, so B4 crosses it on Metal1 and Metal5.
+for metal in ('M2', 'M3', 'M4'):
+    box(metal, 186, m4_vss[0], W - 0.5, 150)
+cuts('M1', 186, sink_tie[1], sink_tie[2], sink_tie[3])
+cuts('M2', 186, m4_vss[0], W - 0.5, 150)
+cuts('M3', 186, m4_vss[0], W - 0.5, 150)
+box('M4', 331, 143.6, W, 150)
+port('VSS', 'M4', W - 2, 143.6, W, 150)
 
 # SINK BYPASS
 box('M2', diode.x1, b4_band[0], 286, b4_band[1])
-box('M2', 285.3, 141.2, 286, 148.6)
-cuts('M1', 285.3, 148.21, 286, 148.47)
+box('M1', 285.3, 141.2, 286, 148.47)
+cuts('M1', 285.3, 141.2, 286, 143)
 box('M2', 285.3, 141.2, 330, 143)
+stack(281, 141.2, 284.5, 143, 'M2', 'M5')
+box('M5', 281, 141.2, 284.5, 154)
+stack(281, 150.6, 284.5, 154, 'M3', 'M5')
 stack(326, 141.2, 330, 143, 'M2', 'TM1')
 box('TM1', 326, 70, 330, 143)
 
@@ -513,9 +519,14 @@ cuts('M2', 79.6, 58, 82.6, damp_low[1] - 0.2)
 # GROUND LINK
 # The trunk and the sink bus are joined on wide Metal2, so either VSS pin can carry the whole current.
 for metal in ('M2', 'M3'):
-    box(metal, 97.6, 57, 101.5, 150)
-cuts('M2', 97.6, 57, 101.5, 150)
+    box(metal, 97.6, 40, 101.5, 150)
+cuts('M2', 97.6, 40, 101.5, 150)
+box('M2', 82.6, 40, 97.6, 49.5)
 box('M2', 97.6, 138, 185.3, 150)
+box('M2', 185.3, m4_vss[0], 186, 150)
+box('M3', 175.7, 138, 186.5, 150)
+cuts('M2', 175.7, 138, 185.3, 150)
+box('M2', 82.6, 57, 97.6, 61.5)
 
 # PMOS MIRROR BANK
 # One N-well holds four rows. Each device is a column of four units, with its drain plate on one half
@@ -563,8 +574,7 @@ for name, x, drain_side in columns:
             box('M3', a, YP - 3.1, b, H - 1.5)
             cuts('M2', a, strip[1], b, strip[3])
 box('M3', 88, YP - 1.5, 90.5, YP)
-box('M3', 279.5, 142, 283, YP)
-cuts('M2', 280.6, b4_band[0], 283, b4_band[1])
+box('M3', 279.5, 150.6, 284.5, YP)
 box('TM2', 0, vdd_rows[0][2], W, H)
 port('VDD', 'TM2', 150, H - 2, 190, H)
 

@@ -1,6 +1,6 @@
 # Drawn core: tank low after extraction, and layout slips
 
-The core is drawn by layout/lna_core.py from the kit's PCells, in one cell of 338 by 186 um. Its sizes are read by instance name from the block files, so the drawing follows the schematic. Extraction is capacitance only.
+The core is drawn by layout/lna_core.py from the kit's PCells, in one cell of 338 by 206.1 um (69,662 um2). Its sizes are read by instance name from the block files, so the drawing follows the schematic. Extraction is capacitance only.
 
 ## Tank centre and gain step after extraction
 
@@ -16,6 +16,41 @@ The first extracted run moved the step out of its window. `make corners` on 2026
 - Cd cut from 21 by 21 um to 18 by 18 um (0.49 pF). Sides of 17, 17.5, 18 and 18.5 um gave least steps of 8.16, 8.26, 8.34 and 8.20 dB at ss_hot_rhigh (sp bench, extracted, no mismatch).
 - R_LG shortened from 23 um to 21.5 um (about 39.8 ohm), which raises the step by 0.36 to 0.40 dB at the corners run. The step then runs from 8.71 dB at ss_hot_rhigh to 11.40 dB at ss_cold, so both edges of the window keep 0.6 dB or more.
 - The layout keeps the right edge of Cd on the VDD bar whatever its size. A smaller Cd first left 161 Via4 cuts outside its Metal5 plate (M5.c1), because the via array had been placed for the old size.
+
+## Supply pins and decoupling
+
+The core has three supply pins and two ground pins, each labelled on metal at the cell edge.
+
+| Pin | Metal and place | Carries |
+|---|---|---|
+| VDD | TopMetal2 rail along the top | the pMOS mirror, the mode inverters (on a Metal4 riser) and xcvdd |
+| VDD_BUF | TopMetal2 at the left edge | the drain of M3 and xcbuf, on a 10 um TopMetal2 line from the drain bus |
+| VDD_TANK | TopMetal2 at the right edge, between Cg2 and the output plates | Rd, the bottom plate of Cd, the source and N-well of the gain switch |
+| VSS | Metal4, at the bottom beside Cb and at the right end of the sink bus | one net, joined through the cell on wide Metal2 |
+
+- Each decoupling capacitor is drawn in pMOS PCells of two fingers, in rows with the gate strap below and the channel band and N-well tie above, so a changed w, l or ng of xcvdd or xcbuf only changes the number of units and rows (an odd finger count stops the script).
+- xcbuf fills the empty corner left of the bias corridor and above Cb in three rows of up to 15 units, with xrbuf in the short bottom row, returned to the ground trunk.
+- xcvdd did not fit into the remaining gaps, which are all narrower than one row. It sits in one row on top of the mirror bank, in the bank's N-well and under the VDD rail, with xrvdd to its right returned to the sink's VSS bus. The cell grew by 20.1 um in height, from 62,868 to 69,662 um2.
+- `signoff run signoff/lna_core.toml` on 2026-12-24 passed with this drawing: DRC clean, LVS matching 35 devices and 10 ports, and S21 in high gain of at least 14.50 dB at tt, ss_cold and ff_cold on the extracted core.
+- The two VSS pins were joined only through the 1 um tie ring before. A Metal2 and Metal3 corridor now runs from the ground trunk past the bias devices to the sink bus, so either pin can carry the whole ground current.
+
+## Current density
+
+DC current over the allowed density, in the worst part of each path, by hand from the drawn widths and the via counts of the script. The allowed values are the kit's DC figures at its reference temperature: Metal1 1 mA/um (SG13G2 Process Specification, section 2.15), Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The figures other than Metal1 were taken from the kit's technology LEF for the standard cells, because the table of the Process Specification could not be read on this machine (no PDF reader).
+
+| Path | DC current | Worst metal | Ratio | Worst via | Ratio |
+|---|---|---|---|---|---|
+| D | 6.2 mA | drain bus of M2 beside the riser (Metal2 1.6 um and Metal3 2.4 um) | 0.78 | one Via1 on each of 58 drain columns | 0.27 |
+| S | 6.2 mA | Metal1 source stripe of M1, 0.16 um for two fingers | 0.67 | one Via1 on each of 59 source columns | 0.27 |
+| VDD | 0.65 mA | Metal1 stripe of a mirror unit | under 0.05 | Via1 of a mirror unit | under 0.05 |
+| VDD_BUF | 5.4 mA | Metal1 drain stripe of M3 | 0.48 | one Via1 on each of 70 drain columns | 0.19 |
+| Follower to sink | 5.4 mA | Metal5 riser from the source bus to Cout1, 5 um | 0.54 | Via4 of that riser, 70 cuts | 0.19 |
+| VSS | 6.1 mA | Metal2 bars from the trunk to the corridor (14 um), all current on the bottom pin | 0.22 | one Via1 on each of 91 source columns of M4 | 0.15 |
+
+- VSS carries the sink (5.4 mA), the sink diode and the mirror branches (0.7 mA). The core current leaves through S. With only the right VSS pin bonded, the worst is the sink bus (Metal2 to Metal4, 2.7 um each) at 0.35, and the Metal1 source stripes of M4 read 0.38 in either case.
+- The sink bus was broken at x 284.9 to 287 um, where the diode connection and the B4 riser crossed it on Metal2 and Metal3, and 1.7 mA ran in 0.94 um of Metal1 (ratio 1.8). The diode now joins its gate strap on Metal1 beyond its last finger, and B4 rises to the mirror on Metal5, so the bus runs unbroken on Metal2 to Metal4.
+- Both VSS pins were widened (12.4 um at the bottom, 6.4 um at the right) so a bond on either sees no more than 0.5.
+- Contacts have no figure in the kit's technology LEF and were not checked.
 
 ## Layout slips found by DRC and LVS
 
