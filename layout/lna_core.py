@@ -237,13 +237,13 @@ m1.strap('below', reach=[98.3])
 m2.strap('below', reach=[98.3, 175])
 s_band, middle_low = m1.bands(0, 1, height=BAND)
 middle_high, d_band = m2.bands(0, 1, height=BAND)
-box('M2', X0, 2.0, m1.x1, s_band[1])
 box('M2', X0, middle_low[0], m1.x1, middle_high[1])
 box('M2', X0, d_band[0], XD + 5, 19.5)
 box('M3', X0, 16.5, XD + 5, 18.9)
 cuts('M2', X0, d_band[0], XD - 0.5, 18.9)
-box('M3', X0, 0, m1.x1, 4.6)
-cuts('M2', X0, 2.0, m1.x1, 4.6)
+# S drops from its band straight to Metal3, so no Metal2 lies over the gate strap.
+box('M3', X0, 0, m1.x1, s_band[1])
+cuts('M2', X0, s_band[0], m1.x1, s_band[1])
 port('S', 'M4', X0, 0, m1.x1, 4.6)
 cuts('M3', X0, 0, m1.x1, 4.6)
 
@@ -257,6 +257,15 @@ stack(170, 11.4, 175, 13.1, 'M1', 'TM1')
 cg2 = cap('xcg2', 186, 3)
 box('TM1', 170, 11.4, cg2[0] + 1.5, 13.1)
 stack(195, 0.5, 205, 2.9, 'M2', 'M5')
+
+# M1 GATE STRAP
+# A thin strap fed from one end puts ohms in series with every gate of M1, so the strap is widened
+# and fed from its right end too, on TopMetal1 over the S bus, where it adds least capacitance to S.
+box('M1', 98.3, Y1 - 2.21, 165.5, Y1 - 0.21)
+stack(162.9, 2.0, 165.5, Y1 - 0.21, 'M1', 'TM1')
+box('M5', 101.7, 4.6, 104.5, 5.9)
+stack(102.0, 1.0, 104.5, 5.9, 'M5', 'TM1')
+box('TM1', 102.0, 1.0, 165.5, 4.0)
 
 # FOLLOWER
 m3 = Fet('xm3', X0, Y3)

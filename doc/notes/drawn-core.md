@@ -52,6 +52,14 @@ DC current over the allowed density, in the worst part of each path, by hand fro
 - Both VSS pins were widened (12.4 um at the bottom, 6.4 um at the right) so a bond on either sees no more than 0.5.
 - Contacts have no figure in the kit's technology LEF and were not checked.
 
+## Gate strap of M1
+
+Capacitance-only extraction hides the resistance of the strap that joins the 116 gates of M1. It was a Metal1 bar 0.26 um wide and 64 um long, fed from its left end only, which is about 27 ohm end to end (Metal1 about 0.11 ohm per square). A line fed from one end looks like a third of that to the devices along it, 9 ohm in series with the gate, worth about half a dB of noise figure.
+
+- The bar is now 2 um wide (3.4 ohm end to end between its feeds, 61 um) and is fed from both ends. Fed from both ends through no resistance it would look like a twelfth, 0.28 ohm.
+- The right end is fed on TopMetal1 over the S bus, 3 um wide and 58 um long (0.018 ohm per square, 0.35 ohm). With that feed the devices see 0.36 ohm, from a numerical solution of the loaded line.
+- The Metal2 of the S bus no longer covers the strap (S drops from its band to Metal3), so the wider strap added 20 fF to G1 (110 to 129 fF, 9 fF of it to S) in `signoff extract signoff/lna_core.toml lna_core`. The least S21 in high gain of `signoff run signoff/lna_core.toml` went from 14.50 to 14.42 dB (extracted, 2026-12-24). Extraction cannot show the gain in noise figure, since it holds no wire resistance.
+
 ## Layout slips found by DRC and LVS
 
 | Check | Cause | Fix |
