@@ -45,9 +45,11 @@ signoff: venv gds
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
-# The kit's latch-up tie distance and wide-metal spacing, measured by an own script
+# The kit's latch-up tie distance and wide-metal spacing, measured by an own script, and the kit's antenna deck
 rules: venv gds
-	python3 -m measure.rules build/gds/lna_core.gds --cell lna_core
+	python3 -m measure.rules build/gds/lna_core.gds --cell lna_core; rules=$$?; \
+	python3 -m measure.antenna build/gds/lna_core.gds --cell lna_core --run-dir build/antenna; antenna=$$?; \
+	[ $$rules -eq 0 ] && [ $$antenna -eq 0 ]
 
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"

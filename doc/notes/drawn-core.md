@@ -60,6 +60,15 @@ Capacitance-only extraction hides the resistance of the strap that joins the 116
 - The right end is fed on TopMetal1 over the S bus, 3 um wide and 58 um long (0.018 ohm per square, 0.35 ohm). With that feed the devices see 0.36 ohm, from a numerical solution of the loaded line.
 - The Metal2 of the S bus no longer covers the strap (S drops from its band to Metal3), so the wider strap added 20 fF to G1 (110 to 129 fF, 9 fF of it to S) in `signoff extract signoff/lna_core.toml lna_core`. The least S21 in high gain of `signoff run signoff/lna_core.toml` went from 14.50 to 14.42 dB (extracted, 2026-12-24). Extraction cannot show the gain in noise figure, since it holds no wire resistance.
 
+## Antennas
+
+signoff runs no antenna rules, so `make rules` runs the kit's antenna deck (SG13G2 Layout Rules, section 7.1) on the core on one thread through measure/antenna.py, which fails on any violation and on a report that is missing, unreadable, of another cell or left from an earlier run. It takes about 8 s.
+
+- Before, the gates of the GAIN_HI inverter (xmn1, xmp1) hung on the 104 um Metal4 line from the pin with a cumulative ratio of 906 against 200 (Ant.b on Metal4 and every layer above).
+- Every gate driven from a pin now has a dantenna (0.78 by 0.78 um, the device name of the kit's LVS deck and PCells) beside it: xantenna_gain on GAIN_HI, xantenna_bias on IBIAS and xantenna_d on D (the follower gate). They are in the schematic too, anode on VSS, and the deck then reports no violation.
+- On the schematic the diodes moved the sp figures at tt by at most 0.002 dB (`signoff sim signoff/lna.toml sp --corner tt --schematic --samples 0`, 2026-12-24: s21_hg_2g_db 16.946 to 16.944, s11_hg_max_db -13.417 to -13.419).
+- The Metal1 of a dantenna PCell is grown by 0.05 um all round, or the kit's deck flags M1.c1.
+
 ## Layout slips found by DRC and LVS
 
 | Check | Cause | Fix |
