@@ -20,11 +20,18 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 gds: build/gds/lna_core.gds
 
+# Without the kit KLayout finds no PCell library and fails with a message that names neither.
+KIT_CHECK = @test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT is not set to a folder holding ihp-sg13g2 (PDK_ROOT='$(PDK_ROOT)')" >&2; exit 1; }
+
+# A failed build leaves no GDS behind, so nothing downstream reads an old one.
 build/gds/lna_core.gds: layout/lna_core.py $(wildcard ip/*.spice)
+	$(KIT_CHECK)
 	mkdir -p build/gds
+	rm -f $@
 	$(KLAYOUT) -zz -r layout/lna_core.py -rd gds=$@
 
 layout-png: build/gds/lna_core.gds
+	$(KIT_CHECK)
 	$(KLAYOUT) -zz -r layout/lna_core_png.py -rd gds=$< -rd png=layout/lna_core.png
 
 # MAIN JOB AT THE TYPICAL CORNER
