@@ -231,7 +231,7 @@ def decap(name, x, y, columns, reach, span=0, bottom_tie=True):
 # the buffer capacitors to its right, and the PMOS mirror bank along the top under the VDD rail.
 W = 338.0
 X0 = 103.0
-Y1, Y2, Y3 = 5.6, 12.6, 19.7
+Y1, Y2, Y3 = 5.6, 12.6, 20.6
 XD = 163.06  # drain riser, right of M2
 BAND = 0.6  # short bands put less Metal2 over the fingers, so less drain coupling
 
@@ -247,7 +247,7 @@ m2.strap('below', reach=[98.3, 175])
 s_band, middle_low = m1.bands(0, 1, height=BAND)
 middle_high, d_band = m2.bands(0, 1, height=BAND)
 box('M2', X0, middle_low[0], m1.x1, middle_high[1])
-box('M2', X0, d_band[0], XD + 5, 19.5)
+box('M2', X0, d_band[0], XD + 5, Y3 - 0.2)
 box('M3', X0, 16.5, XD + 5, 18.9)
 cuts('M2', X0, d_band[0], XD - 0.5, 18.9)
 # S drops from its band straight to Metal3, so no Metal2 lies over the gate strap.
@@ -255,6 +255,22 @@ box('M3', X0, 0, m1.x1, s_band[1])
 cuts('M2', X0, s_band[0], m1.x1, s_band[1])
 port('S', 'M4', X0, 0, m1.x1, 4.6)
 cuts('M3', X0, 0, m1.x1, 4.6)
+
+# CASCODE TIES
+# Strips on all four sides of M1 and M2. The side strips break where the M2 gate strap crosses them,
+# and the top strip runs under the D bus, so it is wired through the side strips.
+bottom_tie = tie('ptap1', X0, 2.0, m1.x1 - X0 - 0.1, 0.8)
+cuts('M1', *bottom_tie)
+box('M2', X0, 0.5, m1.x1 - 0.1, 2.8)
+top_tie = tie('ptap1', X0 - 0.4, Y3 - 1.6, m1.x1 - X0 + 0.84, 0.8)
+for x in (X0 - 1.2, m1.x1 + 0.44):
+    low = tie('ptap1', x, Y1 + 0.3, 0.8, 5.95)
+    high = tie('ptap1', x, Y2 + 0.05, 0.8, Y3 - 0.8 - Y2 - 0.05)
+    cuts('M1', *low)
+    cuts('M1', high[0], high[1], high[2], Y2 + 2.6)
+    box('M2', x + 0.2, low[1], x + 0.8, Y2 + 2.6)
+box('M2', X0 - 1.0, Y2 + 2.6, X0 - 0.4, 26.2)
+box('M1', X0 - 1.0, top_tie[1], m1.x1 + 1.03, top_tie[3])
 
 # GATE FEEDS
 # G1 goes left on Metal5 to the bottom plate of Cb, G2 right on TopMetal1 to the top plate of Cg2.
@@ -287,9 +303,9 @@ for metal in ('M2', 'M3', 'M4'):
     box(metal, X0, follower_band[0], 182.5, follower_band[1])
 cuts('M2', X0, follower_band[0], 182.5, follower_band[1])
 cuts('M3', X0, follower_band[0], 182.5, follower_band[1])
-stack(177.5, follower_band[0], 182.5, 23.5, 'M2', 'M5')
+stack(177.5, follower_band[0], 182.5, follower_band[0] + 3.7, 'M2', 'M5')  # on the band's via grid
 box('M5', 177.5, follower_band[0], 182.5, 90)
-core_tie = tie('ptap1', 101, 25.3, 75.5)
+core_tie = tie('ptap1', 101, 26.2, 75.5)
 box('M2', X0, vdd_band[0], m3.x1, 29.5)
 for metal in ('M3', 'M4'):
     box(metal, X0, 27, 168, 29.5)
@@ -383,11 +399,14 @@ b4_band, diode_vss = diode.bands(1, 0, height=BAND)
 box('M2', 186, 140.2, m4.x1, m4_follower[1])
 stack(188, 140.2, 276, 141.8, 'M2', 'M5')
 box('M5', 190, cout1[3], 240, 141.8)
-sink_tie = tie('ptap1', 185, 149, W - 185.5 - 1.5)
+# One strip above M4 and one from the diode to the ring
+sink_tie = tie('ptap1', 185, 149, m4.x1 + 1.5 - 185)
+diode_tie = tie('ptap1', m4.x1 + 2.0, 149, W - 2.0 - m4.x1 - 2.0)
 # The bus runs unbroken on Metal2 to Metal4, so B4 crosses it on Metal1 and Metal5.
 for metal in ('M2', 'M3', 'M4'):
     box(metal, 186, m4_vss[0], W - 0.5, 150)
 cuts('M1', 186, sink_tie[1], sink_tie[2], sink_tie[3])
+cuts('M1', *diode_tie)
 cuts('M2', 186, m4_vss[0], W - 0.5, 150)
 cuts('M3', 186, m4_vss[0], W - 0.5, 150)
 box('M4', 331, 143.6, W, 150)

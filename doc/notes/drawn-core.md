@@ -69,6 +69,14 @@ signoff runs no antenna rules, so `make rules` runs the kit's antenna deck (SG13
 - On the schematic the diodes moved the sp figures at tt by at most 0.002 dB (`signoff sim signoff/lna.toml sp --corner tt --schematic --samples 0`, 2026-12-24: s21_hg_2g_db 16.946 to 16.944, s11_hg_max_db -13.417 to -13.419).
 - The Metal1 of a dantenna PCell is grown by 0.05 um all round, or the kit's deck flags M1.c1.
 
+## Ties around the cascode
+
+M1 and M2 have substrate tie strips on all four sides: one 3.6 um below M1, one on each side 0.4 um from their active, and one between M2 and M3. M3 moved up by 0.9 um to make room for the last, whose active had lain 0.74 um from that of M2 before.
+
+- The side strips break where the M2 gate strap crosses them, and the strip between M2 and M3 runs under the D bus, so it is wired to VSS through the side strips, which reach the ground trunk on Metal2.
+- The sink's tie is two strips, one above M4 and one from the sink diode to the ring. The planted fault tie_strip_short cuts the first to a tenth of its length. The middle of M4 is then 43 um from a tie, which `make rules` reports as LU.b, while the kit's DRC and LVS pass the faulted layout (checked on a patched copy with `signoff run signoff/lna_core.toml`, 2026-12-24). Before, the fault cut the strip above M3, which the new strip between M2 and M3 now backs up.
+- With the ties and the moved M3 the least S21 in high gain of `signoff run signoff/lna_core.toml` is 14.40 dB (extracted, 2026-12-24).
+
 ## Layout slips found by DRC and LVS
 
 | Check | Cause | Fix |
