@@ -8,6 +8,10 @@ xantenna_d VSS D dantenna w=0.78u l=0.78u  ; antenna diode on the follower gate,
 * SINK MIRROR
 xmdiode B4 B4 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=8
 + as=10.92p ad=9.12p ps=63.64u pd=51.04u  ; eight fingers at 25 uA each, so its mismatch spreads the sink by half as much as two
+xmdiode_dummy1 VSS VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; off dummy fingers at both ends of the diode, so its end fingers match the inner ones
+xmdiode_dummy2 VSS VSS VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xm4 follower B4 VSS VSS sg13_lv_nmos w=1080u l=0.13u ng=180
 + as=207p ad=205.2p ps=1161u pd=1148u  ; 22.5 times the diode, wide fingers for Vdsat 0.11 V at ss_cold
 

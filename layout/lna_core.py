@@ -393,12 +393,21 @@ stack(290, 0.5, 300, 2.9, 'M2', 'M5')
 m4 = Fet('xm4', 186, 142)
 diode = Fet('xmdiode', m4.x1 + 2.4, 142)
 m4.strap('above', reach=[diode.x + 1])
-diode.strap('above', reach=[286])
+diode.strap('above', reach=[287.3])
 m4_follower, m4_vss = m4.bands(1, 0, height=BAND)
 b4_band, diode_vss = diode.bands(1, 0, height=BAND)
 box('M2', 186, 140.2, m4.x1, m4_follower[1])
 stack(188, 140.2, 276, 141.8, 'M2', 'M5')
 box('M5', 190, cout1[3], 240, 141.8)
+
+# Off dummies beside the diode, gate strapped below to the source, every column on the VSS bus
+for name, x in (('xmdiode_dummy1', m4.x1 + 0.3), ('xmdiode_dummy2', diode.x1 + 0.3)):
+    dummy = Fet(name, x, 142)
+    bar = dummy.strap('below', reach=[dummy.columns[0][0]])
+    box('M1', dummy.columns[0][0], bar[0], dummy.columns[0][1], 142.1)
+    dummy.band(0, *m4_vss)
+    dummy.band(1, *m4_vss)
+
 # One strip above M4 and one from the diode to the ring
 sink_tie = tie('ptap1', 185, 149, m4.x1 + 1.5 - 185)
 diode_tie = tie('ptap1', m4.x1 + 2.0, 149, W - 2.0 - m4.x1 - 2.0)
@@ -413,9 +422,9 @@ box('M4', 331, 143.6, W, 150)
 port('VSS', 'M4', W - 2, 143.6, W, 150)
 
 # SINK BYPASS
-box('M2', diode.x1, b4_band[0], 286, b4_band[1])
-box('M1', 285.3, 141.2, 286, 148.47)
-cuts('M1', 285.3, 141.2, 286, 143)
+box('M2', diode.x1, b4_band[0], 287.3, b4_band[1])
+box('M1', 286.6, 141.2, 287.3, 148.47)
+cuts('M1', 286.6, 141.2, 287.3, 143)
 box('M2', 285.3, 141.2, 330, 143)
 stack(281, 141.2, 284.5, 143, 'M2', 'M5')
 box('M5', 281, 141.2, 284.5, 154)

@@ -71,11 +71,17 @@ signoff runs no antenna rules, so `make rules` runs the kit's antenna deck (SG13
 
 ## Ties around the cascode
 
-M1 and M2 have substrate tie strips on all four sides: one 3.6 um below M1, one on each side 0.4 um from their active, and one between M2 and M3. M3 moved up by 0.9 um to make room for the last, whose active had lain 0.74 um from that of M2 before.
+M1 and M2 have substrate tie strips on all four sides: one 2.8 um below M1, one on each side 0.4 um from their active, and one between M2 and M3. M3 moved up by 0.9 um to make room for the last, whose active had lain 0.74 um from that of M2 before.
 
 - The side strips break where the M2 gate strap crosses them, and the strip between M2 and M3 runs under the D bus, so it is wired to VSS through the side strips, which reach the ground trunk on Metal2.
 - The sink's tie is two strips, one above M4 and one from the sink diode to the ring. The planted fault tie_strip_short cuts the first to a tenth of its length. The middle of M4 is then 43 um from a tie, which `make rules` reports as LU.b, while the kit's DRC and LVS pass the faulted layout (checked on a patched copy with `signoff run signoff/lna_core.toml`, 2026-12-24). Before, the fault cut the strip above M3, which the new strip between M2 and M3 now backs up.
 - With the ties and the moved M3 the least S21 in high gain of `signoff run signoff/lna_core.toml` is 14.40 dB (extracted, 2026-12-24).
+
+## Matching
+
+The sink diode xmdiode has an off dummy finger at each end (xmdiode_dummy1 and xmdiode_dummy2 in the schematic, every terminal on VSS, each strapped below to its own source), so its end fingers see the same neighbours as its inner ones. On the schematic the dummies left the sp figures at tt unchanged to the printed digit (`signoff sim signoff/lna.toml sp --corner tt --schematic --samples 0`, 2026-12-24, before and after: s21_hg_2g_db 16.944, s11_hg_max_db -13.419, step_min_db 9.0037, step_max_db 10.873).
+
+Not done yet: dummies at the ends of the bias replica (xm1replica, xm2replica), the sink diode in the middle of M4, and a common-centroid order of the pMOS mirror units. The replica has no free column on either side, because the gate stacks of G1 and G2 stand 1 um to its right and the gate risers of the replica to its left, and its dummies need their own gate straps where the replica's straps run. Moving the diode into M4 needs B4 to leave the middle of the sink past the follower drain band, and a common-centroid mirror needs a drain plate for each unit instead of one for each column.
 
 ## Layout slips found by DRC and LVS
 
