@@ -24,6 +24,15 @@ xm2replica replica cascode_level replica_middle VSS sg13_lv_nmos w=24u l=0.13u n
 + as=6.36p ad=4.56p ps=38.12u pd=25.52u              ; 4 of the 116 fingers of M2
 xm1replica replica_middle replica replica_source VSS sg13_lv_nmos w=24u l=0.13u ng=4
 + as=6.36p ad=4.56p ps=38.12u pd=25.52u              ; 4 of the 116 fingers of M1
+* Off dummy fingers at both ends of each replica device, so its four fingers match the inner fingers of M1 and M2
+xm2replica_dummy1 replica_middle replica_middle replica_middle VSS sg13_lv_nmos w=6u l=0.13u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm2replica_dummy2 replica_middle replica_middle replica_middle VSS sg13_lv_nmos w=6u l=0.13u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm1replica_dummy1 replica_source replica_source replica_source VSS sg13_lv_nmos w=6u l=0.13u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xm1replica_dummy2 replica_source replica_source replica_source VSS sg13_lv_nmos w=6u l=0.13u ng=1
++ as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xrreplica replica_source VSS VSS rsil w=4u l=18u b=0 ; 33.5 ohm, 29 times the 1.13 ohm of Ls
 
 * M2 GATE LEVEL

@@ -343,19 +343,33 @@ for metal in ('M3', 'M4'):
     box(metal, 160, rd_high[1] - 0.5, 175, rd_high[3] + 0.9)
 
 # REPLICA
-r1 = Fet('xm1replica', 95, Y1)
-r2 = Fet('xm2replica', 95, Y2)
+# M2 of the replica stands 0.5 um higher than the core's, so the gate straps of the dummies above
+# M1 of the replica clear its own strap.
+XR, YR = 94.4, Y2 + 0.5
+r1 = Fet('xm1replica', XR, Y1)
+r2 = Fet('xm2replica', XR, YR)
 r1.strap('below', reach=[91.0])
-r2.strap('below', reach=[92.5])
+r2.strap('below', reach=[91.6])
 source_band, _ = r1.bands(0, 1)
-_, replica_band = r2.bands(0, 1)
-box('M2', 84, source_band[0], 95, source_band[1])
-box('M2', 89, replica_band[0], 95, replica_band[1])
-box('M2', 95, 8.75, r1.x1, 15.45)
+middle_band, replica_band = r2.bands(0, 1)
+box('M2', 84, source_band[0], XR, source_band[1])
+box('M2', 89, replica_band[0], XR, replica_band[1])
+box('M2', 93.2, 8.75, 97.9, middle_band[1] - 0.5)
 box('M1', 91.0, Y1 - 0.47, 91.3, replica_band[0] + 0.7)
 cuts('M1', 91.0, replica_band[0], 91.3, replica_band[0] + 0.7)
-stack(92.5, Y2 - 0.7, 94.0, Y2, 'M1', 'M3')
-box('M3', 92.5, Y2 - 0.7, 94.0, 154)
+stack(91.6, YR - 0.7, 92.3, YR, 'M1', 'M3')
+box('M3', 91.6, YR - 0.7, 94.0, YR)
+box('M3', 92.5, YR - 0.7, 94.0, 154)
+
+# Off dummies at both ends of both replica devices, each on the source of its device
+box('M2', r1.x1, source_band[0], 97.9, source_band[1])
+for name, fet, band in (('xm1replica_dummy', r1, source_band), ('xm2replica_dummy', r2, (middle_band[0], middle_band[1] - 0.5))):
+    for side, x in (('1', XR - 1.16), ('2', fet.x1 + 0.3)):
+        dummy = Fet(name + side, x, fet.y)
+        bar = dummy.strap('above', reach=[dummy.columns[0][0]])
+        box('M1', dummy.columns[0][0], dummy.y1 - 0.1, dummy.columns[0][1], bar[1])
+        dummy.band(0, *band)
+        dummy.band(1, *band)
 box('M3', 89.0, replica_band[0], 90.5, 154)
 cuts('M2', 89.0, replica_band[0], 90.5, replica_band[1])
 bottom, top_head = resistor('xrreplica', 84, 9)

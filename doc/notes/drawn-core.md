@@ -79,9 +79,19 @@ M1 and M2 have substrate tie strips on all four sides: one 2.8 um below M1, one 
 
 ## Matching
 
-The sink diode xmdiode has an off dummy finger at each end (xmdiode_dummy1 and xmdiode_dummy2 in the schematic, every terminal on VSS, each strapped below to its own source), so its end fingers see the same neighbours as its inner ones. On the schematic the dummies left the sp figures at tt unchanged to the printed digit (`signoff sim signoff/lna.toml sp --corner tt --schematic --samples 0`, 2026-12-24, before and after: s21_hg_2g_db 16.944, s11_hg_max_db -13.419, step_min_db 9.0037, step_max_db 10.873).
+Off dummy fingers stand at both ends of the sink diode and of both replica devices, so the end fingers of these small devices see the same neighbours as their inner ones (and the replica's fingers those of M1 and M2). Each dummy is one finger of the device's finger width with gate, drain and source on one net: VSS beside the diode (xmdiode_dummy1, xmdiode_dummy2), replica_source beside xm1replica and replica_middle beside xm2replica (xm1replica_dummy1 and so on). The replica's M2 stands 0.5 um higher than the core's M2, so that the gate straps of the dummies above the replica's M1 clear its own strap.
 
-Not done yet: dummies at the ends of the bias replica (xm1replica, xm2replica), the sink diode in the middle of M4, and a common-centroid order of the pMOS mirror units. The replica has no free column on either side, because the gate stacks of G1 and G2 stand 1 um to its right and the gate risers of the replica to its left, and its dummies need their own gate straps where the replica's straps run. Moving the diode into M4 needs B4 to leave the middle of the sink past the follower drain band, and a common-centroid mirror needs a drain plate for each unit instead of one for each column.
+On the schematic the dummies left the sp figures at tt as they were (`signoff sim signoff/lna.toml sp --corner tt --schematic --samples 0`, 2026-12-24).
+
+| Figure | Before | Diode dummies | Replica dummies too |
+|---|---|---|---|
+| s21_hg_2g_db | 16.944 | 16.944 | 16.944 |
+| s11_hg_max_db | -13.419 | -13.419 | -13.419 |
+| step_min_db | 9.0037 | 9.0037 | 9.0038 |
+| step_max_db | 10.873 | 10.873 | 10.873 |
+| k_hg_min | 8.3536 | 8.3536 | 8.3535 |
+
+Not done: the sink diode in the middle of M4 and a common-centroid order of the pMOS mirror units. Moving the diode into M4 needs B4 to leave the middle of the sink past the follower drain band, and a common-centroid mirror needs a drain plate for each unit instead of one for each column.
 
 ## Layout slips found by DRC and LVS
 
