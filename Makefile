@@ -20,11 +20,18 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout
 
 gds: build/gds/lna_core.gds
 
+# Without the kit KLayout finds no PCell library and fails with a message that names neither.
+KIT_CHECK = @test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT is not set to a folder holding ihp-sg13g2 (PDK_ROOT='$(PDK_ROOT)')" >&2; exit 1; }
+
+# A failed build leaves no GDS behind, so nothing downstream reads an old one.
 build/gds/lna_core.gds: layout/lna_core.py $(wildcard ip/*.spice)
+	$(KIT_CHECK)
 	mkdir -p build/gds
+	rm -f $@
 	$(KLAYOUT) -zz -r layout/lna_core.py -rd gds=$@
 
 layout-png: build/gds/lna_core.gds
+	$(KIT_CHECK)
 	$(KLAYOUT) -zz -r layout/lna_core_png.py -rd gds=$< -rd png=layout/lna_core.png
 
 # MAIN JOB AT THE TYPICAL CORNER
@@ -45,9 +52,11 @@ signoff: venv gds
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
-# The kit's latch-up tie distance and wide-metal spacing, measured by an own script
+# The kit's latch-up tie distance and wide-metal spacing, measured by an own script, and the kit's antenna deck
 rules: venv gds
-	python3 -m measure.rules build/gds/lna_core.gds --cell lna_core
+	python3 -m measure.rules build/gds/lna_core.gds --cell lna_core; rules=$$?; \
+	python3 -m measure.antenna build/gds/lna_core.gds --cell lna_core --run-dir build/antenna; antenna=$$?; \
+	[ $$rules -eq 0 ] && [ $$antenna -eq 0 ]
 
 pending:
 	@echo "OPEN ITEMS (signoff/pending)"

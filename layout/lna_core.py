@@ -103,6 +103,15 @@ def cap(name, x, y):
     return x, y, x + device['w'] * 1e6, y + device['l'] * 1e6
 
 
+def antenna(name, x, y, reach):
+    """A dantenna with its cathode Metal1 grown for M1.c1 and run straight up or down to y = reach."""
+    device = DEV[name]
+    w, l = device['w'] * 1e6, device['l'] * 1e6
+    pcell('dantenna', x, y, w=f'{w:.3f}u', l=f'{l:.3f}u')
+    box('M1', x + 0.09, y + 0.09, x + w - 0.09, y + l - 0.09)
+    box('M1', x + 0.09, min(y + 0.09, reach), x + w - 0.09, max(y + l - 0.09, reach))
+
+
 def resistor(name, x, y):
     """A straight rsil or rhigh, body upwards from x, y; returns the Metal1 heads (bottom, top)."""
     device = DEV[name]
@@ -172,23 +181,59 @@ class Fet:
         return spans
 
 
+def decap(name, x, y, columns, reach, span=0, bottom_tie=True):
+    """A MOS capacitor in rows of two-finger PCells from x, y upwards, the bottom row taking the
+    remainder. Each row has its gate strap below, joined out to reach, and its channel band and
+    N-well tie at the top, the band stacked to TopMetal2 out to span. Each tie is as wide as the
+    wider of its two rows, so every finger end lies within 20 um of one (LU.a). Returns the rows as
+    (x0, x1, band bottom, band top, strap bottom, strap top) and the top of the last tie."""
+    device = DEV[name]
+    fingers = round(device['ng'])
+    if fingers % 2:
+        raise ValueError(f"{name}: {fingers} fingers do not split into two-finger PCells")
+    count = fingers // 2
+    rows = -(-count // columns)
+    sizes = [count - (rows - 1) * columns] + [columns] * (rows - 1)
+    finger = device['w'] * 1e6 / fingers
+    pitch_y = 0.7 + finger + 0.8 + 1.0
+    placed = []
+    for row, size in enumerate(sizes):
+        y0 = y + row * pitch_y
+        top_y = y0 + finger
+        units = [Fet(name, x, y0, parts=count)]
+        width = units[0].x1 - x
+        pitch_x = width + 0.3  # the pSD of neighbours merges
+        units += [Fet(name, x + i * pitch_x, y0, parts=count) for i in range(1, size)]
+        if row == 0 and bottom_tie:
+            tie('ntap1', x, y0 - 1.7, size * pitch_x - 0.3)
+            box('NWell', x - 0.31, y0 - 1.94, x + size * pitch_x + 0.01, y0)
+        band = (top_y - 2.3, top_y - 0.1)
+        for unit in units:
+            bar = unit.strap('below')
+            unit.band(0, *band)
+            unit.band(1, *band)
+        x1 = units[-1].x1
+        box('M1', x, bar[0], reach, bar[1])
+        wider = max(sizes[row:row + 2])
+        strip = tie('ntap1', x, top_y + 0.8, wider * pitch_x - 0.3)
+        box('M2', x, band[0], max(x1, strip[2]), strip[3])
+        cuts('M1', *strip)
+        stack(x, band[0], max(x1, span), band[1], 'M2', 'TM2')
+        box('NWell', x - 0.31, y0 - 0.5, x1 + 0.31, top_y + 0.8)
+        box('NWell', x - 0.31, top_y + 0.5, x + wider * pitch_x + 0.01, top_y + 2.04)
+        placed.append((x, x1, *band, *bar))
+    return placed, top_y + 1.8
+
+
 # FLOOR PLAN
 # The core column from x=103 stacks the S bus, M1, M2, the D bus and M3, with shared bands between
 # neighbours. Cb and the bias corridor are to its left, the tank and bias devices above it, Cg2 and
 # the buffer capacitors to its right, and the PMOS mirror bank along the top under the VDD rail.
-W, H = 338.0, 186.0
+W = 338.0
 X0 = 103.0
-Y1, Y2, Y3 = 5.6, 12.6, 19.7
+Y1, Y2, Y3 = 5.6, 12.6, 20.6
 XD = 163.06  # drain riser, right of M2
 BAND = 0.6  # short bands put less Metal2 over the fingers, so less drain coupling
-
-# SUBSTRATE RING
-for x, y, w, h in [(0.5, 0.5, W - 1, 1), (0.5, H - 1.5, W - 1, 1), (0.5, 2, 1, H - 4), (W - 1.5, 2, 1, H - 4)]:
-    stack(*tie('ptap1', x, y, w, h), 'M1', 'M2')
-for x in (0.5, W - 1.5):
-    for y in (1.0, H - 2.5):
-        box('M1', x + 0.1, y, x + 0.9, y + 1.5)
-        box('M2', x + 0.1, y, x + 0.9, y + 1.5)
 
 # INPUT CAPACITOR
 cb = cap('xcb', 3, 3)
@@ -201,15 +246,31 @@ m1.strap('below', reach=[98.3])
 m2.strap('below', reach=[98.3, 175])
 s_band, middle_low = m1.bands(0, 1, height=BAND)
 middle_high, d_band = m2.bands(0, 1, height=BAND)
-box('M2', X0, 2.0, m1.x1, s_band[1])
 box('M2', X0, middle_low[0], m1.x1, middle_high[1])
-box('M2', X0, d_band[0], XD + 5, 19.5)
+box('M2', X0, d_band[0], XD + 5, Y3 - 0.2)
 box('M3', X0, 16.5, XD + 5, 18.9)
 cuts('M2', X0, d_band[0], XD - 0.5, 18.9)
-box('M3', X0, 0, m1.x1, 4.6)
-cuts('M2', X0, 2.0, m1.x1, 4.6)
+# S drops from its band straight to Metal3, so no Metal2 lies over the gate strap.
+box('M3', X0, 0, m1.x1, s_band[1])
+cuts('M2', X0, s_band[0], m1.x1, s_band[1])
 port('S', 'M4', X0, 0, m1.x1, 4.6)
 cuts('M3', X0, 0, m1.x1, 4.6)
+
+# CASCODE TIES
+# Strips on all four sides of M1 and M2. The side strips break where the M2 gate strap crosses them,
+# and the top strip runs under the D bus, so it is wired through the side strips.
+bottom_tie = tie('ptap1', X0, 2.0, m1.x1 - X0 - 0.1, 0.8)
+cuts('M1', *bottom_tie)
+box('M2', X0, 0.5, m1.x1 - 0.1, 2.8)
+top_tie = tie('ptap1', X0 - 0.4, Y3 - 1.6, m1.x1 - X0 + 0.84, 0.8)
+for x in (X0 - 1.2, m1.x1 + 0.44):
+    low = tie('ptap1', x, Y1 + 0.3, 0.8, 5.95)
+    high = tie('ptap1', x, Y2 + 0.05, 0.8, Y3 - 0.8 - Y2 - 0.05)
+    cuts('M1', *low)
+    cuts('M1', high[0], high[1], high[2], Y2 + 2.6)
+    box('M2', x + 0.2, low[1], x + 0.8, Y2 + 2.6)
+box('M2', X0 - 1.0, Y2 + 2.6, X0 - 0.4, 26.2)
+box('M1', X0 - 1.0, top_tie[1], m1.x1 + 1.03, top_tie[3])
 
 # GATE FEEDS
 # G1 goes left on Metal5 to the bottom plate of Cb, G2 right on TopMetal1 to the top plate of Cg2.
@@ -222,6 +283,15 @@ cg2 = cap('xcg2', 186, 3)
 box('TM1', 170, 11.4, cg2[0] + 1.5, 13.1)
 stack(195, 0.5, 205, 2.9, 'M2', 'M5')
 
+# M1 GATE STRAP
+# A thin strap fed from one end puts ohms in series with every gate of M1, so the strap is widened
+# and fed from its right end too, on TopMetal1 over the S bus, where it adds least capacitance to S.
+box('M1', 98.3, Y1 - 2.21, 165.5, Y1 - 0.21)
+stack(162.9, 2.0, 165.5, Y1 - 0.21, 'M1', 'TM1')
+box('M5', 101.7, 4.6, 104.5, 5.9)
+stack(102.0, 1.0, 104.5, 5.9, 'M5', 'TM1')
+box('TM1', 102.0, 1.0, 165.5, 4.0)
+
 # FOLLOWER
 m3 = Fet('xm3', X0, Y3)
 m3.strap('below')
@@ -233,16 +303,29 @@ for metal in ('M2', 'M3', 'M4'):
     box(metal, X0, follower_band[0], 182.5, follower_band[1])
 cuts('M2', X0, follower_band[0], 182.5, follower_band[1])
 cuts('M3', X0, follower_band[0], 182.5, follower_band[1])
-stack(177.5, follower_band[0], 182.5, 23.5, 'M2', 'M5')
+stack(177.5, follower_band[0], 182.5, follower_band[0] + 3.7, 'M2', 'M5')  # on the band's via grid
 box('M5', 177.5, follower_band[0], 182.5, 90)
-core_tie = tie('ptap1', 101, 25.3, 75.5)
+core_tie = tie('ptap1', 101, 26.2, 75.5)
 box('M2', X0, vdd_band[0], m3.x1, 29.5)
 for metal in ('M3', 'M4'):
-    box(metal, X0, 27, 175, 29.5)
-    box(metal, 170, 27, 175, 154)
-cuts('M2', X0, 27, m3.x1, 29.5)
-cuts('M3', X0, 27, 175, 29.5)
-cuts('M3', 170, 29.5, 175, 154)
+    box(metal, X0, 27, 168, 29.5)
+    box(metal, 170, 31, 175, 150)
+cuts('M2', X0, 27, 168, 29.5)
+cuts('M3', X0, 27, 168, 29.5)
+cuts('M3', 170, 31, 175, 150)
+
+antenna('xantenna_d', 171, 17.5, Y3 - 0.21)
+
+# FOLLOWER SUPPLY
+# VDD_BUF rises on TopMetal2 from the drain bus to its capacitor left of the bias corridor.
+stack(104, 27, 160, 29.5, 'M3', 'TM2')
+box('TM2', 104, 27, 114, 148)
+
+# TANK RETURN
+# VDD_TANK leaves on TopMetal2 to the right edge, between Cg2 and the output plates.
+stack(170.5, 53.5, 175, 58.5, 'M3', 'TM2')
+box('TM2', 170.5, 53.5, W, 58.5)
+port('VDD_TANK', 'TM2', W - 2, 53.5, W, 58.5)
 
 # DRAIN RISER AND TANK
 stack(XD, 15.8, XD + 5, 19.45, 'M2', 'TM2')
@@ -260,19 +343,33 @@ for metal in ('M3', 'M4'):
     box(metal, 160, rd_high[1] - 0.5, 175, rd_high[3] + 0.9)
 
 # REPLICA
-r1 = Fet('xm1replica', 95, Y1)
-r2 = Fet('xm2replica', 95, Y2)
+# M2 of the replica stands 0.5 um higher than the core's, so the gate straps of the dummies above
+# M1 of the replica clear its own strap.
+XR, YR = 94.4, Y2 + 0.5
+r1 = Fet('xm1replica', XR, Y1)
+r2 = Fet('xm2replica', XR, YR)
 r1.strap('below', reach=[91.0])
-r2.strap('below', reach=[92.5])
+r2.strap('below', reach=[91.6])
 source_band, _ = r1.bands(0, 1)
-_, replica_band = r2.bands(0, 1)
-box('M2', 84, source_band[0], 95, source_band[1])
-box('M2', 89, replica_band[0], 95, replica_band[1])
-box('M2', 95, 8.75, r1.x1, 15.45)
+middle_band, replica_band = r2.bands(0, 1)
+box('M2', 84, source_band[0], XR, source_band[1])
+box('M2', 89, replica_band[0], XR, replica_band[1])
+box('M2', 93.2, 8.75, 97.9, middle_band[1] - 0.5)
 box('M1', 91.0, Y1 - 0.47, 91.3, replica_band[0] + 0.7)
 cuts('M1', 91.0, replica_band[0], 91.3, replica_band[0] + 0.7)
-stack(92.5, Y2 - 0.7, 94.0, Y2, 'M1', 'M3')
-box('M3', 92.5, Y2 - 0.7, 94.0, 154)
+stack(91.6, YR - 0.7, 92.3, YR, 'M1', 'M3')
+box('M3', 91.6, YR - 0.7, 94.0, YR)
+box('M3', 92.5, YR - 0.7, 94.0, 154)
+
+# Off dummies at both ends of both replica devices, each on the source of its device
+box('M2', r1.x1, source_band[0], 97.9, source_band[1])
+for name, fet, band in (('xm1replica_dummy', r1, source_band), ('xm2replica_dummy', r2, (middle_band[0], middle_band[1] - 0.5))):
+    for side, x in (('1', XR - 1.16), ('2', fet.x1 + 0.3)):
+        dummy = Fet(name + side, x, fet.y)
+        bar = dummy.strap('above', reach=[dummy.columns[0][0]])
+        box('M1', dummy.columns[0][0], dummy.y1 - 0.1, dummy.columns[0][1], bar[1])
+        dummy.band(0, *band)
+        dummy.band(1, *band)
 box('M3', 89.0, replica_band[0], 90.5, 154)
 cuts('M2', 89.0, replica_band[0], 90.5, replica_band[1])
 bottom, top_head = resistor('xrreplica', 84, 9)
@@ -287,7 +384,12 @@ for metal in ('M2', 'M3', 'M4'):
     box(metal, 79.6, 0.5, 82.6, 58)
 cuts('M2', 79.6, 0.5, 82.6, 58)
 cuts('M3', 79.6, 0.5, 82.6, 58)
-port('VSS', 'M4', 79.6, 0, 82.6, 2)
+# The pin is wide enough for every VSS current; its vias keep clear of the trunk's grid.
+for metal in ('M2', 'M3', 'M4'):
+    box(metal, 79.6, 0.5, 92, 4.2)
+cuts('M2', 83.2, 0.5, 92, 4.2)
+cuts('M3', 83.2, 0.5, 92, 4.2)
+port('VSS', 'M4', 79.6, 0, 92, 2)
 
 # OUTPUT COUPLING
 cout1 = cap('xcout1', 186, 59)
@@ -305,29 +407,42 @@ stack(290, 0.5, 300, 2.9, 'M2', 'M5')
 m4 = Fet('xm4', 186, 142)
 diode = Fet('xmdiode', m4.x1 + 2.4, 142)
 m4.strap('above', reach=[diode.x + 1])
-diode.strap('above', reach=[286])
+diode.strap('above', reach=[287.3])
 m4_follower, m4_vss = m4.bands(1, 0, height=BAND)
 b4_band, diode_vss = diode.bands(1, 0, height=BAND)
 box('M2', 186, 140.2, m4.x1, m4_follower[1])
 stack(188, 140.2, 276, 141.8, 'M2', 'M5')
 box('M5', 190, cout1[3], 240, 141.8)
-sink_tie = tie('ptap1', 185, 149, W - 185.5 - 1.5)
-box('M2', 186, m4_vss[0], 284.9, 150)
-box('M2', 287, m4_vss[0], W - 0.5, 150)
-cuts('M1', 186, sink_tie[1], 284.9, sink_tie[3])
-cuts('M1', 287, sink_tie[1], sink_tie[2], sink_tie[3])
-box('M4', 186, m4_vss[0], W - 0.5, 150)
-for x0, x1 in ((186, 279), (287, W - 0.5)):
-    box('M3', x0, m4_vss[0], x1, 150)
-    cuts('M2', x0, m4_vss[0], x1, 150)
-    cuts('M3', x0, m4_vss[0], x1, 150)
-port('VSS', 'M4', W - 2, m4_vss[0], W, 150)
+
+# Off dummies beside the diode, gate strapped below to the source, every column on the VSS bus
+for name, x in (('xmdiode_dummy1', m4.x1 + 0.3), ('xmdiode_dummy2', diode.x1 + 0.3)):
+    dummy = Fet(name, x, 142)
+    bar = dummy.strap('below', reach=[dummy.columns[0][0]])
+    box('M1', dummy.columns[0][0], bar[0], dummy.columns[0][1], 142.1)
+    dummy.band(0, *m4_vss)
+    dummy.band(1, *m4_vss)
+
+# One strip above M4 and one from the diode to the ring
+sink_tie = tie('ptap1', 185, 149, m4.x1 + 1.5 - 185)
+diode_tie = tie('ptap1', m4.x1 + 2.0, 149, W - 2.0 - m4.x1 - 2.0)
+# The bus runs unbroken on Metal2 to Metal4, so B4 crosses it on Metal1 and Metal5.
+for metal in ('M2', 'M3', 'M4'):
+    box(metal, 186, m4_vss[0], W - 0.5, 150)
+cuts('M1', 186, sink_tie[1], sink_tie[2], sink_tie[3])
+cuts('M1', *diode_tie)
+cuts('M2', 186, m4_vss[0], W - 0.5, 150)
+cuts('M3', 186, m4_vss[0], W - 0.5, 150)
+box('M4', 331, 143.6, W, 150)
+port('VSS', 'M4', W - 2, 143.6, W, 150)
 
 # SINK BYPASS
-box('M2', diode.x1, b4_band[0], 286, b4_band[1])
-box('M2', 285.3, 141.2, 286, 148.6)
-cuts('M1', 285.3, 148.21, 286, 148.47)
+box('M2', diode.x1, b4_band[0], 287.3, b4_band[1])
+box('M1', 286.6, 141.2, 287.3, 148.47)
+cuts('M1', 286.6, 141.2, 287.3, 143)
 box('M2', 285.3, 141.2, 330, 143)
+stack(281, 141.2, 284.5, 143, 'M2', 'M5')
+box('M5', 281, 141.2, 284.5, 154)
+stack(281, 150.6, 284.5, 154, 'M3', 'M5')
 stack(326, 141.2, 330, 143, 'M2', 'TM1')
 box('TM1', 326, 70, 330, 143)
 
@@ -376,14 +491,16 @@ box('M2', switch_x, 59.5, switch_x + 0.4, switch.y - 0.16)
 cuts('M1', switch_x, switch.y - 0.47, switch_x + 0.4, switch.y - 0.21)
 box('NWell', 103.5, 66.5, 118, 76.2)
 mode_ntap = tie('ntap1', 104, 74.3, 14)
-box('M2', switch_x + 0.9, mode_ntap[1], 175, mode_ntap[3])
+box('M2', switch_x + 0.9, mode_ntap[1], 122.5, mode_ntap[3])
 cuts('M1', switch_x + 0.9, mode_ntap[1], mode_ntap[2], mode_ntap[3])
-cuts('M2', 170, mode_ntap[1], 175, mode_ntap[3])
+stack(119, mode_ntap[1], 122, mode_ntap[3], 'M2', 'M4')
 stack(103.6, 64, 104.5, 65, 'M1', 'M4')
 box('M4', 103.6, 64, 104.5, 81)
 box('M4', 0, 79.5, 104.5, 81)
 port('GAIN_HI', 'M4', 0, 79.5, 2, 81)
 mode_tie = tie('ptap1', 103, 57, 16.5)
+antenna('xantenna_gain', 102.2, 66.3, 66.9)
+box('M1', 102.29, 66.3, 104.1, 66.9)
 
 # REFERENCE MIRROR
 YB = 41.5
@@ -391,6 +508,7 @@ reference = Fet('xmreference', X0, YB)
 multiply = Fet('xmmultiply', reference.x1 + 0.6, YB)
 reference.strap('below', reach=[101.8, multiply.gates[0][1]])
 multiply.strap('below')
+antenna('xantenna_bias', 101.9, 38.5, YB - 0.21)
 for fet in (reference, multiply):
     drain_band, vss_band = fet.bands(1, 0)
 box('M2', 101.8, YB - 0.6, X0 + 0.5, drain_band[1])
@@ -448,12 +566,52 @@ for y0, y1, x1 in ((48.5, 49.5, X0), (57, 58, 119)):
 cuts('M1', *mode_tie)
 box('M2', mode_tie[0], 57, mode_tie[2], 58)
 
+# FOLLOWER DECOUPLING
+# Fifteen units a row left of the bias corridor, its damping resistor in the short bottom row.
+buf_rows, _ = decap('xcbuf', 3, 81, 15, reach=87.8)
+box('M1', 87.0, buf_rows[0][4], 87.8, buf_rows[-1][5])
+for _, _, low, high, _, _ in buf_rows:
+    box('TM2', 0, low - 1.9, 114, high + 1.9)
+port('VDD_BUF', 'TM2', 0, buf_rows[1][2] - 1.9, 2, buf_rows[1][3] + 1.9)
+damp_low, damp_high = resistor('xrbuf', buf_rows[0][1] + 2.3, 84)
+box('M1', damp_high[0], damp_high[1], 87.8, damp_high[3])
+box('M2', damp_low[0], damp_low[1] - 0.1, damp_low[2], damp_low[3] + 0.1)
+cuts('M1', *damp_low)
+for metal in ('M2', 'M3'):
+    box(metal, 79.6, 58, 82.6, damp_low[3] + 0.1)
+cuts('M2', 79.6, 58, 82.6, damp_low[1] - 0.2)
+
+# GROUND LINK
+# The trunk and the sink bus are joined on wide Metal2, so either VSS pin can carry the whole current.
+for metal in ('M2', 'M3'):
+    box(metal, 97.6, 40, 101.5, 150)
+cuts('M2', 97.6, 40, 101.5, 150)
+box('M2', 82.6, 40, 97.6, 49.5)
+box('M2', 97.6, 138, 185.3, 150)
+box('M2', 185.3, m4_vss[0], 186, 150)
+box('M3', 175.7, 138, 186.5, 150)
+cuts('M2', 175.7, 138, 185.3, 150)
+box('M2', 82.6, 57, 97.6, 61.5)
+
 # PMOS MIRROR BANK
 # One N-well holds four rows. Each device is a column of four units, with its drain plate on one half
 # of the column (Metal3, down to its load) and VDD on the other half (up to the rail).
 YP = 154.5
 columns = [('xpreplica', 8, 'right'), ('xpcascode', 92.42, 'left'), ('xpdiode', 116, 'left'), ('xpbuffer', 200.42, 'right')]
-box('NWell', 6.5, 150.9, 283.5, 181.6)
+# CORE SUPPLY DECOUPLING
+# One row on top of the mirror bank, in its N-well, under a rail grown down over the row's band.
+YC = YP + 27.5
+vdd_rows, well_top = decap('xcvdd', 8, YC, 49, reach=309.98, span=283, bottom_tie=False)
+H = well_top + 2.3
+box('NWell', 6.5, 150.9, 283.5, YC)
+vdd_low, vdd_high = resistor('xrvdd', 290, YC + 3)
+box('M1', 290.02, YC - 0.47, 309.98, vdd_low[3])
+box('M2', 290, vdd_high[1] - 0.1, 310, H - 0.5)
+cuts('M1', *vdd_high)
+box('M3', 300, m4_vss[0], 310, H - 2.5)
+box('M4', 119, mode_ntap[1], 122, vdd_rows[0][3])
+cuts('M2', 300, vdd_high[3] + 0.5, 310, H - 2.5)
+
 for name, x, drain_side in columns:
     units = [Fet(name, x, YP + 6.5 * row, parts=4) for row in range(4)]
     x1 = units[0].x1
@@ -480,11 +638,17 @@ for name, x, drain_side in columns:
         for a, b in plates:
             box('M3', a, YP - 3.1, b, H - 1.5)
             cuts('M2', a, strip[1], b, strip[3])
-    stack(supply[0], H - 4, supply[1], H - 1.5, 'M3', 'TM2')
 box('M3', 88, YP - 1.5, 90.5, YP)
-box('M3', 279.5, 142, 283, YP)
-cuts('M2', 280.6, b4_band[0], 283, b4_band[1])
-box('TM2', 0, H - 4, W, H)
+box('M3', 279.5, 150.6, 284.5, YP)
+box('TM2', 0, vdd_rows[0][2], W, H)
 port('VDD', 'TM2', 150, H - 2, 190, H)
+
+# SUBSTRATE RING
+for x, y, w, h in [(0.5, 0.5, W - 1, 1), (0.5, H - 1.5, W - 1, 1), (0.5, 2, 1, H - 4), (W - 1.5, 2, 1, H - 4)]:
+    stack(*tie('ptap1', x, y, w, h), 'M1', 'M2')
+for x in (0.5, W - 1.5):
+    for y in (1.0, H - 2.5):
+        box('M1', x + 0.1, y, x + 0.9, y + 1.5)
+        box('M2', x + 0.1, y, x + 0.9, y + 1.5)
 
 layout.write(gds)

@@ -1,6 +1,6 @@
 # Drawn core: tank low after extraction, and layout slips
 
-The core is drawn by layout/lna_core.py from the kit's PCells, in one cell of 338 by 186 um. Its sizes are read by instance name from the block files, so the drawing follows the schematic. Extraction is capacitance only.
+The core is drawn by layout/lna_core.py from the kit's PCells, in one cell of 338 by 206.1 um (69,662 um2). Its sizes are read by instance name from the block files, so the drawing follows the schematic. Extraction is capacitance only.
 
 ## Tank centre and gain step after extraction
 
@@ -16,6 +16,82 @@ The first extracted run moved the step out of its window. `make corners` on 2026
 - Cd cut from 21 by 21 um to 18 by 18 um (0.49 pF). Sides of 17, 17.5, 18 and 18.5 um gave least steps of 8.16, 8.26, 8.34 and 8.20 dB at ss_hot_rhigh (sp bench, extracted, no mismatch).
 - R_LG shortened from 23 um to 21.5 um (about 39.8 ohm), which raises the step by 0.36 to 0.40 dB at the corners run. The step then runs from 8.71 dB at ss_hot_rhigh to 11.40 dB at ss_cold, so both edges of the window keep 0.6 dB or more.
 - The layout keeps the right edge of Cd on the VDD bar whatever its size. A smaller Cd first left 161 Via4 cuts outside its Metal5 plate (M5.c1), because the via array had been placed for the old size.
+
+## Supply pins and decoupling
+
+The core has three supply pins and two ground pins, each labelled on metal at the cell edge.
+
+| Pin | Metal and place | Carries |
+|---|---|---|
+| VDD | TopMetal2 rail along the top | the pMOS mirror, the mode inverters (on a Metal4 riser) and xcvdd |
+| VDD_BUF | TopMetal2 at the left edge | the drain of M3 and xcbuf, on a 10 um TopMetal2 line from the drain bus |
+| VDD_TANK | TopMetal2 at the right edge, between Cg2 and the output plates | Rd, the bottom plate of Cd, the source and N-well of the gain switch |
+| VSS | Metal4, at the bottom beside Cb and at the right end of the sink bus | one net, joined through the cell on wide Metal2 |
+
+- Each decoupling capacitor is drawn in pMOS PCells of two fingers, in rows with the gate strap below and the channel band and N-well tie above, so a changed w, l or ng of xcvdd or xcbuf only changes the number of units and rows (an odd finger count stops the script).
+- xcbuf fills the empty corner left of the bias corridor and above Cb in three rows of up to 15 units, with xrbuf in the short bottom row, returned to the ground trunk.
+- xcvdd did not fit into the remaining gaps, which are all narrower than one row. It sits in one row on top of the mirror bank, in the bank's N-well and under the VDD rail, with xrvdd to its right returned to the sink's VSS bus. The cell grew by 20.1 um in height, from 62,868 to 69,662 um2.
+- `signoff run signoff/lna_core.toml` on 2026-12-24 passed with this drawing: DRC clean, LVS matching 35 devices and 10 ports, and S21 in high gain of at least 14.50 dB at tt, ss_cold and ff_cold on the extracted core.
+- The two VSS pins were joined only through the 1 um tie ring before. A Metal2 and Metal3 corridor now runs from the ground trunk past the bias devices to the sink bus, so either pin can carry the whole ground current.
+
+## Current density
+
+DC current over the allowed density, in the worst part of each path, by hand from the drawn widths and the via counts of the script. The allowed values are the kit's DC figures at its reference temperature: Metal1 1 mA/um (SG13G2 Process Specification, section 2.15), Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um, TopMetal2 16 mA/um, 0.4 mA per Via1 to Via4, 1.4 mA per TopVia1 and 10 mA per TopVia2. The figures other than Metal1 were taken from the kit's technology LEF for the standard cells, because the table of the Process Specification could not be read on this machine (no PDF reader).
+
+| Path | DC current | Worst metal | Ratio | Worst via | Ratio |
+|---|---|---|---|---|---|
+| D | 6.2 mA | drain bus of M2 beside the riser (Metal2 1.6 um and Metal3 2.4 um) | 0.78 | one Via1 on each of 58 drain columns | 0.27 |
+| S | 6.2 mA | Metal1 source stripe of M1, 0.16 um for two fingers | 0.67 | one Via1 on each of 59 source columns | 0.27 |
+| VDD | 0.65 mA | Metal1 stripe of a mirror unit | under 0.05 | Via1 of a mirror unit | under 0.05 |
+| VDD_BUF | 5.4 mA | Metal1 drain stripe of M3 | 0.48 | one Via1 on each of 70 drain columns | 0.19 |
+| Follower to sink | 5.4 mA | Metal5 riser from the source bus to Cout1, 5 um | 0.54 | Via4 of that riser, 70 cuts | 0.19 |
+| VSS | 6.1 mA | Metal2 bars from the trunk to the corridor (14 um), all current on the bottom pin | 0.22 | one Via1 on each of 91 source columns of M4 | 0.15 |
+
+- VSS carries the sink (5.4 mA), the sink diode and the mirror branches (0.7 mA). The core current leaves through S. With only the right VSS pin bonded, the worst is the sink bus (Metal2 to Metal4, 2.7 um each) at 0.35, and the Metal1 source stripes of M4 read 0.38 in either case.
+- The sink bus was broken at x 284.9 to 287 um, where the diode connection and the B4 riser crossed it on Metal2 and Metal3, and 1.7 mA ran in 0.94 um of Metal1 (ratio 1.8). The diode now joins its gate strap on Metal1 beyond its last finger, and B4 rises to the mirror on Metal5, so the bus runs unbroken on Metal2 to Metal4.
+- Both VSS pins were widened (12.4 um at the bottom, 6.4 um at the right) so a bond on either sees no more than 0.5.
+- Contacts have no figure in the kit's technology LEF and were not checked.
+
+## Gate strap of M1
+
+Capacitance-only extraction hides the resistance of the strap that joins the 116 gates of M1. It was a Metal1 bar 0.26 um wide and 64 um long, fed from its left end only, which is about 27 ohm end to end (Metal1 about 0.11 ohm per square). A line fed from one end looks like a third of that to the devices along it, 9 ohm in series with the gate, worth about half a dB of noise figure.
+
+- The bar is now 2 um wide (3.4 ohm end to end between its feeds, 61 um) and is fed from both ends. Fed from both ends through no resistance it would look like a twelfth, 0.28 ohm.
+- The right end is fed on TopMetal1 over the S bus, 3 um wide and 58 um long (0.018 ohm per square, 0.35 ohm). With that feed the devices see 0.36 ohm, from a numerical solution of the loaded line.
+- The Metal2 of the S bus no longer covers the strap (S drops from its band to Metal3), so the wider strap added 20 fF to G1 (110 to 129 fF, 9 fF of it to S) in `signoff extract signoff/lna_core.toml lna_core`. The least S21 in high gain of `signoff run signoff/lna_core.toml` went from 14.50 to 14.42 dB (extracted, 2026-12-24). Extraction cannot show the gain in noise figure, since it holds no wire resistance.
+
+## Antennas
+
+signoff runs no antenna rules, so `make rules` runs the kit's antenna deck (SG13G2 Layout Rules, section 7.1) on the core on one thread through measure/antenna.py, which fails on any violation and on a report that is missing, unreadable, of another cell or left from an earlier run. It takes about 8 s.
+
+- Before, the gates of the GAIN_HI inverter (xmn1, xmp1) hung on the 104 um Metal4 line from the pin with a cumulative ratio of 906 against 200 (Ant.b on Metal4 and every layer above).
+- Every gate driven from a pin now has a dantenna (0.78 by 0.78 um, the device name of the kit's LVS deck and PCells) beside it: xantenna_gain on GAIN_HI, xantenna_bias on IBIAS and xantenna_d on D (the follower gate). They are in the schematic too, anode on VSS, and the deck then reports no violation.
+- On the schematic the diodes moved the sp figures at tt by at most 0.002 dB (`signoff sim signoff/lna.toml sp --corner tt --schematic --samples 0`, 2026-12-24: s21_hg_2g_db 16.946 to 16.944, s11_hg_max_db -13.417 to -13.419).
+- The Metal1 of a dantenna PCell is grown by 0.05 um all round, or the kit's deck flags M1.c1.
+
+## Ties around the cascode
+
+M1 and M2 have substrate tie strips on all four sides: one 2.8 um below M1, one on each side 0.4 um from their active, and one between M2 and M3. M3 moved up by 0.9 um to make room for the last, whose active had lain 0.74 um from that of M2 before.
+
+- The side strips break where the M2 gate strap crosses them, and the strip between M2 and M3 runs under the D bus, so it is wired to VSS through the side strips, which reach the ground trunk on Metal2.
+- The sink's tie is two strips, one above M4 and one from the sink diode to the ring. The planted fault tie_strip_short cuts the first to a tenth of its length. The middle of M4 is then 43 um from a tie, which `make rules` reports as LU.b, while the kit's DRC and LVS pass the faulted layout (checked on a patched copy with `signoff run signoff/lna_core.toml`, 2026-12-24). Before, the fault cut the strip above M3, which the new strip between M2 and M3 now backs up.
+- With the ties and the moved M3 the least S21 in high gain of `signoff run signoff/lna_core.toml` is 14.40 dB (extracted, 2026-12-24).
+
+## Matching
+
+Off dummy fingers stand at both ends of the sink diode and of both replica devices, so the end fingers of these small devices see the same neighbours as their inner ones (and the replica's fingers those of M1 and M2). Each dummy is one finger of the device's finger width with gate, drain and source on one net: VSS beside the diode (xmdiode_dummy1, xmdiode_dummy2), replica_source beside xm1replica and replica_middle beside xm2replica (xm1replica_dummy1 and so on). The replica's M2 stands 0.5 um higher than the core's M2, so that the gate straps of the dummies above the replica's M1 clear its own strap.
+
+On the schematic the dummies left the sp figures at tt as they were (`signoff sim signoff/lna.toml sp --corner tt --schematic --samples 0`, 2026-12-24).
+
+| Figure | Before | Diode dummies | Replica dummies too |
+|---|---|---|---|
+| s21_hg_2g_db | 16.944 | 16.944 | 16.944 |
+| s11_hg_max_db | -13.419 | -13.419 | -13.419 |
+| step_min_db | 9.0037 | 9.0037 | 9.0038 |
+| step_max_db | 10.873 | 10.873 | 10.873 |
+| k_hg_min | 8.3536 | 8.3536 | 8.3535 |
+
+Not done: the sink diode in the middle of M4 and a common-centroid order of the pMOS mirror units. Moving the diode into M4 needs B4 to leave the middle of the sink past the follower drain band, and a common-centroid mirror needs a drain plate for each unit instead of one for each column.
 
 ## Layout slips found by DRC and LVS
 
