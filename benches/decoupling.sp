@@ -22,7 +22,8 @@ print leak_vdd_ua leak_buf_ua leak_ua
 * The channel, contacted at both ends, adds a twelfth of its end-to-end resistance in series
 * at frequencies the quasi-static model treats as DC. Estimated here from the channel conductance.
 let esr_channel_vdd_ohm = 1 / (12 * @n.xdecoupling.xcvdd.nsg13_lv_pmos[gds])
-let esr_channel_buf_ohm = 1 / (12 * @n.xdecoupling.xcbuf.nsg13_lv_pmos[gds])
+let gds_buf = @n.xdecoupling.xcbuf_left.nsg13_lv_pmos[gds] + @n.xdecoupling.xcbuf_centre.nsg13_lv_pmos[gds]
+let esr_channel_buf_ohm = 1 / (12 * gds_buf)
 print esr_channel_vdd_ohm esr_channel_buf_ohm
 
 ac lin 1 2e9 2e9

@@ -181,10 +181,11 @@ class Fet:
         return spans
 
 
-def decap(name, x, y, columns, reach, span=0, bottom_tie=True):
+def decap(name, x, y, columns, reach, span=0, bottom_tie=True, stacks=None):
     """A MOS capacitor in rows of two-finger PCells from x, y upwards, the bottom row taking the
     remainder. Each row has its gate strap below, joined out to reach, and its channel band and
-    N-well tie at the top, the band stacked to TopMetal2 out to span. Each tie is as wide as the
+    N-well tie at the top, the band stacked to TopMetal2 out to span, or only over the x spans in
+    stacks where other nets cross the row on Metal3 or Metal4. Each tie is as wide as the
     wider of its two rows, so every finger end lies within 20 um of one (LU.a). Returns the rows as
     (x0, x1, band bottom, band top, strap bottom, strap top) and the top of the last tie."""
     device = DEV[name]
@@ -213,12 +214,13 @@ def decap(name, x, y, columns, reach, span=0, bottom_tie=True):
             unit.band(0, *band)
             unit.band(1, *band)
         x1 = units[-1].x1
-        box('M1', x, bar[0], reach, bar[1])
+        box('M1', min(x, reach), bar[0], max(x1, reach), bar[1])
         wider = max(sizes[row:row + 2])
         strip = tie('ntap1', x, top_y + 0.8, wider * pitch_x - 0.3)
         box('M2', x, band[0], max(x1, strip[2]), strip[3])
         cuts('M1', *strip)
-        stack(x, band[0], max(x1, span), band[1], 'M2', 'TM2')
+        for a, b in stacks or [(x, max(x1, span))]:
+            stack(a, band[0], b, band[1], 'M2', 'TM2')
         box('NWell', x - 0.31, y0 - 0.5, x1 + 0.31, top_y + 0.8)
         box('NWell', x - 0.31, top_y + 0.5, x + wider * pitch_x + 0.01, top_y + 2.04)
         placed.append((x, x1, *band, *bar))
@@ -404,27 +406,38 @@ port('RF_OUT', 'TM2', W - 2, 95, W, 105)
 stack(290, 0.5, 300, 2.9, 'M2', 'M5')
 
 # SINK
-m4 = Fet('xm4', 186, 142)
-diode = Fet('xmdiode', m4.x1 + 2.4, 142)
-m4.strap('above', reach=[diode.x + 1])
-diode.strap('above', reach=[287.3])
+# M4 is two halves with the diode between them, each small device flanked by off dummies. The diode
+# joins its drain to the shared gate strap on Metal1 beside it, and B4 leaves at the strap's right end.
+m4 = Fet('xm4', 186, 142, parts=2)
+dummies = [Fet('xmdiode_dummy1', m4.x1 + 0.3, 142)]
+diode = Fet('xmdiode', dummies[0].x1 + 0.3, 142)
+dummies.append(Fet('xmdiode_dummy2', diode.x1 + 1.3, 142))
+m4_right = Fet('xm4', dummies[1].x1 + 0.3, 142, parts=2)
+m4.strap('above', reach=[m4_right.x + 1])
+diode.strap('above')
+m4_right.strap('above', reach=[m4_right.x1 + 1.2])
 m4_follower, m4_vss = m4.bands(1, 0, height=BAND)
+m4_right.bands(1, 0, height=BAND)
 b4_band, diode_vss = diode.bands(1, 0, height=BAND)
-box('M2', 186, 140.2, m4.x1, m4_follower[1])
-stack(188, 140.2, 276, 141.8, 'M2', 'M5')
+for half in (m4, m4_right):
+    box('M2', half.x, 140.2, half.x1, m4_follower[1])
+    stack(half.x + 2, 140.2, half.x1 - 2, 141.8, 'M2', 'M5')
+box('M5', 188, 140.2, m4_right.x1 - 2, 141.8)
 box('M5', 190, cout1[3], 240, 141.8)
+box('M2', diode.x, b4_band[0], diode.x1 + 1.0, b4_band[1])
+box('M1', diode.x1 + 0.3, b4_band[0], diode.x1 + 1.0, 148.47)
+cuts('M1', diode.x1 + 0.3, b4_band[0], diode.x1 + 1.0, b4_band[1])
 
-# Off dummies beside the diode, gate strapped below to the source, every column on the VSS bus
-for name, x in (('xmdiode_dummy1', m4.x1 + 0.3), ('xmdiode_dummy2', diode.x1 + 0.3)):
-    dummy = Fet(name, x, 142)
+# Off dummies, gate strapped below to the source, every column on the VSS bus
+for dummy in dummies:
     bar = dummy.strap('below', reach=[dummy.columns[0][0]])
     box('M1', dummy.columns[0][0], bar[0], dummy.columns[0][1], 142.1)
     dummy.band(0, *m4_vss)
     dummy.band(1, *m4_vss)
 
-# One strip above M4 and one from the diode to the ring
-sink_tie = tie('ptap1', 185, 149, m4.x1 + 1.5 - 185)
-diode_tie = tie('ptap1', m4.x1 + 2.0, 149, W - 2.0 - m4.x1 - 2.0)
+# One strip above the left half and one from there to the ring
+sink_tie = tie('ptap1', 185, 149, m4.x1 + 0.5 - 185)
+diode_tie = tie('ptap1', m4.x1 + 1.0, 149, W - 2.0 - m4.x1 - 1.0)
 # The bus runs unbroken on Metal2 to Metal4, so B4 crosses it on Metal1 and Metal5.
 for metal in ('M2', 'M3', 'M4'):
     box(metal, 186, m4_vss[0], W - 0.5, 150)
@@ -436,13 +449,13 @@ box('M4', 331, 143.6, W, 150)
 port('VSS', 'M4', W - 2, 143.6, W, 150)
 
 # SINK BYPASS
-box('M2', diode.x1, b4_band[0], 287.3, b4_band[1])
-box('M1', 286.6, 141.2, 287.3, 148.47)
-cuts('M1', 286.6, 141.2, 287.3, 143)
-box('M2', 285.3, 141.2, 330, 143)
-stack(281, 141.2, 284.5, 143, 'M2', 'M5')
-box('M5', 281, 141.2, 284.5, 154)
-stack(281, 150.6, 284.5, 154, 'M3', 'M5')
+XB = m4_right.x1 + 0.5  # B4 riser from the gate strap
+box('M1', XB, 141.2, XB + 0.7, 148.47)
+cuts('M1', XB, 141.2, XB + 0.7, 143)
+box('M2', XB, 141.2, 330, 143)
+stack(XB + 1.5, 141.2, XB + 5, 143, 'M2', 'M5')
+box('M5', XB + 1.5, 141.2, XB + 5, 154)
+stack(XB + 1.5, 150.6, XB + 5, 154, 'M3', 'M5')
 stack(326, 141.2, 330, 143, 'M2', 'TM1')
 box('TM1', 326, 70, 330, 143)
 
@@ -567,8 +580,12 @@ cuts('M1', *mode_tie)
 box('M2', mode_tie[0], 57, mode_tie[2], 58)
 
 # FOLLOWER DECOUPLING
-# Fifteen units a row left of the bias corridor, its damping resistor in the short bottom row.
-buf_rows, _ = decap('xcbuf', 3, 81, 15, reach=87.8)
+# Three rows of up to 22 units left of the bias corridor, its damping resistor right of the short
+# bottom row. A row of long fingers fills the gap above the gain switch, its band stacked up beside
+# the VDD riser on Metal4 at x 119 to 122 and onto the VDD_BUF column.
+buf_rows, _ = decap('xcbuf_left', 3, 81, 22, reach=87.8)
+centre_rows, _ = decap('xcbuf_centre', 102.3, 97.5, 10, reach=87.8, stacks=[(102.3, 118), (123, 135.6)])
+box('TM2', 104, centre_rows[0][2] - 1.9, centre_rows[0][1], centre_rows[0][3] + 1.9)
 box('M1', 87.0, buf_rows[0][4], 87.8, buf_rows[-1][5])
 for _, _, low, high, _, _ in buf_rows:
     box('TM2', 0, low - 1.9, 114, high + 1.9)
@@ -594,10 +611,16 @@ cuts('M2', 175.7, 138, 185.3, 150)
 box('M2', 82.6, 57, 97.6, 61.5)
 
 # PMOS MIRROR BANK
-# One N-well holds four rows. Each device is a column of four units, with its drain plate on one half
-# of the column (Metal3, down to its load) and VDD on the other half (up to the rail).
+# One N-well holds four rows of four slots, each slot a column of four units with its drain on one half
+# (Metal3 strips, down to the loads) and VDD on the other half (up to the rail). The diode fills the
+# middle slot. The replica and the buffer share the two slots either side of it in a cross-coupled
+# order, replica-buffer-buffer-replica up the left slot and the reverse up the right one, so all three
+# have their centroid at the middle of the diode's slot in both directions. The cascode level's
+# source, a quarter of their size and only a bias for the M2 gate level, stands at the left end.
 YP = 154.5
-columns = [('xpreplica', 8, 'right'), ('xpcascode', 92.42, 'left'), ('xpdiode', 116, 'left'), ('xpbuffer', 200.42, 'right')]
+R, B = 'xpreplica', 'xpbuffer'
+slots = [(8, 'left', ['xpcascode'] * 4), (31.58, 'left', [R, B, B, R]), (116, 'left', ['xpdiode'] * 4),
+         (200.42, 'right', [B, R, R, B])]
 # CORE SUPPLY DECOUPLING
 # One row on top of the mirror bank, in its N-well, under a rail grown down over the row's band.
 YC = YP + 27.5
@@ -612,25 +635,36 @@ box('M3', 300, m4_vss[0], 310, H - 2.5)
 box('M4', 119, mode_ntap[1], 122, vdd_rows[0][3])
 cuts('M2', 300, vdd_high[3] + 0.5, 310, H - 2.5)
 
-for name, x, drain_side in columns:
-    units = [Fet(name, x, YP + 6.5 * row, parts=4) for row in range(4)]
+strips = {}
+for x, drain_side, names in slots:
+    units = [Fet(name, x, YP + 6.5 * row, parts=4) for row, name in enumerate(names)]
     x1 = units[0].x1
     half = (x + x1) / 2
     drain = (x + 0.5, half - 0.5) if drain_side == 'left' else (half + 0.5, x1 - 0.5)
     supply = (half + 0.5, x1 - 0.5) if drain_side == 'left' else (x + 0.5, half - 0.5)
     split = (supply[0] + supply[1]) / 2
     plates = [(supply[0], split - 0.6), (split + 0.6, supply[1])]  # two plates keep Metal3 under 30 um
-    for unit in units:
+    if x == 31.58:
+        plates = [(supply[0], 88.0), (95.0, supply[1])]  # clear of the replica and cascode risers below
+    # One drain strip per device in the slot, the replica's on the left, so the buffer's meets B4 at the right end
+    order = sorted(set(names), key=lambda n: n != R)
+    width = (drain[1] - drain[0] - 1.2 * (len(order) - 1)) / len(order)
+    for i, name in enumerate(order):
+        strips.setdefault(name, []).append((drain[0] + i * (width + 1.2), drain[0] + i * (width + 1.2) + width))
+    for unit, name in zip(units, names):
         low, high = unit.bands(0, 1)
         unit.strap('below', reach=[x - 1.5, x1 + 1.5])
         for a, b in plates:
             cuts('M2', a, low[0], b, low[1])
-        cuts('M2', drain[0], high[0], drain[1], high[1])
+        a, b = strips[name][-1]
+        cuts('M2', a, high[0], b, high[1])
         if name == 'xpdiode':
             box('M2', drain[0], unit.y - 0.52, drain[1], unit.y - 0.16)
             cuts('M1', drain[0], unit.y - 0.47, drain[1], unit.y - 0.21)
             cuts('M2', drain[0], unit.y - 0.52, drain[1], unit.y - 0.16)
-    box('M3', drain[0], YP - 1.5, drain[1], YP + 24.6)
+    for name in order:
+        a, b = strips[name][-1]
+        box('M3', a, YP - 3.1 if name != 'xpdiode' else YP - 1.5, b, YP + 24.6)
     for y in (YP - 3, YP + 25.5):
         strip = tie('ntap1', x, y, x1 - x)
         box('M2', supply[0], strip[1], supply[1], strip[3])
@@ -638,8 +672,19 @@ for name, x, drain_side in columns:
         for a, b in plates:
             box('M3', a, YP - 3.1, b, H - 1.5)
             cuts('M2', a, strip[1], b, strip[3])
-box('M3', 88, YP - 1.5, 90.5, YP)
-box('M3', 279.5, 150.6, 284.5, YP)
+# Replica and cascode drains reach their Metal3 risers at x 89 and 92.5 on Metal4 below the bank
+for (a, b), riser, (y0, y1) in ((strips[R][0], (89, 90.5), (151.5, 152.9)),
+                                 (strips['xpcascode'][0], (92.5, 94), (153.2, 154.0))):
+    box('M4', a, y0, riser[1], y1)
+    cuts('M3', a + 0.5, y0, b - 0.5, y1)
+    cuts('M3', riser[0], y0, riser[1], y1)
+# The two halves of the replica and of the buffer join across the diode's slot on Metal5
+for name, (y0, y1) in ((R, (163, 165)), (B, (167, 169))):
+    (a0, b0), (a1, b1) = strips[name]
+    box('M5', a0, y0, b1, y1)
+    stack(a0 + 0.5, y0, b0 - 0.5, y1, 'M3', 'M5')
+    stack(a1 + 0.5, y0, b1 - 0.5, y1, 'M3', 'M5')
+box('M3', 279.5, 150.6, XB + 5, YP)
 box('TM2', 0, vdd_rows[0][2], W, H)
 port('VDD', 'TM2', 150, H - 2, 190, H)
 

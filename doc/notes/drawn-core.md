@@ -29,7 +29,8 @@ The core has three supply pins and two ground pins, each labelled on metal at th
 | VSS | Metal4, at the bottom beside Cb and at the right end of the sink bus | one net, joined through the cell on wide Metal2 |
 
 - Each decoupling capacitor is drawn in pMOS PCells of two fingers, in rows with the gate strap below and the channel band and N-well tie above, so a changed w, l or ng of xcvdd or xcbuf only changes the number of units and rows (an odd finger count stops the script).
-- xcbuf fills the empty corner left of the bias corridor and above Cb in three rows of up to 15 units, with xrbuf in the short bottom row, returned to the ground trunk.
+- The follower's decoupling is two instances of one capacitor, so that it fits the empty parts of the cell. xcbuf_left (64 units of 20 um fingers) fills the corner left of the bias corridor and above Cb in three rows of up to 22 units, with xrbuf right of the short bottom row, returned to the ground trunk. xcbuf_centre (10 units of 36 um fingers) is one row in the gap above the gain switch, its band stacked to TopMetal2 on either side of the VDD riser on Metal4 and joined to the VDD_BUF column; its gate strap runs left on Metal1 to the strap joiner of the left rows. Its gate poly, fed from one end, adds about 5 ohm in series with that row's 8.8 pF (sheet resistance of about 7 ohm per square taken as an estimate, 36 squares, a third of it seen along the finger, 20 fingers in parallel), which damps it further; capacitance-only extraction does not show it.
+- At 40 pF the follower's decoupling first did not fit: its rows ran into the mirror bank and shorted VDD, VDD_BUF and VSS (DRC and LVS of `signoff run signoff/lna_core.toml --only drc,lvs`). The split above keeps the cell at 69,662 um2.
 - xcvdd did not fit into the remaining gaps, which are all narrower than one row. It sits in one row on top of the mirror bank, in the bank's N-well and under the VDD rail, with xrvdd to its right returned to the sink's VSS bus. The cell grew by 20.1 um in height, from 62,868 to 69,662 um2.
 - `signoff run signoff/lna_core.toml` on 2026-12-24 passed with this drawing: DRC clean, LVS matching 35 devices and 10 ports, and S21 in high gain of at least 14.50 dB at tt, ss_cold and ff_cold on the extracted core.
 - The two VSS pins were joined only through the 1 um tie ring before. A Metal2 and Metal3 corridor now runs from the ground trunk past the bias devices to the sink bus, so either pin can carry the whole ground current.
@@ -45,7 +46,7 @@ DC current over the allowed density, in the worst part of each path, by hand fro
 | VDD | 0.65 mA | Metal1 stripe of a mirror unit | under 0.05 | Via1 of a mirror unit | under 0.05 |
 | VDD_BUF | 5.4 mA | Metal1 drain stripe of M3 | 0.48 | one Via1 on each of 70 drain columns | 0.19 |
 | Follower to sink | 5.4 mA | Metal5 riser from the source bus to Cout1, 5 um | 0.54 | Via4 of that riser, 70 cuts | 0.19 |
-| VSS | 6.1 mA | Metal2 bars from the trunk to the corridor (14 um), all current on the bottom pin | 0.22 | one Via1 on each of 91 source columns of M4 | 0.15 |
+| VSS | 6.1 mA | Metal2 bars from the trunk to the corridor (14 um), all current on the bottom pin | 0.22 | one Via1 on each of 92 source columns of M4 (two halves of 46) | 0.15 |
 
 - VSS carries the sink (5.4 mA), the sink diode and the mirror branches (0.7 mA). The core current leaves through S. With only the right VSS pin bonded, the worst is the sink bus (Metal2 to Metal4, 2.7 um each) at 0.35, and the Metal1 source stripes of M4 read 0.38 in either case.
 - The sink bus was broken at x 284.9 to 287 um, where the diode connection and the B4 riser crossed it on Metal2 and Metal3, and 1.7 mA ran in 0.94 um of Metal1 (ratio 1.8). The diode now joins its gate strap on Metal1 beyond its last finger, and B4 rises to the mirror on Metal5, so the bus runs unbroken on Metal2 to Metal4.
@@ -74,7 +75,7 @@ signoff runs no antenna rules, so `make rules` runs the kit's antenna deck (SG13
 M1 and M2 have substrate tie strips on all four sides: one 2.8 um below M1, one on each side 0.4 um from their active, and one between M2 and M3. M3 moved up by 0.9 um to make room for the last, whose active had lain 0.74 um from that of M2 before.
 
 - The side strips break where the M2 gate strap crosses them, and the strip between M2 and M3 runs under the D bus, so it is wired to VSS through the side strips, which reach the ground trunk on Metal2.
-- The sink's tie is two strips, one above M4 and one from the sink diode to the ring. The planted fault tie_strip_short cuts the first to a tenth of its length. The middle of M4 is then 43 um from a tie, which `make rules` reports as LU.b, while the kit's DRC and LVS pass the faulted layout (checked on a patched copy with `signoff run signoff/lna_core.toml`, 2026-12-24). Before, the fault cut the strip above M3, which the new strip between M2 and M3 now backs up.
+- The sink's tie is two strips, one above M4 and one from the sink diode to the ring. The planted fault tie_strip_short cuts the first to a tenth of its length. With M4 in two halves the middle of the left half is then 22.8 um from a tie, which `make rules` reports as LU.b (`python3 -m measure.rules` on the GDS of a patched copy, 2026-12-24). Before M4 was split, the same fault left 43 um, and the kit's DRC and LVS passed the faulted layout (checked on a patched copy with `signoff run signoff/lna_core.toml`); that run was not repeated after the split. Before, the fault cut the strip above M3, which the new strip between M2 and M3 now backs up.
 - With the ties and the moved M3 the least S21 in high gain of `signoff run signoff/lna_core.toml` is 14.40 dB (extracted, 2026-12-24).
 
 ## Matching
@@ -91,7 +92,11 @@ On the schematic the dummies left the sp figures at tt as they were (`signoff si
 | step_max_db | 10.873 | 10.873 | 10.873 |
 | k_hg_min | 8.3536 | 8.3536 | 8.3535 |
 
-Not done: the sink diode in the middle of M4 and a common-centroid order of the pMOS mirror units. Moving the diode into M4 needs B4 to leave the middle of the sink past the follower drain band, and a common-centroid mirror needs a drain plate for each unit instead of one for each column.
+### Sink and mirror
+
+- M4 is drawn as two halves of 90 fingers with the sink diode and its two dummies between them, so the diode sits at the middle of the device it mirrors into. B4 leaves the diode's drain on Metal1 beside its last finger and rises on Metal5 right of the second half, clear of the VSS bus.
+- The pMOS mirror is four slots of four units in one N-well. The diode fills the middle slot; the replica and the buffer share the two slots either side of it, replica, buffer, buffer, replica upwards in the left slot and buffer, replica, replica, buffer in the right one, so the centroids of all three lie at the middle of the diode's slot in both directions and a linear gradient across the bank shifts none against the others. Each shared slot has one Metal3 drain strip per device; the two halves of the replica and of the buffer join across the diode's slot on Metal5, and the replica and the cascode level reach their Metal3 risers on Metal4 under the bank. The cascode level's source, a quarter of the others' size and only a bias for the M2 gate level, stands at the left end and is not in the common centroid.
+- With both changes, DRC, LVS, `make rules` (LU.b, antenna) and `signoff run signoff/lna_core.toml` passed on 2026-12-24; its least S21 in high gain on the extracted core was 14.40 dB at ss_cold, as before.
 
 ## Layout slips found by DRC and LVS
 

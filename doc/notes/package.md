@@ -33,7 +33,7 @@ Each capacitor is a pMOS gate from its supply to a damping rsil to VSS.
 | Instance | Device | Capacitance at tt | Damping | rsil at tt | Channel ESR at tt |
 |---|---|---|---|---|---|
 | xcvdd, xrvdd | sg13_lv_pmos w=1640u l=1u ng=82 | 20.2 pF | rsil w=10u l=2u | 2.30 ohm | 0.77 ohm |
-| xcbuf, xrbuf | sg13_lv_pmos w=3280u l=1u ng=164 | 40.3 pF | rsil w=8u l=2u | 2.87 ohm | 0.39 ohm |
+| xcbuf_left, xcbuf_centre, xrbuf | sg13_lv_pmos l=1u, w=2560u ng=128 and w=720u ng=20 | 40.3 pF | rsil w=8u l=2u | 2.87 ohm | 0.41 ohm |
 
 The sizes were set by sweeping both capacitors (20 to 40 pF on VDD, 30 to 60 pF on VDD_BUF) and both rsil widths (10 to 40 um, then 5 to 14 um) at all five corners on the package bench, from a scratch copy that rewrote ip/decoupling.spice for each point. The least mu above 0.5 GHz stayed between 1.09 and 1.17 over that grid. Less damping on VDD_BUF hurt most, because a supply resonance near 0.6 to 0.8 GHz then sets the least mu, so the follower's rsil was made narrower than the first cut. The first cut (40 pF and 1.15 ohm on each) read 1.123 at ff_cold. The chosen sizes read 1.170. More capacitance on VDD_BUF bought less than 0.01 in mu for 20 pF more, and on the die VDD 15 pF read 1.177 and 10 pF read 1.066 (at 1.95 GHz), so 20 pF keeps clear of that supply resonance.
 
@@ -41,11 +41,11 @@ The series resistances give the supply loops (bond wire on the supply and on VSS
 
 ### Channel resistance
 
-The quasi-static model puts the gate capacitance straight onto the source and drain, so the channel's distributed resistance never shows in a run. Contacted at both ends, the channel adds a twelfth of its end-to-end resistance in series. The decoupling bench takes that resistance from the model's channel conductance at zero drain voltage, and the estimates are in the table above (1.04 and 0.52 ohm at ss_hot, 0.58 and 0.29 ohm at ff_cold). The resistance grows with the square of L at fixed capacitance, so the channel is 1 um long. At 2 um the first-cut 40 pF read 1.49 ohm, more than its rsil. With each rsil raised by its channel estimate (scratch run, widths 7.5 and 7.05 um) the least mu above 0.5 GHz is 1.159 at ff_cold.
+The quasi-static model puts the gate capacitance straight onto the source and drain, so the channel's distributed resistance never shows in a run. Contacted at both ends, the channel adds a twelfth of its end-to-end resistance in series. The decoupling bench takes that resistance from the model's channel conductance at zero drain voltage, and the estimates are in the table above (1.04 and 0.55 ohm at ss_hot, 0.58 and 0.30 ohm at ff_cold). The resistance grows with the square of L at fixed capacitance, so the channel is 1 um long. At 2 um the first-cut 40 pF read 1.49 ohm, more than its rsil. With each rsil raised by its channel estimate (scratch run, widths 7.5 and 7.05 um) the least mu above 0.5 GHz is 1.159 at ff_cold.
 
 ### Leakage and rsil at the corners
 
-From `signoff sim sweeps/package.toml decoupling --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --schematic --samples 0 -j 2`: leakage is the DC supply current of the decoupling alone, and R and C are read at 2 GHz.
+From `signoff sim sweeps/package.toml decoupling --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --schematic --samples 0 -j 2`: leakage is the DC supply current of the decoupling alone, and R and C are read at 2 GHz. The follower's capacitor was later drawn as two instances (20 um and 36 um fingers, same total width, see the note on the drawn core); the same run on 2026-12-24 read the figures below unchanged at this precision, and its channel ESR from 0.39 to 0.41 ohm at tt.
 
 | Corner | Leakage, VDD plus VDD_BUF | rsil on VDD | rsil on VDD_BUF | C on VDD | C on VDD_BUF |
 |---|---|---|---|---|---|
