@@ -113,11 +113,11 @@ clean:
 	rm -rf build
 
 # PACKAGE, OUTSIDE CI
-# On the schematic until the core is drawn again with its VDD_BUF and VDD_TANK pins
+# On the extracted core
 .PHONY: ground-inductance supply-step
 
 ground-inductance: venv
-	signoff sim $(CONFIG) package --corner ff_cold --schematic --samples 0 -j 2 --at lground=0.5n,0.75n,1n,1.25n,1.5n,2n,3n --out build/ground-inductance
+	signoff sim $(CONFIG) package --corner ff_cold --samples 0 -j 2 --at lground=0.5n,0.75n,1n,1.25n,1.5n,2n,3n --out build/ground-inductance
 
 supply-step: venv
-	signoff sim sweeps/package.toml supply_step --corner tt,ff_cold --schematic --samples 0 -j 2 --out build/supply-step
+	signoff sim sweeps/package.toml supply_step --corner tt,ff_cold --samples 0 -j 2 --out build/supply-step

@@ -125,3 +125,55 @@ The first cut was reviewed by simulation of the schematic (the five corners, the
      - low
      - The reference now reaches the core only through the pMOS mirror, which has no current until the supply is up.
      - A one-off copy of the startup bench at ff_cold with the reference at 50 uA from the start, on 2026-12-24 (schematic): the core current never rose above its final 6.34 mA. Row startup covers a reference that is on time or late.
+   * - A ground shared by Ls and the IP makes the amplifier oscillate: with 1 nH and 0.1 ohm on VDD and on the whole ground, Ls included, S11 in high gain rose from -11.5 to +8.6 dB and a 20 ohm source made it oscillate at 1.985 GHz (extracted, tt).
+     - high
+     - Ls returns to the board's ground on its own, never through VSS. The README and the datasheet say so, and the package bench is built that way.
+     - Rows package_mu_hg and package_mu_lg on the package bench at every corner, in CI on the extracted core. `signoff sim signoff/lna.toml package supply` on 2026-12-24 (extracted, five corners) read mu of 1.033 or more over 0.1 to 10 GHz in both modes (note on the package).
+   * - Bond wires on VDD and VSS still left K under 1: 0.79 at ff_cold with Ls on its own and 1 nH on each of VDD and VSS (schematic).
+     - high
+     - Damped pMOS decoupling on the die: 20 pF with 2.3 ohm of rsil on VDD, 40 pF with 2.9 ohm on VDD_BUF. The package bench puts 0.5 nH and 0.1 ohm on every supply and ground pin, and the datasheet gives 0.5 nH as the bond wire on the supply pins.
+     - The package rows at every corner in CI, on the extracted core. In the run above, mu above 0.5 GHz was 1.155 or more, S11 -12.5 dB or less in high gain and -16.1 dB or less in low gain, S21 in high gain 14.38 dB or more. `make ground-inductance` (extracted, ff_cold) kept mu above 1 up to 3 nH on VSS, against the goal of 1 nH.
+   * - Undamped decoupling resonates with the bond wires: 100 pF with 2 nH made a supply resonance at 0.39 GHz with K of -4.9 (extracted).
+     - medium
+     - Each capacitor has a series rsil chosen on the package bench by the least mu over the five corners, which gives the supply loops a Q near 2.8 on VDD and 1.6 on VDD_BUF by hand estimate. The channel is 1 um long, so its own resistance stays under the rsil (decoupling bench).
+     - `make supply-step` (extracted, tt and ff_cold, 2026-12-24): a 50 mV step on the board's VDD with a 20 ohm source decays by 56 to 62 dB in 8 ns, with no supply ring; high gain rings at the tank's 1.97 GHz for 1.3 to 1.9 ns. The decoupling bench gives each capacitor's rsil and channel resistance at the five corners (note on the package).
+   * - Supply rejection is near 0 dB in band: -2.4 dB from VDD to RF_OUT at 2 GHz in high gain at tt with an ideal supply, +10.6 dB through unbypassed bond wires (extracted).
+     - medium
+     - The follower has its own supply pin (VDD_BUF) and both supplies have damped decoupling on the die. Ld sits on the board's VDD, so ripple is measured from the die's VDD and VDD_BUF pins.
+     - The supply bench in CI at every corner, stretch rows supply_rejection_hg and supply_rejection_lg. Not met: on the extracted core both pins together read +1.8 to +4.1 dB in high gain and -7.3 to -12.9 dB in low gain against the goal of -10 dB (`signoff sim signoff/lna.toml package supply`, 2026-12-24). The die's VSS bounces with the decoupling's return current; a ground wire of the decoupling's own met the goal on the schematic but cost stability and match. Both rows stand in signoff/pending (note on reference and supply).
+   * - Current and gain follow the reference one to one: 60 uA at tt gave 14.45 mA of supply current, 40 uA at ss_cold 4.60 mA of core current (extracted).
+     - medium
+     - The reference is specified at 50 uA within 10 %, in the README and the datasheet, with own rows at the ends of that range.
+     - Rows idd_iref_high (55 uA, tt), s21_hg_iref_low, nf_hg_iref_low and startup_iref_low (45 uA, ss_hot and ss_cold), in CI on the extracted core. `signoff sim signoff/lna.toml startup --corner tt --at iref=55u` read 13.39 mA (extracted, 2026-12-24); the 45 uA figures are in the note on reference and supply.
+   * - Metal1 carried 1.8 times its current density where the sink's VSS bus was broken by two B4 crossings, and one bonded VSS pin would have sent the whole sink current through the tie ring.
+     - high
+     - The bus runs unbroken on Metal2 to Metal4, with B4 crossing on Metal1 and Metal5. A Metal2 and Metal3 corridor joins the ground trunk to the sink bus, so there is one VSS net inside the cell, and both VSS pins were widened.
+     - The note on the drawn core gives the worst ratio of every path by hand: 0.78 on D, 0.67 on S, under 0.05 on VDD, 0.48 on VDD_BUF, 0.54 from the follower to the sink and 0.22 on VSS (0.38 in the source stripes of M4). DRC and LVS of `signoff run signoff/lna_core.toml` pass with the changes. No tool checks current density.
+   * - The M1 gate strap, a Metal1 bar 0.26 um wide and about 60 um long fed from one end, adds about 8 ohm at the gates, which capacitance-only extraction hides (about 0.5 dB of noise figure).
+     - high
+     - The strap is 2 um wide and fed from both ends, its right end on TopMetal1 over the S bus.
+     - The hand estimate in the note on the drawn core: 0.36 ohm seen by the devices. The wider strap added 20 fF to G1 and cost 0.08 dB of S21 on the extracted core. No run shows the resistance, since extraction holds none.
+   * - The gates driven from GAIN_HI hung on a 104 um Metal4 line at an antenna ratio near 906 against 200, and signoff runs no antenna rules.
+     - medium
+     - A protection diode on every gate net driven from a pin: the drain of M2 on D, the drain of xmreference on IBIAS, and an off nMOS whose drain sits on GAIN_HI, in the layout and in the schematic; and an own antenna check in `make rules`. Kit dantennas were tried first but stall ngspice transients at 85 C (note on the drawn core).
+     - `make rules` runs the kit's antenna deck on the core on one thread and fails on any violation or on a report that is missing, unreadable or stale; it read no violation on 2026-12-24, and tests of measure/antenna.py cover its reading of the report. The startup bench ends at all five corners with the protection as drawn.
+   * - The replica and the sink diode had no dummies and sat off-centre: the sink diode 49 um from the centroid of M4, the four pMOS mirror units 84 to 108 um apart.
+     - medium
+     - Off dummy fingers at both ends of the replica devices and of the sink diode. M4 is drawn in two halves with the diode and its dummies between them. The pMOS mirror has the diode in the middle slot and the replica and the buffer cross-coupled in the two slots beside it, so all three share one centroid; the cascode level's source, a bias only, stands at the end.
+     - DRC, LVS, `make rules` and `signoff run signoff/lna_core.toml` passed on 2026-12-24 with the new drawing, and its least S21 in high gain stayed 14.40 dB (extracted). The kit's MOS card has its length-of-diffusion terms at zero, so no simulation shows the gain in matching (note on the drawn core).
+   * - No tie stood between the cascode and the follower: M3's active lay 0.74 um from M2's.
+     - medium
+     - Substrate tie strips on all four sides of M1 and M2, one of them between M2 and M3, which moved up by 0.9 um.
+     - `make rules` (LU.b) and the planted fault tie_strip_short, which cuts the sink's tie strip and is caught by the own rule script (22.8 um from a tie on a patched copy, 2026-12-24).
+   * - nMOS decoupling would break the 1 uA power-down row (about 1.3 uA for 40 pF at tt), and 40 pF of MIM takes 26,700 um2.
+     - medium
+     - pMOS decoupling, 1 um channels, drawn into the empty parts of the cell first; the cell stays 69,662 um2.
+     - The decoupling bench (`signoff sim sweeps/package.toml decoupling`, schematic, 2026-12-24): 0.41 uA of gate leakage at tt for both capacitors, 1.14 uA at ff_cold. The power-down row itself belongs to the next stage of work.
+   * - The package bench had Ld on the die's VDD, which no off-chip Ld has, so its figures would not be a board's.
+     - medium
+     - Ld's supply end sits on the board's VDD with the board's decoupling, in benches/package.spice and in the datasheet. Supply rejection is driven at the die's supply pins.
+     - The package and supply benches, in CI at every corner on the extracted core.
+   * - With Ld on the board the tank returned partly through the board and partly through the die's VDD, and the follower's drain current shared that bond wire: mu 0.86 at tt and 0.81 at ff_cold near 2.15 GHz in high gain (extracted).
+     - high
+     - Two new supply pins: VDD_TANK, bonded beside Ld's supply end, returns Rd, Cd and the gain switch, so the tank's three parts meet at one board node; VDD_BUF carries the follower's drain alone with its own decoupling. Neither pin alone was enough (scratch runs in the note on the package).
+     - Rows package_mu_hg and package_mu_lg: least mu above 0.5 GHz 1.155 in high gain at ff_cold near 2.23 GHz and 1.130 in low gain on the extracted core (`signoff sim signoff/lna.toml package supply`, 2026-12-24).

@@ -6,7 +6,7 @@ xmreference IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=4u ng=2
 + as=3.4p ad=1.9p ps=21.36u pd=10.76u                ; 50 uA at Vgs near 0.55 V, close to the Vds of its output
 xmmultiply mirror IBIAS VSS VSS sg13_lv_nmos w=40u l=4u ng=8
 + as=9.1p ad=7.6p ps=53.64u pd=43.04u                ; four units, 200 uA
-xantenna_bias VSS IBIAS dantenna w=0.78u l=0.78u  ; antenna diode on the pin's gates
+* The drain diffusion of xmreference on IBIAS is the antenna protection of the pin's gates.
 
 * PMOS MIRROR
 xpdiode mirror mirror VDD VDD sg13_lv_pmos w=480u l=3u ng=96

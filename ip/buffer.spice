@@ -3,7 +3,7 @@
 * FOLLOWER
 xm3 VDD_BUF D follower VSS sg13_lv_nmos w=700u l=0.13u ng=140
 + as=134.5p ad=133p ps=763.8u pd=753.2u  ; gm near 70 mS for a gain near 0.63 into 50 ohm, Vgs 0.61 V at ss_cold
-xantenna_d VSS D dantenna w=0.78u l=0.78u  ; antenna diode on the follower gate, which hangs on the D pin
+* The follower gate hangs on the D pin; the drain diffusion of M2 on D is its antenna protection.
 
 * SINK MIRROR
 xmdiode B4 B4 VSS VSS sg13_lv_nmos w=48u l=0.13u ng=8

@@ -5,7 +5,10 @@ xmn1 gain_lo GAIN_HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small input load on the pin
 xmp1 gain_lo GAIN_HI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xantenna_gain VSS GAIN_HI dantenna w=0.78u l=0.78u  ; the pin's gates see the whole wiring of the chip (SG13G2 Layout Rules, section 7.1)
+* The pin's gates see the whole wiring of the chip (SG13G2 Layout Rules, section 7.1), so the net carries a
+* protection diode: the drain of an off nMOS. The kit's dantenna stalls transients at 85 C.
+xantenna_gain GAIN_HI VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u                ; off, 1 um2 of drain diffusion on GAIN_HI
 xmn2 switch_gate gain_lo VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 + as=1.02p ad=0.57p ps=7.36u pd=3.76u  ; slews the 0.7 pF switch gate in under 1 ns
 xmp2 switch_gate gain_lo VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2

@@ -103,15 +103,6 @@ def cap(name, x, y):
     return x, y, x + device['w'] * 1e6, y + device['l'] * 1e6
 
 
-def antenna(name, x, y, reach):
-    """A dantenna with its cathode Metal1 grown for M1.c1 and run straight up or down to y = reach."""
-    device = DEV[name]
-    w, l = device['w'] * 1e6, device['l'] * 1e6
-    pcell('dantenna', x, y, w=f'{w:.3f}u', l=f'{l:.3f}u')
-    box('M1', x + 0.09, y + 0.09, x + w - 0.09, y + l - 0.09)
-    box('M1', x + 0.09, min(y + 0.09, reach), x + w - 0.09, max(y + l - 0.09, reach))
-
-
 def resistor(name, x, y):
     """A straight rsil or rhigh, body upwards from x, y; returns the Metal1 heads (bottom, top)."""
     device = DEV[name]
@@ -316,7 +307,6 @@ cuts('M2', X0, 27, 168, 29.5)
 cuts('M3', X0, 27, 168, 29.5)
 cuts('M3', 170, 31, 175, 150)
 
-antenna('xantenna_d', 171, 17.5, Y3 - 0.21)
 
 # FOLLOWER SUPPLY
 # VDD_BUF rises on TopMetal2 from the drain bus to its capacitor left of the bias corridor.
@@ -512,8 +502,15 @@ box('M4', 103.6, 64, 104.5, 81)
 box('M4', 0, 79.5, 104.5, 81)
 port('GAIN_HI', 'M4', 0, 79.5, 2, 81)
 mode_tie = tie('ptap1', 103, 57, 16.5)
-antenna('xantenna_gain', 102.2, 66.3, 66.9)
-box('M1', 102.29, 66.3, 104.1, 66.9)
+# Antenna protection of the pin's gates: an off nMOS, gate and source on VSS, its drain diffusion on
+# GAIN_HI. The kit's dantenna stalls ngspice transients at 85 C (note on the drawn core).
+tie_off = Fet('xantenna_gain', 101.9, 59.5)
+bar = tie_off.strap('below', reach=[tie_off.columns[0][0]])
+box('M1', tie_off.columns[0][0], 57.2, tie_off.columns[0][1], tie_off.y + 0.1)
+box('M1', tie_off.columns[0][0] - 0.1, 57.2, tie_off.columns[0][0] + 0.6, 57.8)
+cuts('M1', tie_off.columns[0][0] - 0.1, 57.2, tie_off.columns[0][0] + 0.6, 57.8)
+box('M1', tie_off.columns[1][0], tie_off.y1 - 0.1, tie_off.columns[1][1], 61.4)
+box('M1', tie_off.columns[1][0], 61.0, 104.1, 61.4)
 
 # REFERENCE MIRROR
 YB = 41.5
@@ -521,7 +518,6 @@ reference = Fet('xmreference', X0, YB)
 multiply = Fet('xmmultiply', reference.x1 + 0.6, YB)
 reference.strap('below', reach=[101.8, multiply.gates[0][1]])
 multiply.strap('below')
-antenna('xantenna_bias', 101.9, 38.5, YB - 0.21)
 for fet in (reference, multiply):
     drain_band, vss_band = fet.bands(1, 0)
 box('M2', 101.8, YB - 0.6, X0 + 0.5, drain_band[1])

@@ -164,24 +164,25 @@ From `make noise-sources` at tt on 2026-12-24 (schematic), whose run log lists t
 
 ![lna_core](layout/lna_core.png)
 
-The core is drawn by one KLayout script, layout/lna_core.py, from the kit's SG13_dev PCells, in one cell of 338 by 186 um (62,868 um2). The script reads every size by instance name from the block files in ip/, so the drawing always follows the schematic. `make gds` builds build/gds/lna_core.gds in about 3 s, and the GDS is never committed. The picture above is made from it by layout/lna_core_png.py (`make layout-png`).
+The core is drawn by one KLayout script, layout/lna_core.py, from the kit's SG13_dev PCells, in one cell of 338 by 206.1 um (69,662 um2), decoupling included. The script reads every size by instance name from the block files in ip/, so the drawing always follows the schematic. `make gds` builds build/gds/lna_core.gds in about 3 s, and the GDS is never committed. The picture above is made from it by layout/lna_core_png.py (`make layout-png`).
 
 - M1, M2 and M3 stand in one column, with the four-finger replica beside M1 and M2 in the same orientation. Cb is to the left, Cg2 beside M2 and the buffer capacitors to the right.
-- The pMOS mirror runs along the top under the VDD rail. Each 96-finger device is four PCells of 24 fingers, side by side with its partners.
-- A substrate tie ring surrounds the cell and tie strips run inside it. The own rule script reads every N+ point within 12.7 um of a tie. There is one ground.
+- The pMOS mirror runs along the top under the VDD rail, four rows of four slots in one N-well. Each 96-finger device is four PCells of 24 fingers. The diode fills the middle slot and the replica and the buffer are cross-coupled in the slots beside it, so all three share one centroid. The sink M4 is drawn in two halves with its diode between them.
+- The decoupling fills the empty parts of the cell: xcbuf_left in three rows left of the bias corridor, xcbuf_centre in one row above the gain switch, and xcvdd in one row on top of the mirror bank.
+- A substrate tie ring surrounds the cell and tie strips run inside it, on all four sides of M1 and M2. The own rule script reads every N+ point within 10.0 um of a tie. There is one VSS net, joined through the cell on wide Metal2.
 - Every port is labelled on metal at the cell edge. G, S and D meet the lumped Lg, Ls and Ld outside the cell.
 
-Extraction is capacitance only. Magic's netlist keeps each finger as its own transistor, about 1,000 devices, and adds 2.6 pF of wiring in all. The signal nets carry the following (`signoff extract signoff/lna_core.toml lna_core`, 2026-12-24).
+Extraction is capacitance only. Magic's netlist keeps each finger as its own transistor, 1,251 devices, and adds 3.7 pF of wiring in all. The signal nets carry the following (the extracted netlist of `signoff sim signoff/lna.toml package supply` on 2026-12-24).
 
 | Net | Wiring capacitance | Of which to ground |
 |---|---|---|
 | G | 18 fF | 11 fF |
-| G1 (M1 gate) | 108 fF | 78 fF, the bottom plate of Cb |
-| D | 166 fF | 37 fF, with 80 fF to the source of M2 inside its fingers |
-| S | 113 fF | 22 fF |
-| RF_OUT | 34 fF | 17 fF |
+| G1 (M1 gate) | 131 fF | 91 fF, mostly the bottom plate of Cb |
+| D | 175 fF | 49 fF, with 79 fF to the source of M2 inside its fingers |
+| S | 120 fF | 20 fF |
+| RF_OUT | 36 fF | 16 fF |
 
-`signoff run signoff/lna_core.toml` holds the drawn core alone: DRC of the kit's deck with no error, an LVS match (31 devices and 8 ports after parallel fingers merge), and S21 in high gain of at least 12 dB over the band at tt, ss_cold and ff_cold (15.6, 14.5 and 15.9 dB on the extracted core in the last `.ci/run`). `make rules` runs the own script, measure/rules.py, which measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. On 2026-12-24 it read 12.7 um at most for LU.b and no spacing violation.
+`signoff run signoff/lna_core.toml` holds the drawn core alone: DRC of the kit's deck with no error, an LVS match (45 devices and 10 ports after parallel fingers merge), and S21 in high gain of at least 12 dB over the band at tt, ss_cold and ff_cold (15.5, 14.4 and 15.8 dB on the extracted core, `signoff run signoff/lna_core.toml` on 2026-12-24). `make rules` runs the own script, measure/rules.py, which measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It also runs the kit's antenna deck on the core on one thread. On 2026-12-24 it read 10.0 um at most for LU.b, no spacing violation and no antenna violation.
 
 ### Planted faults
 
@@ -190,7 +191,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 | Fault | Slip | Caught by |
 |---|---|---|
 | r_lg_decimal | R_LG drawn 2.15 um long for 21.5 um, in the schematic and so in the layout | row step_max on the sp bench: a patched copy read a step of 20.1 to 21.4 dB at tt, ss_hot_rhigh and ss_cold |
-| tie_strip_short | the tie strip under the core column drawn 7.55 um long for 75.5 um | the own rule script: N+ of M3 lies 23.2 um from a tie. The kit's DRC and LVS pass this layout |
+| tie_strip_short | the substrate tie strip above the left half of M4 drawn a tenth of its length | the own rule script: N+ of M4 lies 22.8 um from a tie |
 | buffer_mirror_width | the buffer's copy of the pMOS mirror drawn 120 um wide, the width of the one-unit copy, for 480 um, in the schematic and so in the layout | row iip3_hg on the model bench: a patched copy read -16.65 dBm at tt, against -6.96 dBm (note on the bias fault) |
 
 ## Use

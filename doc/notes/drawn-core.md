@@ -66,9 +66,9 @@ Capacitance-only extraction hides the resistance of the strap that joins the 116
 signoff runs no antenna rules, so `make rules` runs the kit's antenna deck (SG13G2 Layout Rules, section 7.1) on the core on one thread through measure/antenna.py, which fails on any violation and on a report that is missing, unreadable, of another cell or left from an earlier run. It takes about 8 s.
 
 - Before, the gates of the GAIN_HI inverter (xmn1, xmp1) hung on the 104 um Metal4 line from the pin with a cumulative ratio of 906 against 200 (Ant.b on Metal4 and every layer above).
-- Every gate driven from a pin now has a dantenna (0.78 by 0.78 um, the device name of the kit's LVS deck and PCells) beside it: xantenna_gain on GAIN_HI, xantenna_bias on IBIAS and xantenna_d on D (the follower gate). They are in the schematic too, anode on VSS, and the deck then reports no violation.
-- On the schematic the diodes moved the sp figures at tt by at most 0.002 dB (`signoff sim signoff/lna.toml sp --corner tt --schematic --samples 0`, 2026-12-24: s21_hg_2g_db 16.946 to 16.944, s11_hg_max_db -13.417 to -13.419).
-- The Metal1 of a dantenna PCell is grown by 0.05 um all round, or the kit's deck flags M1.c1.
+- Every gate driven from a pin has a protection diode on its net. On D it is the drain diffusion of M2 and on IBIAS the drain of xmreference, which the kit's deck counts as diodes. GAIN_HI has no diffusion of its own in the core, so it carries xantenna_gain, an off nMOS (w=1u, l=0.13u) with its gate, source and bulk on VSS and its drain on GAIN_HI. It is in the schematic too, and the deck reports no violation.
+- The first cut put a kit dantenna (0.78 by 0.78 um) on each of the three nets. With them the startup bench stalled at 85 C: at ss_hot the ramp stopped near 0.87 us, when D and GAIN_HI passed about 93 mV (three thermal voltages), and the late reference aborted with "Timestep too small" at 15.01 us as IBIAS rose; neither ended on the schematic or the extracted core, and CI would have timed out. Runs on copies of the deck with one model card changed at a time found the darea part of dantenna to blame, and removing its transit time (700 ns), its breakdown or its series resistance each let the run end; options of ngspice (trap, a maximum step, rshunt, gmin, abstol, reltol, chgtol, trtol, maxord) did not. The kit's public issue tracker reports the same darea model stalling transients at raised temperature ("Simulation problem with diode model and elevated temperatures"). The diodes that stand in now are a MOS drain, whose junction is the PSP model's. With them the startup bench ends in seconds at all five corners on the schematic (`signoff sim signoff/lna.toml startup --corner ss_hot,ss_hot_rhigh,ss_cold,tt,ff_cold --schematic`, 2026-12-24).
+- On the schematic the first-cut dantennas moved the sp figures at tt by at most 0.002 dB (s21_hg_2g_db 16.946 to 16.944, s11_hg_max_db -13.417 to -13.419), and with the protection as it is now they read 16.946 dB and -13.417 dB again (`signoff sim signoff/lna.toml sp --corner tt --schematic --samples 0`, 2026-12-24).
 
 ## Ties around the cascode
 

@@ -59,7 +59,17 @@ The 0.41 uA at tt counts against the power-down row's 1 uA for the whole IP. The
 
 ## Stability and match with the package
 
-From `signoff sim signoff/lna.toml package --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --schematic --samples 0 -j 2`.
+On the extracted core, from `signoff sim signoff/lna.toml package supply --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --samples 0 -j 8` on 2026-12-24 (the drawn core with the decoupling, the centred sink diode and the common-centroid mirror). CI runs the same rows on the extracted core.
+
+| Corner | mu HG, least | mu HG above 0.5 GHz | mu LG, least | mu LG above 0.5 GHz | S11 HG | S11 LG | S21 HG |
+|---|---|---|---|---|---|---|---|
+| tt | 1.045 | 1.243 at 2.13 GHz | 1.045 | 1.215 at 4.28 GHz | -13.0 dB | -16.7 dB | 15.53 dB |
+| ss_hot | 1.062 | 1.277 at 7.20 GHz | 1.062 | 1.290 at 4.52 GHz | -14.0 dB | -16.3 dB | 14.78 dB |
+| ss_hot_rhigh | 1.062 | 1.286 at 7.19 GHz | 1.062 | 1.314 at 4.24 GHz | -13.3 dB | -16.6 dB | 15.63 dB |
+| ss_cold | 1.042 | 1.280 at 7.19 GHz | 1.042 | 1.202 at 4.67 GHz | -14.1 dB | -16.1 dB | 14.38 dB |
+| ff_cold | 1.033 | 1.155 at 2.23 GHz | 1.033 | 1.130 at 4.38 GHz | -12.5 dB | -17.4 dB | 15.94 dB |
+
+All five package rows are met at every corner on the extracted core. The schematic, from `signoff sim signoff/lna.toml package --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --schematic --samples 0 -j 2` before the core was drawn again, read:
 
 | Corner | mu HG, least | mu HG above 0.5 GHz | mu LG, least | mu LG above 0.5 GHz | S11 HG | S11 LG | S21 HG |
 |---|---|---|---|---|---|---|---|
@@ -75,29 +85,32 @@ The supply bond wires are the sensitive part. With all three supply wires at 0.7
 
 ## Ground inductance
 
-`make ground-inductance` sweeps lground, the VSS bond wire, at ff_cold in both modes.
+`make ground-inductance` sweeps lground, the VSS bond wire, at ff_cold in both modes, on the extracted core (run on 2026-12-24).
 
 | lground | 0.5 nH | 0.75 nH | 1 nH | 1.25 nH | 1.5 nH | 2 nH | 3 nH |
 |---|---|---|---|---|---|---|---|
-| mu HG above 0.5 GHz | 1.170 | 1.131 | 1.108 | 1.094 | 1.084 | 1.071 | 1.057 |
-| mu LG above 0.5 GHz | 1.173 | 1.138 | 1.119 | 1.107 | 1.099 | 1.088 | 1.077 |
+| mu HG above 0.5 GHz | 1.155 | 1.115 | 1.092 | 1.078 | 1.069 | 1.056 | 1.043 |
+| mu LG above 0.5 GHz | 1.130 | 1.097 | 1.079 | 1.067 | 1.059 | 1.049 | 1.038 |
 
-The least mu over the whole span stays at 1.033 (at 0.1 GHz) throughout, so mu stays above 1 in both modes up to the largest value swept, 3 nH, against the goal of 1 nH. A scratch run at 6 nH still read 1.049. Ls returns on its own, so the VSS wire carries only the follower's sink and the bias.
+The least mu over the whole span stays at 1.033 (at 0.1 GHz) throughout, so mu stays above 1 in both modes up to the largest value swept, 3 nH, against the goal of 1 nH; the largest ground inductance with mu above 1 lies beyond the sweep. High gain is least near 2.26 GHz and low gain near 4.1 to 4.4 GHz. Ls returns on its own, so the VSS wire carries only the follower's sink and the bias. The same sweep on the schematic read 1.057 and 1.077 at 3 nH, and a scratch run there at 6 nH still read 1.049.
 
 ## Supply step
 
 `make supply-step` steps the board's VDD (both supply pins and Ld's end) by 50 mV in 20 ps, with RF_IN on a 20 ohm source and RF_OUT on 50 ohm, at tt and ff_cold. The decay is the peak of RF_OUT in the window 8 to 10 ns after the step over that in the first 2 ns. The ring frequency comes from the last four swings, counted from the first peak, that exceed 1 % of it, and the ring end is the time of the last such swing.
 
+On the extracted core (`make supply-step` on 2026-12-24, 4 min 7 s on two threads):
+
 | Corner | Mode | First peak | Decay | Ring | Ring end |
 |---|---|---|---|---|---|
-| tt | high gain | 43.6 mV | -62.4 dB | 2.11 GHz | 1.24 ns |
-| tt | low gain | 33.3 mV | -60.1 dB | none | 0.23 ns |
-| ff_cold | high gain | 44.9 mV | -65.7 dB | 2.11 GHz | 1.23 ns |
-| ff_cold | low gain | 33.4 mV | -62.9 dB | none | 0.22 ns |
+| tt | high gain | 45.4 mV | -58.7 dB | 1.97 GHz | 1.85 ns |
+| tt | low gain | 33.6 mV | -56.1 dB | none | 0.26 ns |
+| ff_cold | high gain | 46.7 mV | -61.7 dB | 1.96 GHz | 1.33 ns |
+| ff_cold | low gain | 33.5 mV | -58.7 dB | none | 0.25 ns |
+
+The step rings down at both corners in both modes. On the schematic, before the core was drawn again, the same bench read 43.6 mV, -62.4 dB, 2.11 GHz and 1.24 ns in high gain at tt, and 44.9 mV, -65.7 dB, 2.11 GHz and 1.23 ns at ff_cold; in low gain -60.1 and -62.9 dB with no ring. The extracted tank centres lower and rings a little longer.
 
 The first peak is nearly the whole step, because the step reaches D through Ld, which the board must filter. In high gain the tank rings at its own frequency for about 1.2 ns. With the first-cut decoupling the same bench at tt read -53.5 dB, with a 0.66 GHz supply ring that lasted 4.8 ns in both modes.
 
 ## Not run
 
-- The package bench, the ground sweep and the supply step on an extracted core. They need the redrawn core.
-- The supply rejection at 2 GHz from the die's VDD pin, and the reference tolerance.
+- The supply step at ss_hot, ss_hot_rhigh and ss_cold, and the ground sweep at corners other than ff_cold.

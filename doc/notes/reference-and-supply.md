@@ -36,6 +36,22 @@ The figures are at 2 GHz, from `signoff sim signoff/lna.toml supply --corner tt,
 
 With an ideal supply and every supply pin on one VDD, a scratch copy of the sp bench with 1 V of ripple on VDD reads -1.1 dB in high gain at tt on today's schematic (the review read -2.4 dB). There the ripple reaches D directly through Ld, which the package bench removes by placing Ld on the board's VDD.
 
+### On the extracted core
+
+From `signoff sim signoff/lna.toml package supply --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --samples 0 -j 8` on 2026-12-24, on the extracted core as drawn with its decoupling:
+
+| Corner | VDD, high gain | VDD_BUF, high gain | Both, high gain | VDD, low gain | VDD_BUF, low gain | Both, low gain |
+|---|---|---|---|---|---|---|
+| tt | +0.1 dB | -6.1 dB | +3.6 dB | -12.7 dB | -19.8 dB | -9.6 dB |
+| ss_hot | -0.2 dB | -6.7 dB | +3.2 dB | -12.5 dB | -20.4 dB | -9.6 dB |
+| ss_hot_rhigh | +0.8 dB | -5.7 dB | +4.1 dB | -10.3 dB | -18.0 dB | -7.3 dB |
+| ss_cold | -1.6 dB | -7.8 dB | +1.8 dB | -16.2 dB | -22.6 dB | -12.9 dB |
+| ff_cold | +0.1 dB | -5.6 dB | +3.7 dB | -13.4 dB | -19.5 dB | -10.0 dB |
+
+The extracted core rejects ripple 3 to 5 dB worse than the schematic (at tt, both pins: +3.6 against 0.0 dB in high gain, -9.6 against -14.6 dB in low gain, the schematic from the same command with --schematic that day). Low gain, met on the schematic, now misses the goal at tt, ss_hot and ss_hot_rhigh as well, and both rows stand in signoff/pending.
+
+We looked for the wiring that adds this by deleting coupling capacitors from a copy of the extracted netlist at tt and running the supply deck again (not committed). With every wiring capacitor removed the extracted core reads +0.6 dB and -13.4 dB, so 3 dB of the loss is wiring. Of that, 1.9 dB in high gain and 2.2 dB in low gain is one capacitor, 91 fF from G1 to VSS, which is mostly the Metal5 bottom plate of Cb over the substrate. The die's VSS bounces with the decoupling's return current (below), and this plate puts the bounce on the gate of M1. Moving the same 91 fF to G instead, as a Cb turned over would, read +3.7 dB, no better, because G is as much a part of the input loop as G1. Removing the 162 fF from VDD to B4 or the 48 fF from D to VSS moved the figures by 0.1 dB or less. A plate under Cb tied to S would move that capacitance to the source of M1, which sits on Ls and the board's ground. In the same netlist copy, the 91 fF moved to S and 200 fF added from S to VSS for the plate itself read +2.0 dB in high gain and -11.2 dB in low gain at tt: 1.6 dB better, which would still leave low gain near -9 dB at ss_hot_rhigh, and it adds 91 fF to Cgs, which moves the match. It was not drawn. The means that meets the goal remains a quieter die ground (below).
+
 ### Which path dominates
 
 We found the paths by editing copies of the supply deck at tt (not committed), in high gain with both pins driven:
