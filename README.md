@@ -38,6 +38,39 @@ Ls returns to the board's ground on its own, never through VSS, and Ld's supply 
 
 The drawn core (lna_core) adds the pins G, S and D for Lg, Ls and Ld, which stay outside it as lumped inductors with a Q of 10 at 2 GHz. The bias replica carries a source resistor scaled to a DC resistance of 1.13 ohm in Ls, the series loss of the lumped model. An Ls with less DC resistance raises the core current, by about 0.05 mA for each 0.1 ohm less at tt (gm of M1 times the drop that is lost).
 
+## In a package
+
+What the board must give each pin, as the package bench models it (benches/package.spice):
+
+| Pin | Board connection |
+|---|---|
+| VDD | the chip's 1.2 V rail through one bond wire of 0.5 nH or less |
+| VDD_BUF | the same rail through a bond wire of its own, 0.5 nH or less |
+| VDD_TANK | the board node of Ld's supply end, through a bond wire of 0.5 nH or less; the board decouples that node |
+| VSS | the board's ground; mu stayed above 1 up to 3 nH of ground wire at ff_cold |
+| S | Ls, returned to the board's ground on its own, never through VSS |
+| D | Ld, whose other end sits on the board's decoupled VDD |
+| IBIAS | a 50 uA reference within 10 %, sunk by the IP |
+
+The core carries its own damped decoupling: xcvdd, 20 pF of pMOS gate with 2.3 ohm of rsil from VDD to VSS, and xcbuf_left with xcbuf_centre, 40 pF with 2.9 ohm from VDD_BUF to VSS. Their gate leakage is 0.41 uA at tt and 1.14 uA at ff_cold (decoupling bench, schematic; note on the package).
+
+On the extracted core at the five corners, with 0.5 nH and 0.1 ohm on every supply and ground pin and the ESD pads on the die (`signoff sim signoff/lna.toml package supply --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --samples 0`, 2026-12-24, drawing of a46282b):
+
+| Figure | Own row's limit | tt | Worst of five corners |
+|---|---|---|---|
+| mu in high gain, least over 0.1 to 10 GHz | above 1 | 1.045 | 1.033 (ff_cold, at 0.1 GHz) |
+| mu in low gain, least over 0.1 to 10 GHz | above 1 | 1.045 | 1.033 (ff_cold, at 0.1 GHz) |
+| mu in high gain, least above 0.5 GHz | | 1.243 | 1.155 (ff_cold, 2.23 GHz) |
+| S11 in high gain, greatest over the band | -8 dB or less | -13.0 dB | -12.5 dB (ff_cold) |
+| S11 in low gain, greatest over the band | -8 dB or less | -16.7 dB | -16.1 dB (ss_cold) |
+| S21 in high gain, least over the band | 12 dB or more | 15.53 dB | 14.38 dB (ss_cold) |
+| Ripple on VDD and VDD_BUF to RF_OUT at 2 GHz, high gain | goal -10 dB or less | +3.6 dB | +4.1 dB (ss_hot_rhigh), not met |
+| The same, low gain | goal -10 dB or less | -9.6 dB | -7.3 dB (ss_hot_rhigh), not met |
+
+The supply rejection misses its goal, and both rows stand in signoff/pending: the decoupling's return current lifts the die's VSS through its one bond wire, which puts the ripple on the bulk of M1 and, through 91 fF under Cb, on its gate (note on reference and supply). A die ground of about 0.06 nH, as a down-bond or many wires give, read -11.1 to -11.5 dB in high gain in a schematic run with the first-cut decoupling; it was not run on the extracted core. A 50 mV step on the board's VDD with a 20 ohm source rings down by 56 to 62 dB in 8 ns at tt and ff_cold (`make supply-step`, extracted), and `make ground-inductance` kept mu above 1 to 3 nH of ground wire (extracted, ff_cold).
+
+The reference is specified at 50 uA within 10 %. At 55 uA the supply current at tt is 13.39 mA against 14 mA, and at 45 uA the slow corners keep S21 in high gain at 14.00 dB or more, the noise figure at 2.08 dB or less and the core current after start-up at 5.13 mA or more (own rows idd_iref_high, s21_hg_iref_low, nf_hg_iref_low and startup_iref_low, extracted, 2026-12-24; note on reference and supply).
+
 ## Current budget
 
 | Branch | Plan at tt | tt, schematic |
@@ -198,7 +231,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 The electrical characteristics, pins, external parts, ratings and the use of the real-number model are in the datasheet, doc/datasheet.md. The IP has no clocked logic, so no RTL bench, reset test or OpenROAD flow applies. The gain-mode driver is two transistor-level inverters inside the switch block.
 
-The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 (iverilog -g2012, for the model), Python 3 with venv, make, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that all that fails stands in signoff/pending. In the last `.ci/run` both configurations ended SIGNOFF PASS, and signoff/pending holds only the project's own row on the strong-input rating at ff_cold.
+The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 (iverilog -g2012, for the model), Python 3 with venv, make, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that all that fails stands in signoff/pending. signoff/pending holds the project's own rows on the strong-input rating at ff_cold and on the supply rejection in both modes, which are stretch rows that gate nothing.
 
 | Command | What it does |
 |---|---|

@@ -38,8 +38,39 @@ The inductors are placed outside the core and must match the lumped models that 
 | Ld | the board VDD and D | 3.3 nH | 10 | 4.15 ohm |
 
 - The bias replica carries a source resistor scaled to the 1.13 ohm of Ls. An Ls with less DC resistance raises the core current, by about 0.05 mA for each 0.1 ohm less at tt.
-- IBIAS must be fed with 50 uA. The IP sinks it into an nMOS diode that sits at 0.48 to 0.60 V, so the source must hold its current down to that level.
+- IBIAS must be fed with 50 uA within 10 %. The IP sinks it into an nMOS diode that sits at 0.48 to 0.60 V, so the source must hold its current down to that level.
 - GAIN_HI drives a CMOS inverter in the VDD domain and draws no static current beyond leakage (under 1 uA). It must be driven to VDD for high gain and to VSS for low gain.
+
+## Supply, ground and package
+
+The IP must be bonded as the package bench models it (0.5 nH and 0.1 ohm on each supply and ground pin, the ESD pads on the die); every figure below in this section is from that bench on the extracted core at the five corners (`signoff sim signoff/lna.toml package supply`, 2026-12-24).
+
+| Pin | What the integrator must provide |
+|---|---|
+| VDD | 1.2 V from the chip's rail through one bond wire of 0.5 nH or less |
+| VDD_BUF | the same rail through a bond wire of its own, 0.5 nH or less; it carries the follower's drain current alone |
+| VDD_TANK | the board node of Ld's supply end, through a bond wire of 0.5 nH or less; the board decouples that node |
+| VSS | the board's ground; stable with up to 3 nH of ground wire (ff_cold, the corner of least margin) |
+| S | Ls to the board's ground on its own, never through VSS |
+| D | Ld from the board's decoupled VDD |
+| IBIAS | 50 uA within 10 % |
+
+The core holds 20 pF of damped pMOS decoupling from VDD to VSS and 40 pF from VDD_BUF to VSS, whose gate leakage is 0.41 uA at tt and 1.14 uA at ff_cold (schematic).
+
+| Parameter | Limit | Min | Typ (tt) | Max | Unit |
+|---|---|---|---|---|---|
+| mu in high gain, least over 0.1 to 10 GHz | above 1 | 1.033 (ff_cold) | 1.045 | 1.062 (ss_hot_rhigh) | none |
+| mu in low gain, least over 0.1 to 10 GHz | above 1 | 1.033 (ff_cold) | 1.045 | 1.062 (ss_hot_rhigh) | none |
+| S11 in high gain, greatest over the band | -8 or less | -14.1 (ss_cold) | -13.0 | -12.5 (ff_cold) | dB |
+| S11 in low gain, greatest over the band | -8 or less | -17.4 (ff_cold) | -16.7 | -16.1 (ss_cold) | dB |
+| S21 in high gain, least over the band | 12 or more | 14.38 (ss_cold) | 15.53 | 15.94 (ff_cold) | dB |
+| Ripple on VDD and VDD_BUF to RF_OUT at 2 GHz, high gain | goal -10 or less, not met | +1.8 (ss_cold) | +3.6 | +4.1 (ss_hot_rhigh) | dB |
+| Ripple on VDD and VDD_BUF to RF_OUT at 2 GHz, low gain | goal -10 or less, not met | -12.9 (ss_cold) | -9.6 | -7.3 (ss_hot_rhigh) | dB |
+| Ripple on VDD and VDD_BUF to RF_OUT at 10 MHz, both modes | | -62.0 (ss_cold) | -55.0 | -54.5 (ss_hot_rhigh) | dB |
+
+The least mu over the sweep falls at 0.1 GHz, where both ports are almost lossless reflections and mu tends to 1/|S22|; above 0.5 GHz it is 1.155 or more in high gain and 1.130 or more in low gain. Ripple on the supply pins in band reaches the output nearly undamped, mostly because the decoupling's current lifts the die's VSS through its bond wire; the receiver's supply must be clean near 2 GHz, or the die given a ground of about 0.06 nH. A 50 mV step on the board's VDD, with a 20 ohm source, rings down by 56 to 62 dB within 8 ns at tt and ff_cold.
+
+With the reference at the ends of its tolerance (extracted): at 55 uA the supply current at tt is 13.39 mA (14 mA or less); at 45 uA S21 in high gain is 14.00 dB or more, the noise figure 2.08 dB or less and the core current after start-up 5.13 mA or more at ss_hot and ss_cold.
 
 ## Operating conditions
 
@@ -47,7 +78,7 @@ The inductors are placed outside the core and must match the lumped models that 
 |---|---|---|---|
 | VDD | 1.08 V | 1.20 V | 1.32 V |
 | Temperature | -40 C | 27 C | 85 C |
-| IBIAS | | 50 uA | |
+| IBIAS | 45 uA | 50 uA | 55 uA |
 | Source and load impedance | | 50 ohm | |
 
 Every figure is simulated at five corners. Each corner sets the MOS process, the supply, the temperature and the corners of the kit's resistors (res), MIM capacitors (cap) and bipolar devices (hbt).
@@ -190,7 +221,7 @@ The gain settles within the time of the settling row above after a change on GAI
 
 ![lna_core](../layout/lna_core.png)
 
-The core is one cell of 338 by 186 um (62,868 um2), drawn from the kit's device cells. It is clean in the kit's DRC, matches its schematic in LVS, and every figure marked as extracted is simulated on its extracted netlist, with wiring capacitance only. A substrate tie ring surrounds the cell. The inductors connect at G, S and D on the cell edge.
+The core is one cell of 338 by 206.1 um (69,662 um2), decoupling included, drawn from the kit's device cells. It is clean in the kit's DRC, matches its schematic in LVS, and every figure marked as extracted is simulated on its extracted netlist, with wiring capacitance only. A substrate tie ring surrounds the cell. The inductors connect at G, S and D on the cell edge.
 
 ## Real-number model
 

@@ -59,7 +59,7 @@ The 0.41 uA at tt counts against the power-down row's 1 uA for the whole IP. The
 
 ## Stability and match with the package
 
-On the extracted core, from `signoff sim signoff/lna.toml package supply --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --samples 0 -j 8` on 2026-12-24 (the drawn core with the decoupling, the centred sink diode and the common-centroid mirror). CI runs the same rows on the extracted core.
+On the extracted core, from `signoff sim signoff/lna.toml package supply --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --samples 0 -j 8` on 2026-12-24 (the drawn core with the decoupling, the centred sink diode and the common-centroid mirror), run again on the drawing of a46282b with the same figures to the digits shown. CI runs the same rows on the extracted core.
 
 | Corner | mu HG, least | mu HG above 0.5 GHz | mu LG, least | mu LG above 0.5 GHz | S11 HG | S11 LG | S21 HG |
 |---|---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The supply bond wires are the sensitive part. With all three supply wires at 0.7
 
 ## Ground inductance
 
-`make ground-inductance` sweeps lground, the VSS bond wire, at ff_cold in both modes, on the extracted core (run on 2026-12-24).
+`make ground-inductance` sweeps lground, the VSS bond wire, at ff_cold in both modes, on the extracted core (run on 2026-12-24, and again on the drawing of a46282b with the same figures to the digits shown).
 
 | lground | 0.5 nH | 0.75 nH | 1 nH | 1.25 nH | 1.5 nH | 2 nH | 3 nH |
 |---|---|---|---|---|---|---|---|
@@ -98,7 +98,7 @@ The least mu over the whole span stays at 1.033 (at 0.1 GHz) throughout, so mu s
 
 `make supply-step` steps the board's VDD (both supply pins and Ld's end) by 50 mV in 20 ps, with RF_IN on a 20 ohm source and RF_OUT on 50 ohm, at tt and ff_cold. The decay is the peak of RF_OUT in the window 8 to 10 ns after the step over that in the first 2 ns. The ring frequency comes from the last four swings, counted from the first peak, that exceed 1 % of it, and the ring end is the time of the last such swing.
 
-On the extracted core (`make supply-step` on 2026-12-24, 4 min 7 s on two threads):
+On the extracted core (`make supply-step` on 2026-12-24, 4 min 7 s on two threads; run again on the drawing of a46282b in 3 min 24 s with the same figures to the digits shown):
 
 | Corner | Mode | First peak | Decay | Ring | Ring end |
 |---|---|---|---|---|---|
