@@ -97,36 +97,36 @@ Every bench takes its models, supply and temperature from signoff, which writes 
 
 ## Results
 
-Every locked row is judged on the extracted core: signoff/lna.toml names the GDS built from layout/lna_core.py as the layout of lna_core, and signoff extracts it (capacitance only) before each run. The extracted figures below are from `make corners` and `make mismatch`, the schematic figures beside them from `make corners-schematic`, all run on 2026-12-24 with Cd of 0.49 pF and R_LG of 39.8 ohm. The schematic now carries no wire loads, so its tank centres higher than the drawn one and its step at ss_hot_rhigh falls to 7.93 dB. It is shown only to give the size of the layout's effect. The mismatch samples of the sp bench are the 10 fixed-seed samples that `make corners` runs at each corner.
+Every locked row is judged on the extracted core: signoff/lna.toml names the GDS built from layout/lna_core.py as the layout of lna_core, and signoff extracts it (capacitance only) before each run. The extracted figures below are from the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 93a574a (2026-12-24), with the core as drawn now (decoupling, supply pins, antenna protection); the supply current under mismatch is from an earlier `make mismatch`, not run again. The schematic figures beside them are from `make corners-schematic` before the decoupling and the supply pins were added; the sp bench at tt on today's schematic reads the same to the digits shown. All are with Cd of 0.49 pF and R_LG of 39.8 ohm. The schematic now carries no wire loads, so its tank centres higher than the drawn one and its step at ss_hot_rhigh falls to 7.93 dB. It is shown only to give the size of the layout's effect. The mismatch samples of the sp bench are the 10 fixed-seed samples that `make corners` runs at each corner.
 
 | Figure | Specification | tt, extracted | tt, schematic | Worst of five corners, extracted | Worst, schematic |
 |---|---|---|---|---|---|
-| S21 in high gain, least over the band | 12 dB or more | 15.6 dB | 15.6 dB | 14.5 dB (ss_cold) | 14.6 dB (ss_cold) |
-| S21 in high gain at 2 GHz | | 16.2 dB | 16.9 dB | 15.0 dB (ss_cold) | 15.6 dB (ss_cold) |
+| S21 in high gain, least over the band | 12 dB or more | 15.5 dB | 15.6 dB | 14.4 dB (ss_cold) | 14.6 dB (ss_cold) |
+| S21 in high gain at 2 GHz | | 16.1 dB | 16.9 dB | 14.9 dB (ss_cold) | 15.6 dB (ss_cold) |
 | S21 in high gain, 10 mismatch samples at tt | 12 dB or more | 15.4 to 15.7 dB | | | |
-| S21 in low gain at 2 GHz | | 5.8 dB | 6.4 dB | | |
+| S21 in low gain at 2 GHz | | 5.7 dB | 6.4 dB | | |
 | Gain step, least over the band | 8 dB or more | 9.7 dB | 9.0 dB | 8.7 dB (ss_hot_rhigh) | 7.9 dB (ss_hot_rhigh) |
 | Gain step, greatest over the band | 12 dB or less | 10.4 dB | 10.9 dB | 11.4 dB (ss_cold) | 11.8 dB (ss_cold) |
-| S11 in high gain, greatest over the band | -8 dB or less | -11.5 dB | -13.4 dB | -11.2 dB (ff_cold) | -12.3 dB (ss_hot_rhigh) |
-| S11 in low gain, greatest over the band | -8 dB or less | -16.6 dB | -12.2 dB | -16.1 dB (ss_cold) | -11.4 dB (ss_hot) |
-| S22 at 2 GHz, high gain | | -4.0 dB | -3.4 dB | -3.4 dB (ff_cold) | -2.9 dB (ff_cold) |
+| S11 in high gain, greatest over the band | -8 dB or less | -11.2 dB | -13.4 dB | -11.0 dB (ff_cold) | -12.3 dB (ss_hot_rhigh) |
+| S11 in low gain, greatest over the band | -8 dB or less | -16.9 dB | -12.2 dB | -16.5 dB (ss_hot_rhigh) | -11.4 dB (ss_hot) |
+| S22 at 2 GHz, high gain | | -4.1 dB | -3.4 dB | -3.4 dB (ff_cold) | -2.9 dB (ff_cold) |
 | S22 at 2 GHz, low gain | | -3.6 dB | -3.6 dB | -3.1 dB (ff_cold) | -3.1 dB (ff_cold) |
-| Rollett K in high gain, least from 0.1 to 10 GHz | above 1 | 8.5 | 8.3 | 7.5 (ss_hot_rhigh) | 7.4 (ss_hot_rhigh) |
-| Rollett K in low gain, least from 0.1 to 10 GHz | above 1 | 78 | 86 | 55 (ss_hot_rhigh) | 61 (ss_hot_rhigh) |
-| Noise figure in high gain, greatest over the band | 3.5 dB or less | 1.66 dB | 1.50 dB | 1.98 dB (ss_hot) | 1.78 dB (ss_hot) |
-| Noise figure in low gain, at 2 GHz | | 2.64 dB | 2.46 dB | 3.09 dB (ss_hot) | 2.87 dB (ss_hot) |
-| Noise figure in low gain, greatest over the band | | 2.78 dB | 2.55 dB | 3.25 dB (ss_hot) | 2.96 dB (ss_hot) |
+| Rollett K in high gain, least from 0.1 to 10 GHz | above 1 | 8.6 | 8.3 | 7.7 (ss_hot_rhigh) | 7.4 (ss_hot_rhigh) |
+| Rollett K in low gain, least from 0.1 to 10 GHz | above 1 | 79 | 86 | 55 (ss_hot_rhigh) | 61 (ss_hot_rhigh) |
+| Noise figure in high gain, greatest over the band | 3.5 dB or less | 1.68 dB | 1.50 dB | 2.00 dB (ss_hot) | 1.78 dB (ss_hot) |
+| Noise figure in low gain, at 2 GHz | | 2.66 dB | 2.46 dB | 3.12 dB (ss_hot) | 2.87 dB (ss_hot) |
+| Noise figure in low gain, greatest over the band | | 2.81 dB | 2.55 dB | 3.28 dB (ss_hot) | 2.96 dB (ss_hot) |
 | Supply current, idle, with the reference | 14 mA or less at tt | 12.3 mA | 12.3 mA | | |
 | Supply current, 10 mismatch samples at tt | 14 mA or less | 11.8 to 12.5 mA | | | |
 | Core current (M1 and M2) | | 6.18 mA | 6.18 mA | 5.66 to 6.30 mA | 5.66 to 6.31 mA |
 | Core current after a slow supply ramp or a late reference | 5 mA or more | 6.18 mA | 6.18 mA | 5.66 mA (ss_cold) | 5.66 mA (ss_cold) |
-| Tone gain in high gain, from power-up | 12 dB or more | 16.2 dB | 16.9 dB | 14.9 dB (ss_cold) | 15.6 dB (ss_cold) |
-| Tone gain in low gain, from power-up | | 5.8 dB | 6.3 dB | | |
+| Tone gain in high gain, from power-up | 12 dB or more | 16.1 dB | 16.9 dB | 14.9 dB (ss_cold) | 15.6 dB (ss_cold) |
+| Tone gain in low gain, from power-up | | 5.7 dB | 6.3 dB | | |
 | Settling of the mode change | | 1.25 ns | 1.25 ns | 1.5 ns | 1.5 ns |
 
-The extracted core loses 0.7 dB of S21 at 2 GHz and 0.16 dB of noise figure against the schematic, mostly through about 0.2 pF more on D and 0.1 pF on the M1 gate (note on the drawn core). Under mismatch the core current spreads with a sigma of 0.17 mA on the extracted core against 0.26 mA on the schematic, because each extracted finger draws its own mismatch. The three crossings of `make crossings` meet every row on the extracted core too, with the gain step 0.33 dB above its floor at the hot fast crossings (note on crossings).
+The extracted core loses 0.8 dB of S21 at 2 GHz and 0.18 dB of noise figure against the schematic, mostly through about 0.2 pF more on D and 0.1 pF on the M1 gate (note on the drawn core). Under mismatch the core current spreads with a sigma of 0.17 mA on the extracted core against 0.26 mA on the schematic, because each extracted finger draws its own mismatch. The three crossings of `make crossings` meet every row on the extracted core too, with the gain step 0.33 dB above its floor at the hot fast crossings (note on crossings).
 
-Against the plan's targets at tt, S21 at 2 GHz on the extracted core is 1.3 dB short of 17.5 dB, S11 in high gain is 3.5 dB short of -15 dB, the buffer takes 5.4 mA against 4.5 mA (see the note Buffer gain and current) and the bias 0.7 mA against 0.3 mA (current budget above). The step, K and the noise figure meet their targets.
+Against the plan's targets at tt, S21 at 2 GHz on the extracted core is 1.4 dB short of 17.5 dB, S11 in high gain is 3.8 dB short of -15 dB, the buffer takes 5.4 mA against 4.5 mA (see the note Buffer gain and current) and the bias 0.7 mA against 0.3 mA (current budget above). The step, K and the noise figure meet their targets.
 
 ### Linearity
 
