@@ -28,7 +28,7 @@ The amplifier is an inductively degenerated cascode with a tuned load and a sour
 | RF_IN | RF input | 50 ohm source, DC at 0 V (blocked on the core by Cb) |
 | RF_OUT | RF output | 50 ohm load, AC-coupled by Cout |
 | GAIN_HI | CMOS input | high selects high gain, low selects low gain, 1.2 V logic |
-| IBIAS | analog input | 50 uA reference current, sunk by the IP into an nMOS diode at 0.48 to 0.60 V |
+| IBIAS | analog input | 50 uA reference current within 10 %, sunk by the IP into an nMOS diode at 0.48 to 0.60 V |
 | VDD | supply | 1.2 V nominal, 1.08 to 1.32 V: the bias, the mode driver and the on-die decoupling |
 | VDD_BUF | supply | the drain of the follower M3 alone, with its own on-die decoupling |
 | VDD_TANK | supply | the return of the tank's on-die parts (Rd, Cd) and of the gain switch, bonded beside Ld's supply end |
@@ -205,17 +205,17 @@ The core is drawn by one KLayout script, layout/lna_core.py, from the kit's SG13
 - A substrate tie ring surrounds the cell and tie strips run inside it, on all four sides of M1 and M2. The own rule script reads every N+ point within 10.0 um of a tie. There is one VSS net, joined through the cell on wide Metal2.
 - Every port is labelled on metal at the cell edge. G, S and D meet the lumped Lg, Ls and Ld outside the cell.
 
-Extraction is capacitance only. Magic's netlist keeps each finger as its own transistor, 1,251 devices, and adds 3.7 pF of wiring in all. The signal nets carry the following (the extracted netlist of `signoff sim signoff/lna.toml package supply` on 2026-12-24).
+Extraction is capacitance only. Magic's netlist keeps each finger as its own transistor, 1,249 devices, and adds 3.7 pF of wiring in all. The signal nets carry the following (the extracted netlist of the `.ci/run` of 93a574a).
 
 | Net | Wiring capacitance | Of which to ground |
 |---|---|---|
 | G | 18 fF | 11 fF |
 | G1 (M1 gate) | 131 fF | 91 fF, mostly the bottom plate of Cb |
-| D | 175 fF | 49 fF, with 79 fF to the source of M2 inside its fingers |
+| D | 175 fF | 48 fF, with 79 fF to the source of M2 inside its fingers |
 | S | 120 fF | 20 fF |
 | RF_OUT | 36 fF | 16 fF |
 
-`signoff run signoff/lna_core.toml` holds the drawn core alone: DRC of the kit's deck with no error, an LVS match (45 devices and 10 ports after parallel fingers merge), and S21 in high gain of at least 12 dB over the band at tt, ss_cold and ff_cold (15.5, 14.4 and 15.8 dB on the extracted core, `signoff run signoff/lna_core.toml` on 2026-12-24). `make rules` runs the own script, measure/rules.py, which measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It also runs the kit's antenna deck on the core on one thread. On 2026-12-24 it read 10.0 um at most for LU.b, no spacing violation and no antenna violation.
+`signoff run signoff/lna_core.toml` holds the drawn core alone: DRC of the kit's deck with no error, an LVS match (43 devices and 10 ports after parallel fingers merge), and S21 in high gain of at least 12 dB over the band at tt, ss_cold and ff_cold (15.5, 14.4 and 15.8 dB on the extracted core, in the `.ci/run` of 93a574a). `make rules` runs the own script, measure/rules.py, which measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It also runs the kit's antenna deck on the core on one thread. On 2026-12-24 it read 10.0 um at most for LU.b, no spacing violation and no antenna violation.
 
 ### Planted faults
 

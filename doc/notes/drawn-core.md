@@ -24,15 +24,15 @@ The core has three supply pins and two ground pins, each labelled on metal at th
 | Pin | Metal and place | Carries |
 |---|---|---|
 | VDD | TopMetal2 rail along the top | the pMOS mirror, the mode inverters (on a Metal4 riser) and xcvdd |
-| VDD_BUF | TopMetal2 at the left edge | the drain of M3 and xcbuf, on a 10 um TopMetal2 line from the drain bus |
+| VDD_BUF | TopMetal2 at the left edge | the drain of M3, xcbuf_left and xcbuf_centre, on a 10 um TopMetal2 line from the drain bus |
 | VDD_TANK | TopMetal2 at the right edge, between Cg2 and the output plates | Rd, the bottom plate of Cd, the source and N-well of the gain switch |
 | VSS | Metal4, at the bottom beside Cb and at the right end of the sink bus | one net, joined through the cell on wide Metal2 |
 
-- Each decoupling capacitor is drawn in pMOS PCells of two fingers, in rows with the gate strap below and the channel band and N-well tie above, so a changed w, l or ng of xcvdd or xcbuf only changes the number of units and rows (an odd finger count stops the script).
+- Each decoupling capacitor is drawn in pMOS PCells of two fingers, in rows with the gate strap below and the channel band and N-well tie above, so a changed w, l or ng of xcvdd, xcbuf_left or xcbuf_centre only changes the number of units and rows (an odd finger count stops the script).
 - The follower's decoupling is two instances of one capacitor, so that it fits the empty parts of the cell. xcbuf_left (64 units of 20 um fingers) fills the corner left of the bias corridor and above Cb in three rows of up to 22 units, with xrbuf right of the short bottom row, returned to the ground trunk. xcbuf_centre (10 units of 36 um fingers) is one row in the gap above the gain switch, its band stacked to TopMetal2 on either side of the VDD riser on Metal4 and joined to the VDD_BUF column; its gate strap runs left on Metal1 to the strap joiner of the left rows. Its gate poly, fed from one end, adds about 5 ohm in series with that row's 8.8 pF (sheet resistance of about 7 ohm per square taken as an estimate, 36 squares, a third of it seen along the finger, 20 fingers in parallel), which damps it further; capacitance-only extraction does not show it.
 - At 40 pF the follower's decoupling first did not fit: its rows ran into the mirror bank and shorted VDD, VDD_BUF and VSS (DRC and LVS of `signoff run signoff/lna_core.toml --only drc,lvs`). The split above keeps the cell at 69,662 um2.
 - xcvdd did not fit into the remaining gaps, which are all narrower than one row. It sits in one row on top of the mirror bank, in the bank's N-well and under the VDD rail, with xrvdd to its right returned to the sink's VSS bus. The cell grew by 20.1 um in height, from 62,868 to 69,662 um2.
-- `signoff run signoff/lna_core.toml` on 2026-12-24 passed with this drawing: DRC clean, LVS matching 35 devices and 10 ports, and S21 in high gain of at least 14.50 dB at tt, ss_cold and ff_cold on the extracted core.
+- `signoff run signoff/lna_core.toml` passed with the first drawing of the supply pins (DRC clean, LVS matching 35 devices and 10 ports, S21 in high gain of at least 14.50 dB on the extracted core), and in the `.ci/run` of 93a574a with the drawing as it is now: LVS matching 43 devices and 10 ports, S21 in high gain of 15.51, 14.40 and 15.76 dB at tt, ss_cold and ff_cold.
 - The two VSS pins were joined only through the 1 um tie ring before. A Metal2 and Metal3 corridor now runs from the ground trunk past the bias devices to the sink bus, so either pin can carry the whole ground current.
 
 ## Current density
