@@ -97,7 +97,7 @@ Every bench takes its models, supply and temperature from signoff, which writes 
 
 ## Results
 
-Every locked row is judged on the extracted core: signoff/lna.toml names the GDS built from layout/lna_core.py as the layout of lna_core, and signoff extracts it (capacitance only) before each run. The extracted figures below are from the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 93a574a (2026-12-24), with the core as drawn now (decoupling, supply pins, antenna protection); the supply current under mismatch is from an earlier `make mismatch`, not run again. The schematic figures beside them are from `make corners-schematic` before the decoupling and the supply pins were added; the sp bench at tt on today's schematic reads the same to the digits shown. All are with Cd of 0.49 pF and R_LG of 39.8 ohm. The schematic now carries no wire loads, so its tank centres higher than the drawn one and its step at ss_hot_rhigh falls to 7.93 dB. It is shown only to give the size of the layout's effect. The mismatch samples of the sp bench are the 10 fixed-seed samples that `make corners` runs at each corner.
+Every locked row is judged on the extracted core: signoff/lna.toml names the GDS built from layout/lna_core.py as the layout of lna_core, and signoff extracts it (capacitance only) before each run. The extracted figures below are from the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 93a574a (2026-12-24), and the two-core `.ci/run` on a fresh clone of da0a730 (2026-12-25) read the same to the digits shown, with the core as drawn now (decoupling, supply pins, antenna protection); the supply current under mismatch is from an earlier `make mismatch`, not run again. The schematic figures beside them are from `make corners-schematic` before the decoupling and the supply pins were added; the sp bench at tt on today's schematic reads the same to the digits shown. All are with Cd of 0.49 pF and R_LG of 39.8 ohm. The schematic now carries no wire loads, so its tank centres higher than the drawn one and its step at ss_hot_rhigh falls to 7.93 dB. It is shown only to give the size of the layout's effect. The mismatch samples of the sp bench are the 10 fixed-seed samples that `make corners` runs at each corner.
 
 | Figure | Specification | tt, extracted | tt, schematic | Worst of five corners, extracted | Worst, schematic |
 |---|---|---|---|---|---|
@@ -130,21 +130,21 @@ Against the plan's targets at tt, S21 at 2 GHz on the extracted core is 1.4 dB s
 
 ### Linearity
 
-The IIP3 rows and the rows that compare the model with the transistors are figures of the real-number model, model/lna.sv, from the model bench of `signoff run signoff/lna.toml` on 2026-12-24. At each corner the bench fits the model to single 2 GHz tones on the extracted core, at -35 and -30 dBm in high gain and -25 and -20 dBm in low gain, and then runs the model in Icarus with two tones at 2.00 and 2.05 GHz (-35 and -25 dBm a tone). The transistor two-tone figures are from `make twotone` on the extracted core (note on two tones), the worse of the two IM3 sides at the weaker level, and the compression points from `make compression` at tt on the extracted core.
+The IIP3 rows and the rows that compare the model with the transistors are figures of the real-number model, model/lna.sv, from the model bench of the `signoff run signoff/lna.toml` of a two-core `.ci/run` on a fresh clone of da0a730 (2026-12-25). At each corner the bench fits the model to single 2 GHz tones on the extracted core, at -35 and -30 dBm in high gain and -25 and -20 dBm in low gain, and then runs the model in Icarus with two tones at 2.00 and 2.05 GHz (-35 and -25 dBm a tone). The transistor two-tone figures are from `make twotone` on the extracted core at da0a730 (2026-12-25; note on two tones), the worse of the two IM3 sides at the weaker level, and the compression points from `make compression` at tt on the extracted core at da0a730 (2026-12-25).
 
 | Figure | Mode | tt | Worst of five | From |
 |---|---|---|---|---|
-| IIP3, two tones | high gain | -6.96 dBm | -9.66 dBm (ss_hot_rhigh) | model |
-| IIP3, two tones | low gain | +2.37 dBm | -0.75 dBm (ss_hot_rhigh) | model |
-| IIP3, two tones at -35 dBm a tone | high gain | -7.06 dBm | -9.72 dBm (ss_hot_rhigh) | extracted core |
-| IIP3, two tones at -25 dBm a tone | low gain | +2.46 dBm | -0.77 dBm (ss_hot_rhigh) | extracted core |
-| Model less transistors, IIP3 | both | +0.10, -0.09 dB | 0.13 dB at most (ff_cold, high gain) | model and extracted core |
+| IIP3, two tones | high gain | -6.88 dBm | -9.56 dBm (ss_hot_rhigh) | model |
+| IIP3, two tones | low gain | +2.42 dBm | -0.69 dBm (ss_hot_rhigh) | model |
+| IIP3, two tones at -35 dBm a tone | high gain | -6.97 dBm | -9.61 dBm (ss_hot_rhigh) | extracted core |
+| IIP3, two tones at -25 dBm a tone | low gain | +2.50 dBm | -0.71 dBm (ss_hot_rhigh) | extracted core |
+| Model less transistors, IIP3 | both | +0.09, -0.08 dB | 0.12 dB at most (ff_cold, high gain) | model and extracted core |
 | Model S21 at 2 GHz less the transistors' | both | 0.003, 0.002 dB | 0.004 dB at most | model and extracted core |
-| Middle tone level against the cubic fit | high, low gain | 0.7 %, 0.9 % | 1.7 % (ss_hot_rhigh, low gain) | extracted core |
-| Input 1 dB compression | high gain | -19.0 dBm | | extracted core |
+| Middle tone level against the cubic fit | high, low gain | 0.7 %, 0.8 % | 1.6 % (ss_hot_rhigh, low gain) | extracted core |
+| Input 1 dB compression | high gain | -18.9 dBm | | extracted core |
 | Input 1 dB compression | low gain | -9.5 dBm | | extracted core |
 
-`make agreement MODEL_RUNS=build/signoff/lna/spec/model` compares the model's intercepts with the transistor two-tone runs at the five corners in both modes, and every one lies within 1 dB (table in the datasheet). IM3 rises 3.0 to 3.5 dB per dB of drive on the transistors, so the intercept falls as the drive rises and the fit is made where IM3 still rises close to 3 dB per dB. Both modes compress in the buffer. The planted bias fault moves the model's high-gain intercept to -16.65 dBm at tt (note on the bias fault).
+`make agreement MODEL_RUNS=build/signoff/lna/spec/model` compares the model's intercepts with the transistor two-tone runs at the five corners in both modes, and every one lies within 1 dB (table in the datasheet). IM3 rises 3.0 to 3.5 dB per dB of drive on the transistors, so the intercept falls as the drive rises and the fit is made where IM3 still rises close to 3 dB per dB. Both modes compress in the buffer. The planted bias fault moves the model's high-gain intercept to -16.56 dBm at tt in the same two-core `.ci/run` (note on the bias fault).
 
 ### Strong-input ratings
 
@@ -225,7 +225,7 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|
 | r_lg_decimal | R_LG drawn 2.15 um long for 21.5 um, in the schematic and so in the layout | row step_max on the sp bench: a patched copy read a step of 20.1 to 21.4 dB at tt, ss_hot_rhigh and ss_cold |
 | tie_strip_short | the substrate tie strip above the left half of M4 drawn a tenth of its length | the own rule script: N+ of M4 lies 22.8 um from a tie |
-| buffer_mirror_width | the buffer's copy of the pMOS mirror drawn 120 um wide, the width of the one-unit copy, for 480 um, in the schematic and so in the layout | row iip3_hg on the model bench: a patched copy read -16.65 dBm at tt, against -6.96 dBm (note on the bias fault) |
+| buffer_mirror_width | the buffer's copy of the pMOS mirror drawn 120 um wide, the width of the one-unit copy, for 480 um, in the schematic and so in the layout | row iip3_hg on the model bench: a patched copy read -16.56 dBm at tt, against -6.88 dBm, in the two-core `.ci/run` on a fresh clone of da0a730 (note on the bias fault) |
 
 ## Use
 
@@ -267,7 +267,7 @@ The model bench is the exception to one thread: it starts its nine ngspice runs 
 
 The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 60 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. The bench as it stood before, one record on an 8 ps step throughout, took 63 s on the schematic at tt (`signoff sim signoff/lna.toml tran --corner tt` on 2026-12-24), so about 30 minutes a corner would be expected on the extracted core.
 
-On a fresh clone of aba162e with an empty HOME, `.ci/run` took 16 min 26 s on 8 cores on 2026-12-24, with nothing else running. The spec rows of signoff/lna.toml took 540 s of it, its two faults 356 s (the bias fault reruns the model bench at the five corners), the drawn core's configuration about 40 s and the tests 36 s. Both configurations ended SIGNOFF PASS. The model bench starts one ngspice run a deck, up to the number of cores, at each of the five corners at once. The two-core figure of 12 min 0 s is from 5473aa2, before the model bench, and was not measured again.
+On a fresh clone of 93a574a with an empty HOME, `.ci/run` took 20 min 36 s on 8 cores on 2026-12-24. The spec rows of signoff/lna.toml took 677 s of it, its two faults 454 s (the bias fault reruns the model bench at the five corners), the drawn core's configuration about 70 s and the tests 35 s. On two cores, `taskset -c 0,1 .ci/run` on a fresh clone of da0a730 with an empty HOME took 85 min 18 s on 2026-12-25, while `make twotone` ran on five of the other cores for its first 58 minutes and `make compression` on the sixth for its first 52. There the spec rows took 3095 s, the faults 1888 s, the drawn core's configuration about 85 s and the tests 48 s. Both runs ended SIGNOFF PASS on both configurations. The model bench starts one ngspice run a deck, up to the number of cores, at each of the five corners at once.
 
 ## Files
 

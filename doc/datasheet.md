@@ -95,90 +95,90 @@ Every figure is simulated at five corners. Each corner sets the MOS process, the
 
 Each row is a row of the specification, judged by signoff at every corner it names. Min and Max are the extremes over the corners, with the corner that gives them, and Typ is the figure at tt. The IIP3 rows and the rows that compare the model with the transistors are figures of the real-number model.
 
-<!-- generated block electrical, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/values.csv, `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+<!-- generated block electrical, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/values.csv, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 | Parameter | Limit | Min | Typ (tt) | Max | Unit | From |
 |---|---|---|---|---|---|---|
-| S21 in high gain, least over 1.8 to 2.1 GHz | 12 or more | 14.5 (ss_cold) | 15.6 | 15.9 (ss_hot_rhigh) | dB | extracted core |
-| High-gain S21 less low-gain S21, least over the band | 8 or more | 8.71 (ss_hot_rhigh) | 9.71 | 10.7 (ss_cold) | dB | extracted core |
-| High-gain S21 less low-gain S21, greatest over the band | 12 or less | 9.33 (ss_hot_rhigh) | 10.4 | 11.4 (ss_cold) | dB | extracted core |
-| S11 in high gain, greatest over the band | -8 or less | -12.6 (ss_cold) | -11.5 | -11.2 (ff_cold) | dB | extracted core |
-| S11 in low gain, greatest over the band | -8 or less | -17.3 (ff_cold) | -16.6 | -16.1 (ss_cold) | dB | extracted core |
-| Rollett K in high gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 7.54 (ss_hot_rhigh) | 8.49 | 11.0 (ss_cold) | none | extracted core |
-| Rollett K in low gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 54.6 (ss_hot_rhigh) | 77.7 | 115 (ss_cold) | none | extracted core |
-| Noise figure in high gain from .noise, source at 290 K, noiseless load, greatest over the band | 3.5 or less | 1.32 (ff_cold) | 1.66 | 1.98 (ss_hot) | dB | extracted core |
-| IIP3 in high gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -9.66 (ss_hot_rhigh) | -6.96 | -6.66 (ff_cold) | dBm | model |
-| IIP3 in low gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -0.751 (ss_hot_rhigh) | 2.37 | 2.58 (ff_cold) | dBm | model |
-| Model S21 at 2 GHz against the transistors, high gain, magnitude of the difference | 0.5 or less | 0.00252 (ff_cold) | 0.00301 | 0.00376 (ss_hot) | dB | model |
-| Model S21 at 2 GHz against the transistors, low gain, magnitude of the difference | 0.5 or less | 0.000223 (ss_hot_rhigh) | 0.00177 | 0.00292 (ss_cold) | dB | model |
+| S21 in high gain, least over 1.8 to 2.1 GHz | 12 or more | 14.4 (ss_cold) | 15.5 | 15.8 (ss_hot_rhigh) | dB | extracted core |
+| High-gain S21 less low-gain S21, least over the band | 8 or more | 8.66 (ss_hot_rhigh) | 9.72 | 10.7 (ss_cold) | dB | extracted core |
+| High-gain S21 less low-gain S21, greatest over the band | 12 or less | 9.30 (ss_hot_rhigh) | 10.4 | 11.4 (ss_cold) | dB | extracted core |
+| S11 in high gain, greatest over the band | -8 or less | -12.3 (ss_cold) | -11.2 | -11.0 (ff_cold) | dB | extracted core |
+| S11 in low gain, greatest over the band | -8 or less | -17.3 (ff_cold) | -16.9 | -16.5 (ss_hot_rhigh) | dB | extracted core |
+| Rollett K in high gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 7.65 (ss_hot_rhigh) | 8.61 | 11.2 (ss_cold) | none | extracted core |
+| Rollett K in low gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 55.4 (ss_hot_rhigh) | 78.8 | 117 (ss_cold) | none | extracted core |
+| Noise figure in high gain from .noise, source at 290 K, noiseless load, greatest over the band | 3.5 or less | 1.33 (ff_cold) | 1.68 | 2.00 (ss_hot) | dB | extracted core |
+| IIP3 in high gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -9.56 (ss_hot_rhigh) | -6.88 | -6.59 (ff_cold) | dBm | model |
+| IIP3 in low gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -0.688 (ss_hot_rhigh) | 2.42 | 2.60 (ff_cold) | dBm | model |
+| Model S21 at 2 GHz against the transistors, high gain, magnitude of the difference | 0.5 or less | 0.00269 (ff_cold) | 0.00320 | 0.00398 (ss_hot) | dB | model |
+| Model S21 at 2 GHz against the transistors, low gain, magnitude of the difference | 0.5 or less | 0.0000365 (ss_hot_rhigh) | 0.00187 | 0.00301 (ss_cold) | dB | model |
 | Supply current with the reference current, idle, from a transient | 14 or less | 12.3 (tt) | 12.3 | 12.3 (tt) | mA | extracted core |
-| Tone gain in high gain, whole circuit from power-up, typical corner | 12 or more | 16.2 (tt) | 16.2 | 16.2 (tt) | dB | extracted core |
-| Tone gain in high gain, whole circuit from power-up, every corner | 12 or more | 14.9 (ss_cold) | 16.2 | 16.7 (ss_hot_rhigh) | dB | extracted core |
+| Tone gain in high gain, whole circuit from power-up, typical corner | 12 or more | 16.1 (tt) | 16.1 | 16.1 (tt) | dB | extracted core |
+| Tone gain in high gain, whole circuit from power-up, every corner | 12 or more | 14.9 (ss_cold) | 16.1 | 16.6 (ss_hot_rhigh) | dB | extracted core |
 | Core current after a slow supply ramp and after a late reference, the lesser of the two, whole circuit from 0 V | 5 or more | 5.66 (ss_cold) | 6.18 | 6.34 (ff_cold) | mA | extracted core |
-| S21 in high gain over the band, ten mismatch samples at the typical corner | 12 or more | 15.4 (sample 1) | 15.6 (mean) | 15.7 (sample 9) | dB | extracted core, 10 mismatch samples at tt |
+| S21 in high gain over the band, ten mismatch samples at the typical corner | 12 or more | 15.4 (sample 1) | 15.5 (mean) | 15.7 (sample 8) | dB | extracted core, 10 mismatch samples at tt |
 
-From `signoff run signoff/lna.toml` of 2026-12-24, on the extracted core unless the last column says otherwise.
+From `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core unless the last column says otherwise.
 <!-- end of generated block electrical -->
 
 The following figures are printed by the same benches but carry no limit.
 
-<!-- generated block typical, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/BENCH/CORNER/post.log, `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+<!-- generated block typical, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/BENCH/CORNER/post.log, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 | Parameter | Min | Typ (tt) | Max | Unit | From |
 |---|---|---|---|---|---|
-| S21 in high gain at 2 GHz | 15.0 (ss_cold) | 16.2 | 16.8 (ss_hot_rhigh) | dB | extracted core |
-| S21 in low gain at 2 GHz | 3.58 (ss_cold) | 5.80 | 7.52 (ss_hot_rhigh) | dB | extracted core |
-| S22 in high gain at 2 GHz | -4.98 (ss_hot_rhigh) | -4.05 | -3.39 (ff_cold) | dB | extracted core |
+| S21 in high gain at 2 GHz | 14.9 (ss_cold) | 16.1 | 16.7 (ss_hot_rhigh) | dB | extracted core |
+| S21 in low gain at 2 GHz | 3.52 (ss_cold) | 5.73 | 7.45 (ss_hot_rhigh) | dB | extracted core |
+| S22 in high gain at 2 GHz | -5.00 (ss_hot_rhigh) | -4.06 | -3.40 (ff_cold) | dB | extracted core |
 | S22 in low gain at 2 GHz | -4.16 (ss_hot_rhigh) | -3.56 | -3.10 (ff_cold) | dB | extracted core |
-| Noise figure in high gain at 2 GHz | 1.25 (ff_cold) | 1.58 | 1.89 (ss_hot) | dB | extracted core |
-| Noise figure in low gain at 2 GHz | 2.21 (ff_cold) | 2.64 | 3.09 (ss_hot) | dB | extracted core |
-| Noise figure in low gain, greatest over the band | 2.33 (ff_cold) | 2.78 | 3.25 (ss_hot) | dB | extracted core |
+| Noise figure in high gain at 2 GHz | 1.26 (ff_cold) | 1.59 | 1.90 (ss_hot) | dB | extracted core |
+| Noise figure in low gain at 2 GHz | 2.23 (ff_cold) | 2.66 | 3.12 (ss_hot) | dB | extracted core |
+| Noise figure in low gain, greatest over the band | 2.36 (ff_cold) | 2.81 | 3.28 (ss_hot) | dB | extracted core |
 | Core current (M1 and M2), idle | 5.66 (ss_cold) | 6.18 | 6.30 (ff_cold) | mA | extracted core |
-| Tone gain in low gain, whole circuit from power-up | 3.54 (ss_cold) | 5.75 | 7.48 (ss_hot_rhigh) | dB | extracted core |
+| Tone gain in low gain, whole circuit from power-up | 3.47 (ss_cold) | 5.68 | 7.41 (ss_hot_rhigh) | dB | extracted core |
 | Settling of the mode change, within 5 % at 2 GHz | 1.25 (tt) | 1.25 | 1.50 (ss_hot_rhigh) | ns | extracted core |
 
-From `signoff run signoff/lna.toml` of 2026-12-24, on the extracted core.
+From `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core.
 <!-- end of generated block typical -->
 
 ### S-parameters
 
-<!-- generated block sparameters, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/sp, `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+<!-- generated block sparameters, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/sp, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 ![S21](datasheet/s21.png)
 
 ![S11](datasheet/s11.png)
 
 ![S22](datasheet/s22.png)
 
-S-parameters from `signoff run signoff/lna.toml` of 2026-12-24, on the extracted core, at tt, ss_hot_rhigh, ss_cold, ff_cold. Solid lines are high gain, dashed lines low gain, and the band is shaded.
+S-parameters from `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core, at tt, ss_hot_rhigh, ss_cold, ff_cold. Solid lines are high gain, dashed lines low gain, and the band is shaded.
 <!-- end of generated block sparameters -->
 
 ### Noise figure
 
-<!-- generated block noise, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/noise, `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+<!-- generated block noise, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/noise, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 ![Noise figure](datasheet/noise.png)
 
-Noise figure from `signoff run signoff/lna.toml` of 2026-12-24, on the extracted core, at tt, ss_hot. Solid lines are high gain, dashed lines low gain.
+Noise figure from `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core, at tt, ss_hot. Solid lines are high gain, dashed lines low gain.
 <!-- end of generated block noise -->
 
 ## Linearity
 
 Both modes compress in the buffer while the tank is still linear. The follower runs out of current on the negative half of the output swing, so it clips rather than following a pure cubic.
 
-<!-- generated block compression, by doc/datasheet/build.py (make datasheet) from build/compression/spec/compression/tt, `make compression` of 2026-12-24; edit the script -->
+<!-- generated block compression, by doc/datasheet/build.py (make datasheet) from build/compression/spec/compression/tt, `make compression` of 2026-12-25; edit the script -->
 | Mode | Small-signal gain | Input 1 dB compression | Output at compression |
 |---|---|---|---|
-| high gain | 16.23 dB | -19.0 dBm | -3.7 dBm |
-| low gain | 5.79 dB | -9.5 dBm | -4.7 dBm |
+| high gain | 16.14 dB | -18.9 dBm | -3.8 dBm |
+| low gain | 5.72 dB | -9.5 dBm | -4.8 dBm |
 
 ![Output against input](datasheet/compression.png)
 
-From `make compression` of 2026-12-24 at tt, on the extracted core, single 2 GHz tones 3 dB apart. The dotted lines extend the small-signal gain, and the diamonds mark the input 1 dB compression.
+From `make compression` of 2026-12-25 at tt, on the extracted core, single 2 GHz tones 3 dB apart. The dotted lines extend the small-signal gain, and the diamonds mark the input 1 dB compression.
 <!-- end of generated block compression -->
 
 The specification judges IIP3 on the model at each corner. The transistor two-tone bench drives the whole amplifier with two tones at 2.00 and 2.05 GHz, and its intercept is the worse of the two IM3 sides. IM3 rises by 3.0 to 3.5 dB per dB of drive on the extracted core, never by exactly 3, so the intercept falls as the drive rises. The model's cubic is therefore held against the weaker level of each mode, -35 dBm a tone in high gain and -25 dBm in low gain.
 
-<!-- generated block twotone, by doc/datasheet/build.py (make datasheet) from build/twotone/spec/twotone and build/signoff/lna/spec/model, `make twotone` of 2026-12-24 and `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+<!-- generated block twotone, by doc/datasheet/build.py (make datasheet) from build/twotone/spec/twotone and build/signoff/lna/spec/model, `make twotone` of 2026-12-25 and `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 ![Two-tone IM3](datasheet/twotone.png)
 
-Transistor points (dots) from `make twotone` of 2026-12-24, on the extracted core, the worse IM3 side at each level. The model's lines follow its cubic, with the parameters of `signoff run signoff/lna.toml` of 2026-12-24, up to its clamp.
+Transistor points (dots) from `make twotone` of 2026-12-25, on the extracted core, the worse IM3 side at each level. The model's lines follow its cubic, with the parameters of `signoff run signoff/lna.toml` of 2026-12-25, up to its clamp.
 <!-- end of generated block twotone -->
 
 The model agrees with the transistors when its IIP3 lies within 1 dB of the transistor intercept at the weaker level. A row that misses is kept in the table.
@@ -186,16 +186,16 @@ The model agrees with the transistors when its IIP3 lies within 1 dB of the tran
 <!-- generated block agreement, by doc/datasheet/build.py (make datasheet) from build/agreement/agreement.csv; edit the script -->
 | Corner | Mode | Model | Transistors | Model less transistors | Within 1 dB |
 |---|---|---|---|---|---|
-| tt | high gain | -6.96 dBm | -7.06 dBm | +0.10 dB | yes |
-| tt | low gain | +2.37 dBm | +2.46 dBm | -0.09 dB | yes |
-| ss_hot | high gain | -8.59 dBm | -8.64 dBm | +0.05 dB | yes |
-| ss_hot | low gain | +0.67 dBm | +0.74 dBm | -0.06 dB | yes |
-| ss_hot_rhigh | high gain | -9.66 dBm | -9.72 dBm | +0.06 dB | yes |
-| ss_hot_rhigh | low gain | -0.75 dBm | -0.77 dBm | +0.02 dB | yes |
-| ss_cold | high gain | -9.26 dBm | -9.35 dBm | +0.09 dB | yes |
-| ss_cold | low gain | +0.06 dBm | +0.16 dBm | -0.10 dB | yes |
-| ff_cold | high gain | -6.66 dBm | -6.79 dBm | +0.13 dB | yes |
-| ff_cold | low gain | +2.58 dBm | +2.64 dBm | -0.06 dB | yes |
+| tt | high gain | -6.88 dBm | -6.97 dBm | +0.09 dB | yes |
+| tt | low gain | +2.42 dBm | +2.50 dBm | -0.08 dB | yes |
+| ss_hot | high gain | -8.50 dBm | -8.53 dBm | +0.04 dB | yes |
+| ss_hot | low gain | +0.74 dBm | +0.79 dBm | -0.06 dB | yes |
+| ss_hot_rhigh | high gain | -9.56 dBm | -9.61 dBm | +0.05 dB | yes |
+| ss_hot_rhigh | low gain | -0.69 dBm | -0.71 dBm | +0.02 dB | yes |
+| ss_cold | high gain | -9.20 dBm | -9.28 dBm | +0.08 dB | yes |
+| ss_cold | low gain | +0.11 dBm | +0.20 dBm | -0.09 dB | yes |
+| ff_cold | high gain | -6.59 dBm | -6.72 dBm | +0.12 dB | yes |
+| ff_cold | low gain | +2.60 dBm | +2.65 dBm | -0.05 dB | yes |
 
 Read from build/agreement/agreement.csv. The transistor side is the two-tone bench on the extracted core.
 <!-- end of generated block agreement -->
@@ -245,26 +245,26 @@ Each mode computes rf_out = GAIN u + CUBIC u^3, where u is rf_in clamped to plus
 
 The model bench runs single tones and a mode change on the transistors at each corner, fits the parameters to them, and writes them to model_params.txt in its run folder, build/signoff/lna/spec/model/CORNER/ after `signoff run signoff/lna.toml`. The file names the parameters in lower case (gain_hg). The values of the last full run are these:
 
-<!-- generated block model-parameters, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/model/CORNER/model_params.txt, `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+<!-- generated block model-parameters, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/model/CORNER/model_params.txt, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 | Corner | GAIN_HG | DELAY_HG_PS | CUBIC_HG | CLAMP_HG_V | GAIN_LG | DELAY_LG_PS | CUBIC_LG | CLAMP_LG_V | SETTLE_NS |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.483 | 421.4 | -426.9 | 0.07115 | 1.949 | 412 | -14.98 | 0.2082 | 1.5 |
-| ss_hot | 6.204 | 429.5 | -594 | 0.05901 | 1.921 | 414.9 | -21.76 | 0.1716 | 1.75 |
-| ss_hot_rhigh | 6.889 | 429.7 | -842.3 | 0.05222 | 2.378 | 413.6 | -37.27 | 0.1458 | 2 |
-| ss_cold | 5.614 | 417.6 | -626.9 | 0.05464 | 1.51 | 412.1 | -19.66 | 0.16 | 1.5 |
-| ff_cold | 6.554 | 415.3 | -402.8 | 0.07364 | 1.86 | 410.3 | -13.64 | 0.2132 | 1.5 |
+| tt | 6.414 | 424 | -415.2 | 0.07176 | 1.933 | 414 | -14.7 | 0.2094 | 1.5 |
+| ss_hot | 6.129 | 432.1 | -574.5 | 0.05963 | 1.905 | 416.9 | -21.27 | 0.1728 | 1.75 |
+| ss_hot_rhigh | 6.803 | 432.4 | -812.9 | 0.05282 | 2.357 | 415.7 | -36.42 | 0.1469 | 2 |
+| ss_cold | 5.561 | 420.1 | -611.7 | 0.05505 | 1.499 | 414 | -19.32 | 0.1608 | 1.5 |
+| ff_cold | 6.494 | 417.8 | -393.6 | 0.07416 | 1.846 | 412.2 | -13.45 | 0.2139 | 1.5 |
 
-From the model bench of `signoff run signoff/lna.toml` of 2026-12-24.
+From the model bench of `signoff run signoff/lna.toml` of 2026-12-25.
 <!-- end of generated block model-parameters -->
 
 A chip bench sets the parameters of the corner that it simulates when it instantiates the model:
 
-<!-- generated block model-instance, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/model/tt/model_params.txt, `signoff run signoff/lna.toml` of 2026-12-24; edit the script -->
+<!-- generated block model-instance, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/model/tt/model_params.txt, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 ```systemverilog
 // tt parameters
 lna #(
-  .GAIN_HG(6.48302), .DELAY_HG_PS(421.448), .CUBIC_HG(-426.927), .CLAMP_HG_V(0.0711461),
-  .GAIN_LG(1.94859), .DELAY_LG_PS(411.981), .CUBIC_LG(-14.9776), .CLAMP_LG_V(0.208247),
+  .GAIN_HG(6.41376), .DELAY_HG_PS(424.008), .CUBIC_HG(-415.176), .CLAMP_HG_V(0.0717595),
+  .GAIN_LG(1.93284), .DELAY_LG_PS(413.953), .CUBIC_LG(-14.6976), .CLAMP_LG_V(0.20937),
   .SETTLE_NS(1.5)
 ) lna_tt (
   .rf_in(lna_in),      // incident wave, V

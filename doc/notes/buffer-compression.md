@@ -61,4 +61,13 @@ On the extracted core the short sweep ran once at tt, with `signoff sim CONFIG c
 | High gain | 16.23 dB | -18.97 dBm |
 | Low gain | 5.79 dB | -9.54 dBm |
 
+After the repairs of the drawn core (note on the drawn core), `make compression` ran again on 2026-12-25 on the extracted core at tt, with the bench's time-out raised from 30 to 60 minutes. It took 51 min 42 s on one thread while a two-core `.ci/run` and `make twotone` shared the machine, so the time-out is now 90 minutes. It reads:
+
+| Mode | Small-signal gain | Input 1 dB compression |
+|---|---|---|
+| High gain | 16.14 dB | -18.90 dBm |
+| Low gain | 5.72 dB | -9.47 dBm |
+
+The datasheet gives the figures of this run. The comparison below is of the run of 2026-12-24.
+
 The extracted core compresses 0.15 dB lower in high gain than the schematic of today and at nearly the same input in low gain, although its gain is 0.7 and 0.6 dB lower. At tt the strong-input ratings on the extracted core (-18 and -7 dBm) stay above these points by 1.0 and 2.5 dB.
