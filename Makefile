@@ -5,7 +5,7 @@ CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 CORNERS := tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold
 
-.PHONY: venv gds layout-png rules tt test pytest signoff pending corners corners-schematic mismatch crossings strong twotone tone model agreement compression op noise-sources datasheet clean
+.PHONY: venv gds layout-png rules tt test pytest signoff pending corners corners-schematic mismatch crossings strong wake-tone twotone tone model agreement compression op noise-sources datasheet clean
 
 venv: $(VENV)/ready
 
@@ -77,6 +77,9 @@ crossings: venv gds
 
 strong: venv gds
 	signoff sim sweeps/strong.toml strong --corner tt,ss_cold,ff_cold -j 3 --out build/strong
+
+wake-tone: venv gds
+	signoff sim sweeps/wake_tone.toml wake_tone --corner tt --out build/wake-tone
 
 twotone: venv gds
 	signoff sim sweeps/twotone.toml twotone --corner $(CORNERS) -j 5 --out build/twotone

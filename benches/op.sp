@@ -6,6 +6,8 @@ vdd VDD 0 {vdd}
 iref VDD IBIAS 50u
 vgain gain_drive 0 {vdd}
 rgain gain_drive GAIN_HI 1k
+venable enable_drive 0 {vdd}
+renable enable_drive ENABLE 1k
 
 * SOURCE AND LOAD
 rsource RF_IN 0 50
@@ -14,7 +16,7 @@ rload RF_OUT 0 50
 * PADS
 .include pads.spice
 
-xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
+xdut RF_IN RF_OUT GAIN_HI ENABLE IBIAS VDD 0 lna
 
 .control
 op

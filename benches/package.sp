@@ -8,12 +8,14 @@ vdd BOARD_VDD 0 {vdd}
 iref BOARD_VDD IBIAS 50u
 vgain gain_drive 0 {vdd}
 rgain gain_drive GAIN_HI 1k
+venable enable_drive 0 {vdd}
+renable enable_drive ENABLE 1k
 
 * PORTS ON THE BOARD
 vport1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
 vport2 RF_OUT 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut RF_IN RF_OUT GAIN_HI IBIAS BOARD_VDD BOARD_VDD BOARD_VDD packaged_lna lbond={lbond} lground={lground}
+xdut RF_IN RF_OUT GAIN_HI ENABLE IBIAS BOARD_VDD BOARD_VDD BOARD_VDD packaged_lna lbond={lbond} lground={lground}
 
 .control
 let Rbase = 50

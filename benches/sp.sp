@@ -8,6 +8,8 @@ vdd VDD 0 {vdd}
 iref VDD IBIAS {iref}
 vgain gain_drive 0 {vdd}
 rgain gain_drive GAIN_HI 1k
+venable enable_drive 0 {vdd}
+renable enable_drive ENABLE 1k
 
 * PADS
 .include pads.spice
@@ -16,7 +18,7 @@ rgain gain_drive GAIN_HI 1k
 vport1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
 vport2 RF_OUT 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
+xdut RF_IN RF_OUT GAIN_HI ENABLE IBIAS VDD 0 lna
 
 .control
 * A 10 MHz grid puts 1.8, 2.0 and 2.1 GHz on points.

@@ -12,12 +12,14 @@ vboard BOARD_VDD 0 {vdd}
 iref BOARD_VDD IBIAS {iref}
 vgain gain_drive 0 {vdd}
 rgain gain_drive GAIN_HI 1k
+venable enable_drive 0 {vdd}
+renable enable_drive ENABLE 1k
 
 * SOURCE AND LOAD
 rsource RF_IN 0 50
 rload RF_OUT 0 50
 
-xdut RF_IN RF_OUT GAIN_HI IBIAS PIN_VDD PIN_VDD_BUF BOARD_VDD packaged_lna
+xdut RF_IN RF_OUT GAIN_HI ENABLE IBIAS PIN_VDD PIN_VDD_BUF BOARD_VDD packaged_lna
 
 .control
 * The sweep reads 10 MHz, 1.005 GHz and 2 GHz, since ngspice returns a single point for ac lin 2.

@@ -14,6 +14,8 @@ vdd VDD 0 pwl(0 0 {t_ramp} {vdd})
 iref VDD IBIAS pwl(0 0 {t_ramp} {iref})
 vgain gain_drive 0 pwl(0 0 {t_ramp} {vdd})
 rgain gain_drive GAIN_HI 1k
+venable enable_drive 0 pwl(0 0 {t_ramp} {vdd})
+renable enable_drive ENABLE 1k
 
 * SOURCE AND LOAD
 vemf emf 0 dc 0 sin(0 {emf_peak} 2e9 {2*t_settle})
@@ -23,7 +25,7 @@ rload RF_OUT 0 50
 * PADS
 .include pads.spice
 
-xdut RF_IN RF_OUT GAIN_HI IBIAS VDD 0 lna
+xdut RF_IN RF_OUT GAIN_HI ENABLE IBIAS VDD 0 lna
 
 .csparam t_settle={t_settle} t_switch={t_switch} t_tone={t_tone} emf_peak={emf_peak} t_stop={t_stop}
 .csparam iref={iref}
@@ -43,6 +45,7 @@ let edge = t_switch + 100p
 * An 8 ps step keeps more than 60 points in each period of the tone.
 alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter @iref[pwl] = [ 0 $&iref 1 $&iref ]
+alter @venable[pwl] = [ 0 $&supply 1 $&supply ]
 alter @vgain[pwl] = [ 0 $&supply $&t_switch $&supply $&edge 0 ]
 alter @vemf[sin] = [ 0 $&emf_peak 2e9 $&t_tone ]
 tran 8p $&t_stop

@@ -42,7 +42,7 @@ The plan was reviewed before design work, by hand calculation from the kit's dat
    * - The noise after M1 was under-budgeted at 0.3 dB. The tank, M2, the buffer and a 5 kohm feed add about 0.46 dB.
      - low
      - Subtotal budgeted at 0.5 dB, rhigh feeds of 10 kohm or more.
-     - The noise bench at every corner (1.25 to 1.80 dB on the schematic, `make corners` on 2026-12-24), and its largest contributors at tt in the README.
+     - The noise bench at every corner (1.25 to 1.80 dB on the schematic, `make corners` on 2026-12-24), and its largest contributors at tt in the README. The M1 gate feed was later cut to 10.5 kohm, about 7 kohm at res bcs and 85 C, so that the wake-up from power-down meets its row; it added 0.04 dB at ss_hot on the schematic (note on power-down).
    * - A real cubic coefficient taken from gain compression reads only the part of the third-order term that is in phase with the linear one. With the second harmonic returning through Ls, IIP3 can read 2.5 dB high.
      - high
      - The tone fit is complex: a1 and a3 are fitted in magnitude and phase, and the intercept takes the magnitude of a3. The model will take that magnitude.
@@ -165,10 +165,18 @@ The first cut was reviewed by simulation of the schematic (the five corners, the
      - medium
      - Substrate tie strips on all four sides of M1 and M2, one of them between M2 and M3, which moved up by 0.9 um.
      - `make rules` (LU.b) and the planted fault tie_strip_short, which cuts the sink's tie strip and is caught by the own rule script (22.8 um from a tie on a patched copy, 2026-12-24).
+   * - A wake-up bench with a 2 GHz tone through 1.2 to 1.5 us would take 40 to 50 minutes a corner on the extracted core, 10 to 12 CPU-hours with its fault and model fits.
+     - high
+     - The power-down bench reads the wake-up on a 5 ns step without a tone, from the core and buffer currents and the M1 gate, and a short tone window at 1 us confirms it once at tt outside CI (`make wake-tone`).
+     - Row wake_up at every corner in CI, on the extracted core: 366 to 676 ns, worst at ff_cold (`signoff sim signoff/lna.toml power_down`, five corners, 2026-12-25). The power-down bench takes about 4.5 minutes for its five corners run at once. The feed of the M1 gate was cut from 15.7 to 10.5 kohm for it (note on power-down).
    * - nMOS decoupling would break the 1 uA power-down row (about 1.3 uA for 40 pF at tt), and 40 pF of MIM takes 26,700 um2.
      - medium
      - pMOS decoupling, 1 um channels, drawn into the empty parts of the cell first; the cell stays 69,662 um2.
-     - The decoupling bench (`signoff sim sweeps/package.toml decoupling`, schematic, 2026-12-24): 0.41 uA of gate leakage at tt for both capacitors, 1.14 uA at ff_cold. The power-down row itself belongs to the next stage of work.
+     - The decoupling bench (`signoff sim sweeps/package.toml decoupling`, schematic, 2026-12-24): 0.41 uA of gate leakage at tt for both capacitors, 1.14 uA at ff_cold. Rows power_down_idd_tt and power_down_idd on the power-down bench, in CI on the extracted core: 0.52 uA at tt and 1.20 uA at ff_cold with ENABLE low, the decoupling included (`signoff sim signoff/lna.toml power_down`, five corners, 2026-12-25).
+   * - With IBIAS fed from its own supply, a power-down row on VDD alone would miss a reference diode that still sinks 50 uA.
+     - medium
+     - The reference's gates go to VSS through a switch while a transmission gate parts them from IBIAS, so the pin sinks nothing. Row power_down_ibias holds the pin current to 1 uA with the reference on its own supply at the corner's VDD.
+     - Row power_down_ibias at every corner in CI, on the extracted core: 0.010 uA at most (ss_hot and ss_hot_rhigh), in the same run.
    * - The package bench had Ld on the die's VDD, which no off-chip Ld has, so its figures would not be a board's.
      - medium
      - Ld's supply end sits on the board's VDD with the board's decoupling, in benches/package.spice and in the datasheet. Supply rejection is driven at the die's supply pins.

@@ -1,9 +1,14 @@
-.subckt gain_switch D GAIN_HI VDD VDD_TANK VSS
+.subckt gain_switch D GAIN_HI EN VDD VDD_TANK VSS
 
 * MODE BUFFER
-xmn1 gain_lo GAIN_HI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; small input load on the pin
+* A NAND with EN, so power-down selects low gain whatever GAIN_HI says.
+xmn1 gain_lo GAIN_HI gain_stack VSS sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small input load on the pin, twice the inverter's for the series pair
+xmn1_enable gain_stack EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmp1 gain_lo GAIN_HI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp1_enable gain_lo EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * The pin's gates see the whole wiring of the chip (SG13G2 Layout Rules, section 7.1), so the net carries a
 * protection diode: the drain of an off nMOS. The kit's dantenna stalls transients at 85 C.

@@ -14,16 +14,25 @@ def number(text):
 
 
 def read_schematic(top_file):
-    devices = {}
+    """Devices by block and name (enable.xmn1), and by name alone where no other block uses it, since a
+    shared name would take the sizes of the last block read."""
+    devices, shared = {}, set()
     for block in re.findall(r'^\.include\s+(\S+)', top_file.read_text(), re.M):
         text = re.sub(r';.*', '', (top_file.parent / block).read_text())
         for line in re.sub(r'\n\+', ' ', text).splitlines():
             words = line.split()
+            if words and words[0].lower() == '.subckt':
+                subckt = words[1].lower()
             if not words or not words[0].lower().startswith('x'):
                 continue
             plain = [word for word in words if '=' not in word]
             sizes = dict(word.split('=') for word in words if '=' in word)
-            devices[plain[0].lower()] = dict(model=plain[-1], **{k: number(v) for k, v in sizes.items()})
+            name = plain[0].lower()
+            if name in devices:
+                shared.add(name)
+            devices[name] = devices[f'{subckt}.{name}'] = dict(model=plain[-1], **{k: number(v) for k, v in sizes.items()})
+    for name in shared:
+        del devices[name]
     return devices
 
 
@@ -216,6 +225,42 @@ def decap(name, x, y, columns, reach, span=0, bottom_tie=True, stacks=None):
         box('NWell', x - 0.31, top_y + 0.5, x + wider * pitch_x + 0.01, top_y + 2.04)
         placed.append((x, x1, *band, *bar))
     return placed, top_y + 1.8
+
+
+def gate_pair(n_name, p_name, x, yn, yp, ntap):
+    """An nMOS under a pMOS, their gates joined on Metal1 left of them, the pMOS sources up to the N-well tie at
+    ntap and its drain on a Metal2 band at the foot; returns both."""
+    n, p = Fet(n_name, x, yn), Fet(p_name, x, yp)
+    n.strap('above', reach=[x - 1.2])
+    p.strap('below', reach=[x - 1.2])
+    box('M1', x - 1.2, n.y1 + 0.21, x - 0.9, p.y - 0.21)
+    for a, b in p.columns[0::2]:
+        box('M1', a, p.y1 - 0.1, b, ntap)
+    p.band(1, p.y + 0.1, p.y + 0.9)
+    box('M2', p.x1, p.y + 0.1, p.x1 + 0.9, p.y + 0.9)
+    return n, p
+
+
+def riser(n, p):
+    """Joins the drains of a gate pair on a Metal2 riser right of them; returns its x."""
+    n.band(1, n.y + 0.05, n.y + 0.45)
+    box('M2', n.x1, n.y + 0.05, n.x1 + 0.9, n.y + 0.45)
+    box('M2', n.x1 + 0.5, n.y + 0.05, n.x1 + 0.9, p.y + 0.9)
+    return n.x1 + 0.5
+
+
+def inverter(n_name, p_name, x, yn, yp, tie, ntap):
+    """A gate pair with the nMOS sources down to the substrate tie at tie; returns the output riser's x."""
+    n, p = gate_pair(n_name, p_name, x, yn, yp, ntap)
+    for a, b in n.columns[0::2]:
+        box('M1', a, tie, b, n.y + 0.1)
+    return riser(n, p)
+
+
+def tap(x, y, line, metal='M3'):
+    """A Metal1 stub at x from a gate strap at y to a control line (y span) on metal."""
+    box('M1', x, min(y, line[0]), x + 0.3, max(y, line[1]))
+    stack(x - 0.05, line[0], x + 0.35, line[1], 'M1', metal)
 
 
 # FLOOR PLAN
@@ -470,26 +515,19 @@ box('M3', 144, head[1], 148, branch_band[1])
 cuts('M2', 144, branch_band[0], 148, branch_band[1])
 
 # MODE BUFFER
-inverters = []
-for n_name, p_name, x in (('xmn1', 'xmp1', 105), ('xmn2', 'xmp2', 108.5)):
-    n, p = Fet(n_name, x, 59.5), Fet(p_name, x, 69.5)
-    n.strap('above', reach=[x - 1.2])
-    p.strap('below', reach=[x - 1.2])
-    box('M1', x - 1.2, n.y1 + 0.21, x - 0.9, p.y - 0.21)
-    for a, b in n.columns[0::2]:
-        box('M1', a, 57.5, b, n.y + 0.1)
-    for a, b in p.columns[0::2]:
-        box('M1', a, p.y1 - 0.1, b, 74.5)
-    n.band(1, n.y + 0.05, n.y + 0.45)
-    p.band(1, p.y + 0.1, p.y + 0.9)
-    box('M2', n.x1, n.y + 0.05, n.x1 + 0.9, n.y + 0.45)
-    box('M2', p.x1, p.y + 0.1, p.x1 + 0.9, p.y + 0.9)
-    box('M2', n.x1 + 0.5, n.y + 0.05, n.x1 + 0.9, p.y + 0.9)
-    inverters.append(n)
-gain_lo_x = inverters[0].x1 + 0.5
-box('M1', gain_lo_x, 65, 107.9, 65.4)
-cuts('M1', gain_lo_x, 64.9, gain_lo_x + 0.4, 65.5)
-switch_x = inverters[1].x1 + 0.5
+high_n, high_p = gate_pair('gain_switch.xmn1', 'gain_switch.xmp1', 105, 59.5, 69.5, 74.5)
+enable_n, enable_p = gate_pair('xmn1_enable', 'xmp1_enable', 108.5, 59.5, 69.5, 74.5)
+switch_x = inverter('gain_switch.xmn2', 'gain_switch.xmp2', 112, 59.5, 69.5, 57.5, 74.5)
+gain_lo_x = riser(high_n, high_p)
+# NAND nMOS in series, joined under them
+box('M1', enable_n.columns[1][0], 57.5, enable_n.columns[1][1], enable_n.y + 0.1)
+for a, b in (high_n.columns[0], enable_n.columns[0]):
+    box('M1', a, 58.3, b, high_n.y + 0.1)
+box('M1', high_n.columns[0][0], 58.3, enable_n.columns[0][1], 58.6)
+box('M2', enable_p.x1 + 0.5, 65, enable_p.x1 + 0.9, enable_p.y + 0.9)
+box('M2', gain_lo_x, 65, enable_p.x1 + 0.9, 65.4)
+box('M1', enable_p.x1 + 0.5, 65, 111.1, 65.4)
+cuts('M1', enable_p.x1 + 0.5, 64.9, enable_p.x1 + 0.9, 65.5)
 box('M2', switch_x, 59.5, switch_x + 0.4, switch.y - 0.16)
 cuts('M1', switch_x, switch.y - 0.47, switch_x + 0.4, switch.y - 0.21)
 box('NWell', 103.5, 66.5, 118, 76.2)
@@ -510,18 +548,17 @@ box('M1', tie_off.columns[0][0], 57.2, tie_off.columns[0][1], tie_off.y + 0.1)
 box('M1', tie_off.columns[0][0] - 0.1, 57.2, tie_off.columns[0][0] + 0.6, 57.8)
 cuts('M1', tie_off.columns[0][0] - 0.1, 57.2, tie_off.columns[0][0] + 0.6, 57.8)
 box('M1', tie_off.columns[1][0], tie_off.y1 - 0.1, tie_off.columns[1][1], 61.4)
-box('M1', tie_off.columns[1][0], 61.0, 104.1, 61.4)
+box('M1', tie_off.columns[1][0], 60.75, 104.1, 61.15)
 
 # REFERENCE MIRROR
 YB = 41.5
 reference = Fet('xmreference', X0, YB)
 multiply = Fet('xmmultiply', reference.x1 + 0.6, YB)
-reference.strap('below', reach=[101.8, multiply.gates[0][1]])
+reference.strap('below', reach=[X0, multiply.gates[0][1]])
 multiply.strap('below')
 for fet in (reference, multiply):
     drain_band, vss_band = fet.bands(1, 0)
 box('M2', 101.8, YB - 0.6, X0 + 0.5, drain_band[1])
-cuts('M1', 101.9, YB - 0.47, 103.2, YB - 0.21)
 box('M3', 101.8, YB - 0.6, 103.3, 83.5)
 cuts('M2', 101.8, YB - 0.6, 103.3, drain_band[1])
 box('M4', 0, 82, 103.3, 83.5)
@@ -574,6 +611,107 @@ for y0, y1, x1 in ((48.5, 49.5, X0), (57, 58, 119)):
     box('M2', 82.6, y0, x1, y1)
 cuts('M1', *mode_tie)
 box('M2', mode_tie[0], 57, mode_tie[2], 58)
+
+# POWER-DOWN
+# The enable buffer, the reference switches and the mirror's pull-up stand in one row under the reference
+# mirror, the nMOS on the core tie and the pMOS in one N-well below the reference strap. EN_B and EN cross
+# the row on Metal3.
+YN, YP, YT = 30.5, 35.0, 39.7
+EN_B_LINE, EN_LINE = (32.4, 32.8), (33.4, 33.8)
+well_tie = tie('ntap1', 104, YT, 35)
+box('NWell', 103.4, 33.5, 139.5, YT + 1.24)
+box('M3', 102.0, EN_B_LINE[0], 136.8, EN_B_LINE[1])
+box('M3', 105.9, EN_LINE[0], 138.1, EN_LINE[1])
+
+# Reference switches
+pass_n, pass_p = Fet('xnreference', 103.8, YN), Fet('xpreference', 103.8, YP)
+ibias_x, reference_x = pass_n.x - 0.9, pass_n.x1 + 0.5
+pass_bands = pass_n.bands(0, 1, height=0.29), pass_p.bands(0, 1)
+for fet, (ibias_band, reference_band) in zip((pass_n, pass_p), pass_bands):
+    box('M2', ibias_x, ibias_band[0], fet.x, ibias_band[1])
+    box('M2', fet.x1, reference_band[0], reference_x + 0.4, reference_band[1])
+reference_band = pass_bands[0][1]
+box('M2', ibias_x, YN + 0.1, ibias_x + 0.4, YB)
+box('M2', reference_x, reference_band[0], reference_x + 0.4, YB - 0.21)
+cuts('M1', reference_x, YB - 0.47, reference_x + 0.4, YB - 0.21)
+tap(106.0, pass_n.strap('above', reach=[106.3])[0], EN_LINE)
+tap(103.6, pass_p.strap('below', reach=[103.6])[1], EN_B_LINE)
+off_reference = Fet('xoffreference', 107.0, YN)
+off_reference.band(1, *reference_band)
+box('M2', pass_n.x1, reference_band[0], off_reference.x1, reference_band[1])
+box('M1', off_reference.columns[0][0], 27.0, off_reference.columns[0][1], YN + 0.1)
+tap(off_reference.gates[0][0] - 0.115, off_reference.strap('above')[0], EN_B_LINE)
+
+# Enable buffer
+antenna = Fet('xantenna_enable', 110.0, YN)
+antenna.strap('below', reach=[antenna.columns[0][0]])
+box('M1', antenna.columns[0][0], 27.0, antenna.columns[0][1], YN + 0.1)
+box('M1', antenna.columns[1][0], antenna.y1 - 0.1, antenna.columns[1][1], 32.0)
+box('M1', antenna.columns[1][0], 31.7, 111.6, 32.0)
+en_b_x = inverter('enable.xmn1', 'enable.xmp1', 112.5, YN, YP, 27.0, YT + 0.1)
+en_x = inverter('enable.xmn2', 'enable.xmp2', 116.0, YN, YP, 27.0, YT + 0.1)
+box('M1', en_b_x, 33.0, 115.1, 33.4)
+cuts('M1', en_b_x, 32.9, en_b_x + 0.4, 33.5)
+cuts('M2', en_b_x, EN_B_LINE[0], en_b_x + 0.4, EN_B_LINE[1])
+cuts('M2', en_x, EN_LINE[0], en_x + 0.4, EN_LINE[1])
+# ENABLE comes in on Metal4 above IBIAS and drops on Metal5, over the Metal4 lines of GAIN_HI, IBIAS and the
+# cascode level.
+port('ENABLE', 'M4', 0, 84.5, 2, 86)
+box('M4', 0, 84.5, 96, 86)
+stack(95, 84.5, 96, 86, 'M4', 'M5')
+box('M5', 95, 77, 96, 86)
+box('M5', 95, 77, 111.6, 78)
+box('M5', 111.0, 29.75, 111.6, 78)
+stack(111.0, 29.75, 111.6, 30.35, 'M1', 'M5')
+box('M1', 111.3, 30.0, 111.6, 31.21)
+# Supply from the mode buffer's riser
+box('M3', 119, YT, 122, mode_ntap[3])
+box('M2', 119, well_tie[1], 122, well_tie[3])
+cuts('M1', 119, well_tie[1], 122, well_tie[3])
+cuts('M2', 119, well_tie[1], 122, well_tie[3])
+# EN to the NAND
+box('M3', en_x, EN_LINE[0], en_x + 0.4, 63.2)
+box('M3', enable_n.x - 1.25, 62.6, en_x + 0.4, 63.2)
+stack(enable_n.x - 1.25, 62.6, enable_n.x - 0.85, 63.2, 'M1', 'M3')
+
+# Mirror pull-up
+pull_up = Fet('xoffmirror', 137.5, YP)
+tap(137.75, pull_up.strap('below')[1], EN_LINE)
+box('M1', pull_up.columns[0][0], pull_up.y1 - 0.1, pull_up.columns[0][1], YT + 0.1)
+pull_up.band(1, YP + 0.5, pull_up.y1 - 0.5)
+box('M2', pull_up.x1, YP + 0.5, 143, pull_up.y1 - 0.5)
+cuts('M2', 140, YP + 0.5, 143, pull_up.y1 - 0.5)
+box('M3', 140, YP + 0.5, 143, drain_band[0] + 0.5)
+
+# Replica and level pulldowns
+stack(102.0, EN_B_LINE[0], 102.5, EN_B_LINE[1], 'M2', 'M3')
+box('M2', 87.6, EN_B_LINE[0], 102.5, EN_B_LINE[1])
+for name, x, drain, riser_x in (('xoffreplica', 87.5, 1, (89, 90.5)), ('xofflevel', 95.5, 0, (92.5, 94))):
+    fet = Fet(name, x, 36.0)
+    tap(fet.gates[0][0] - 0.115, fet.strap('below')[1], EN_B_LINE, 'M2')
+    fet.band(drain, fet.y + 0.05, fet.y + 0.45)
+    box('M2', min(fet.x, riser_x[0]), fet.y + 0.05, max(fet.x1, riser_x[1]), fet.y + 0.45)
+    cuts('M2', riser_x[0], fet.y + 0.05, riser_x[1], fet.y + 0.45)
+    a, b = fet.columns[1 - drain]
+    box('M1', a, fet.y1 - 0.1, b, 40.6)
+    box('M1', a - 0.07, 40.0, b + 0.07, 40.6)
+    cuts('M1', a - 0.07, 40.0, b + 0.07, 40.6)
+tie('ptap1', 86.5, 38.3, 10.5, 0.8)  # on both sources
+
+# Sink pulldown
+# EN_B reaches it on Metal4 over the mirror bank, since a way under the output capacitors would cross the
+# follower and RF_OUT.
+cuts('M3', 136.3, EN_B_LINE[0], 136.8, EN_B_LINE[1])
+box('M4', 136.3, EN_B_LINE[0], 136.8, 157.6)
+box('M4', 136.3, 157.0, 295.0, 157.6)
+stack(294.0, 157.0, 295.0, 157.6, 'M4', 'M5')
+box('M5', 294.0, 143.6, 294.6, 157.6)
+stack(294.0, 143.6, 294.6, 144.2, 'M1', 'M5')
+pull_down = Fet('xoffbuffer', 296.0, 144.3)
+pull_down.strap('below', reach=[294.0])
+b4_span, vss_span = pull_down.bands(1, 0, height=0.6)
+box('M2', pull_down.x, 142.5, pull_down.x1, b4_span[1])
+box('M2', pull_down.x, vss_span[0], pull_down.x1, m4_vss[0] + 0.2)
 
 # FOLLOWER DECOUPLING
 # Three rows of up to 22 units left of the bias corridor, its damping resistor right of the short

@@ -217,3 +217,25 @@ def test_netlist_is_read_from_the_run(tmp_path):
     assert datasheet.netlist_in(tmp_path) == "extracted core"
     with pytest.raises(MeasureError, match="cells.spice: no such file"):
         datasheet.netlist_in(tmp_path / "missing")
+
+
+# OWN ROWS
+def test_own_rows_keep_their_bench_and_leave_stretch_rows_out(tmp_path):
+    path = tmp_path / "own.toml"
+    path.write_text('include = "limits.toml"\n'
+                    '[[spec]]\nname = "a"\nfigure = "power_down.idd_off_ua"\nmax = 1\n'
+                    '[[spec]]\nname = "b"\nfigure = "sp.s21_hg_min_db"\nmin = 12\n'
+                    '[[spec]]\nname = "c"\nfigure = "power_down.wake_ns"\nmax = 1000\nstretch = true\n')
+    assert [spec["name"] for spec in datasheet.read_own_rows(path, "power_down")] == ["a"]
+
+
+def test_own_rows_missing_or_garbled_fail(tmp_path):
+    path = tmp_path / "own.toml"
+    path.write_text('[[spec]]\nname = "b"\nfigure = "sp.s21_hg_min_db"\nmin = 12\n')
+    with pytest.raises(MeasureError, match="no rows on bench power_down"):
+        datasheet.read_own_rows(path, "power_down")
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(MeasureError):
+        datasheet.read_own_rows(path, "power_down")
+    with pytest.raises(MeasureError, match="no such file"):
+        datasheet.read_own_rows(tmp_path / "absent.toml", "power_down")

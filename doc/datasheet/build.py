@@ -87,6 +87,20 @@ def read_limits(path):
     return corners, specs
 
 
+def read_own_rows(path, prefix):
+    """Gating rows of the project's own configuration whose figure comes from one bench."""
+    path = need_file(path)
+    try:
+        configuration = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    specs = [spec for spec in configuration.get("spec", [])
+             if spec.get("figure", "").startswith(f"{prefix}.") and not spec.get("stretch")]
+    if not specs:
+        raise MeasureError(f"{path}: no rows on bench {prefix}")
+    return specs
+
+
 def read_values(path):
     """Entries of signoff's values.csv by row, each a list of (where, value, unit, netlist)."""
     path = need_file(path)
@@ -543,6 +557,7 @@ def build(arguments):
     # INPUTS
     # Every input is read before anything is written.
     corners, specs = read_limits(arguments.limits)
+    power_down_specs = read_own_rows(arguments.own, "power_down")
     values = read_values(values_path)
     sparameter_corners = plotted_corners(specs, values, corners, {"sp"})
     noise_corners = plotted_corners(specs, values, corners, {"noise"})
@@ -577,6 +592,8 @@ def build(arguments):
     blocks = {
         "electrical": (f"{values_path}, {signoff}", electrical(run_folder, corners, specs, values)
                        + f"\n\nFrom {signoff}, on the {netlist} unless the last column says otherwise."),
+        "power-down": (f"{values_path}, {signoff}", electrical(run_folder, corners, power_down_specs, values)
+                       + f"\n\nOwn rows of {arguments.own}, from {signoff}, on the {netlist_of(run_folder, 'power_down', 'tt', 'configured')}."),
         "typical": (f"{run_folder}/spec/BENCH/CORNER/post.log, {signoff}",
                     typical(run_folder, corners) + f"\n\nFrom {signoff}, on the {netlist}."),
         "sparameters": (f"{run_folder}/spec/sp, {signoff}", "\n\n".join([
@@ -625,6 +642,7 @@ def main():
     parser = argparse.ArgumentParser(description="Refill the generated blocks and plots of the datasheet.")
     parser.add_argument("--signoff", default="build/signoff/lna", help="folder of the last full signoff run")
     parser.add_argument("--limits", default="signoff/lna.limits.toml")
+    parser.add_argument("--own", default="signoff/lna.toml", help="configuration holding the own rows")
     parser.add_argument("--compression", default="build/compression/spec/compression/tt",
                         help="run folder of the compression bench at tt")
     parser.add_argument("--twotone", default="build/twotone/spec/twotone", help="two-tone runs, a folder a corner")

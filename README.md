@@ -14,6 +14,7 @@ The amplifier is an inductively degenerated cascode with a tuned load and a sour
                |               S     |            +-- buffer: M3, M4, Cout -----+--> RF_OUT
                |               |     |                    M3 drain -------------+-- VDD_BUF
                |               |     +-- bias: mirror, replica, rhigh feeds <--+-- IBIAS, VDD
+               |               |         power-down switches <-----------------+-- ENABLE
                |               |         decoupling on VDD and VDD_BUF         |
                +---------------|-----------------------------------------------+
                                Ls 0.9 nH
@@ -28,7 +29,8 @@ The amplifier is an inductively degenerated cascode with a tuned load and a sour
 | RF_IN | RF input | 50 ohm source, DC at 0 V (blocked on the core by Cb) |
 | RF_OUT | RF output | 50 ohm load, AC-coupled by Cout |
 | GAIN_HI | CMOS input | high selects high gain, low selects low gain, 1.2 V logic |
-| IBIAS | analog input | 50 uA reference current within 10 %, sunk by the IP into an nMOS diode at 0.48 to 0.60 V |
+| ENABLE | CMOS input | high turns the IP on, low powers it down and overrides GAIN_HI, 1.2 V logic |
+| IBIAS | analog input | 50 uA reference current within 10 %, sunk by the IP into an nMOS diode at 0.48 to 0.60 V, released while ENABLE is low |
 | VDD | supply | 1.2 V nominal, 1.08 to 1.32 V: the bias, the mode driver and the on-die decoupling |
 | VDD_BUF | supply | the drain of the follower M3 alone, with its own on-die decoupling |
 | VDD_TANK | supply | the return of the tank's on-die parts (Rd, Cd) and of the gain switch, bonded beside Ld's supply end |
@@ -71,6 +73,25 @@ The supply rejection misses its goal, and both rows stand in signoff/pending: th
 
 The reference is specified at 50 uA within 10 %. At 55 uA the supply current at tt is 13.39 mA against 14 mA, and at 45 uA the slow corners keep S21 in high gain at 14.00 dB or more, the noise figure at 2.08 dB or less and the core current after start-up at 5.13 mA or more (own rows idd_iref_high, s21_hg_iref_low, nf_hg_iref_low and startup_iref_low, extracted, 2026-12-24; note on reference and supply).
 
+## Power-down
+
+ENABLE low turns the whole IP off and overrides GAIN_HI. The pMOS mirror's gate goes to VDD, the gates of the reference mirror to VSS, and the replica, the M2 gate level and B4 are pulled to VSS, so the gates of M1 and M2 follow through their rhigh feeds and M4 goes off. A transmission gate parts IBIAS from the reference mirror's gates, so a reference left on draws nothing, and the mode driver selects low gain. ENABLE high brings every current back from the reference alone, with no start-up circuit, and the wake-up is set by the M1 gate feed, 10.5 kohm, charging Cb (note on power-down).
+
+The power-down bench runs in CI on the extracted core at the five corners. ENABLE falls, stays low for 5.5 us and rises again, and every current is read from the transient. IBIAS comes from a pMOS current source on its own supply at the corner's VDD. The figures below are from `signoff sim signoff/lna.toml power_down --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --samples 0` on 2026-12-25 (extracted core), with the tone row from `make wake-tone`.
+
+| Figure | Own row's limit | tt | Worst of five corners |
+|---|---|---|---|
+| Supply current of the IP, ENABLE low, decoupling included | 1 uA or less at tt, 10 uA or less at every corner | 0.52 uA | 1.20 uA (ff_cold) |
+| IBIAS pin current, ENABLE low | 1 uA or less | 0.003 uA | 0.010 uA (ss_hot and ss_hot_rhigh) |
+| Wake-up, core and buffer currents and the M1 gate within 5 % | 1 us or less | 515 ns | 676 ns (ff_cold) |
+| The same, buffer current alone | | 91 ns | 103 ns (ss_hot) |
+| S21 with ENABLE low, greatest over the band | -20 dB or less | -43.3 dB | -41.7 dB (ss_hot_rhigh) |
+| High-gain tone gain 1 us after ENABLE rises, less its final value | 1 dB or less, at tt | 0.002 dB (16.032 against 16.034 dB) | |
+
+The decoupling's gate leakage is most of the power-down current (0.41 uA of the 0.52 uA at tt). The wake-up is set by the core current at every corner, since the M1 gate must come within about 4 mV of its final value before the current is within 5 %; the M1 gate itself is within 5 % after 327 ns at tt and 425 ns at ff_cold. The tone row is from `make wake-tone` on 2026-12-25 (extracted core), a -40 dBm tone at 2 GHz read over the 20 periods from 1 us after ENABLE rises and against a window of the same length from the operating point. It runs outside CI, at tt alone, and took 8 min 22 s on one thread with other runs sharing the machine. On the schematic it reads 0.001 dB.
+
+The planted fault sink_gate_unswitched leaves B4 unswitched, so in power-down M4 conducts below threshold under the follower. Row power_down_idd_tt catches it (planted faults below).
+
 ## Current budget
 
 | Branch | Plan at tt | tt, schematic |
@@ -78,7 +99,7 @@ The reference is specified at 50 uA within 10 %. At 55 uA the supply current at 
 | Core (M1, M2) | 6.0 mA | 6.18 mA |
 | Buffer (M3, M4) | 4.5 mA | 5.43 mA |
 | Bias, with the reference | 0.3 mA | about 0.7 mA |
-| Gain-mode driver | under 1 uA static | under 1 uA |
+| Gain-mode driver and ENABLE buffer | under 1 uA static | under 1 uA |
 | Total | 10.8 mA | 12.33 mA |
 
 The bias exceeds the plan by 0.4 mA because its replica grew to four fingers at 200 uA, fed from a one-to-four mirror of the reference, and the buffer's diode grew to eight fingers at 200 uA. Both cut the spread under mismatch (note on the bias replica). The figures are from `make op` on 2026-12-24 (schematic). The extracted core draws the same 12.32 mA at tt (`make corners`).
@@ -177,21 +198,23 @@ With the Miller part of Cgd, Cin = Cgs + (1 + gm1/gm2) Cgd is 1.09 pF and Gm nea
 
 ### Noise contributors
 
-From `make noise-sources` at tt on 2026-12-24 (schematic), whose run log lists the output noise density of every device at 2 GHz. The shares below are of the output noise power, where the noise figure is 1.46 dB. The run is of the schematic with Cd of 0.49 pF and R_LG of 39.8 ohm, and the extracted core reads 0.12 dB more at 2 GHz.
+From `make noise-sources` at tt on 2026-12-25 (schematic), whose run log lists the output noise density of every device at 2 GHz. The shares below are of the output noise power, where the noise figure is 1.48 dB. The run is of the schematic with Cd of 0.49 pF, R_LG of 39.8 ohm and the M1 gate feed at 10.5 kohm, and the extracted core reads about 0.12 dB more at 2 GHz.
 
 | Source | Share |
 |---|---|
-| 50 ohm source at 290 K | 71.5 % |
-| Loss of Lg | 12.5 % |
+| 50 ohm source at 290 K | 71.1 % |
+| Loss of Lg | 12.4 % |
 | M1 | 4.9 % |
 | M2 | 3.8 % |
 | Rd | 2.2 % |
 | Loss of Ld | 1.3 % |
+| G1 feed (rhigh) | 1.2 % |
 | Loss of Ls | 1.0 % |
-| G1 feed (rhigh) | 0.8 % |
 | M4 | 0.6 % |
 | M3 | 0.6 % |
 | Mode driver, second inverter | 0.4 % |
+
+The G1 feed's share rose from 0.8 % at 15.7 kohm (the same run on 2026-12-24) when it was cut for the wake-up.
 
 ## Drawn core
 
@@ -202,10 +225,10 @@ The core is drawn by one KLayout script, layout/lna_core.py, from the kit's SG13
 - M1, M2 and M3 stand in one column, with the four-finger replica beside M1 and M2 in the same orientation. Cb is to the left, Cg2 beside M2 and the buffer capacitors to the right.
 - The pMOS mirror runs along the top under the VDD rail, four rows of four slots in one N-well. Each 96-finger device is four PCells of 24 fingers. The diode fills the middle slot and the replica and the buffer are cross-coupled in the slots beside it, so all three share one centroid. The sink M4 is drawn in two halves with its diode between them.
 - The decoupling fills the empty parts of the cell: xcbuf_left in three rows left of the bias corridor, xcbuf_centre in one row above the gain switch, and xcvdd in one row on top of the mirror bank.
-- A substrate tie ring surrounds the cell and tie strips run inside it, on all four sides of M1 and M2. The own rule script reads every N+ point within 10.0 um of a tie. There is one VSS net, joined through the cell on wide Metal2.
+- A substrate tie ring surrounds the cell and tie strips run inside it, on all four sides of M1 and M2. The own rule script reads every N+ point within 8.6 um of a tie. There is one VSS net, joined through the cell on wide Metal2.
 - Every port is labelled on metal at the cell edge. G, S and D meet the lumped Lg, Ls and Ld outside the cell.
 
-Extraction is capacitance only. Magic's netlist keeps each finger as its own transistor, 1,249 devices, and adds 3.7 pF of wiring in all. The signal nets carry the following (the extracted netlist of the `.ci/run` of 93a574a).
+Extraction is capacitance only. Magic's netlist keeps each finger as its own transistor, 1,263 devices, and adds 3.8 pF of wiring in all. The signal nets carry the following (the extracted netlist of the power-down bench at tt, 2026-12-25; the `.ci/run` of 93a574a read the same to the digits shown).
 
 | Net | Wiring capacitance | Of which to ground |
 |---|---|---|
@@ -215,7 +238,7 @@ Extraction is capacitance only. Magic's netlist keeps each finger as its own tra
 | S | 120 fF | 20 fF |
 | RF_OUT | 36 fF | 16 fF |
 
-`signoff run signoff/lna_core.toml` holds the drawn core alone: DRC of the kit's deck with no error, an LVS match (43 devices and 10 ports after parallel fingers merge), and S21 in high gain of at least 12 dB over the band at tt, ss_cold and ff_cold (15.5, 14.4 and 15.8 dB on the extracted core, in the `.ci/run` of 93a574a). `make rules` runs the own script, measure/rules.py, which measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It also runs the kit's antenna deck on the core on one thread. On 2026-12-24 it read 10.0 um at most for LU.b, no spacing violation and no antenna violation.
+`signoff run signoff/lna_core.toml` holds the drawn core alone: DRC of the kit's deck with no error, an LVS match (57 devices and 11 ports after parallel fingers merge), and S21 in high gain of at least 12 dB over the band at tt, ss_cold and ff_cold (15.5, 14.4 and 15.7 dB on the extracted core, in a `signoff run signoff/lna_core.toml` of 2026-12-25). `make rules` runs the own script, measure/rules.py, which measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It also runs the kit's antenna deck on the core on one thread. On 2026-12-25 it read 8.56 um at most for LU.b, no spacing violation and no antenna violation.
 
 ### Planted faults
 
@@ -225,11 +248,12 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 |---|---|---|
 | r_lg_decimal | R_LG drawn 2.15 um long for 21.5 um, in the schematic and so in the layout | row step_max on the sp bench: a patched copy read a step of 20.1 to 21.4 dB at tt, ss_hot_rhigh and ss_cold |
 | tie_strip_short | the substrate tie strip above the left half of M4 drawn a tenth of its length | the own rule script: N+ of M4 lies 22.8 um from a tie |
+| sink_gate_unswitched | the pull-down of B4 left out of the bias and the drawing, so B4 is the one mirror gate that power-down does not switch | row power_down_idd_tt on the power-down bench: a patched copy read 4.92 uA at tt against 0.52 uA (`signoff run signoff/lna.toml --only faults`, 2026-12-25, extracted) |
 | buffer_mirror_width | the buffer's copy of the pMOS mirror drawn 120 um wide, the width of the one-unit copy, for 480 um, in the schematic and so in the layout | row iip3_hg on the model bench: a patched copy read -16.56 dBm at tt, against -6.88 dBm, in the two-core `.ci/run` on a fresh clone of da0a730 (note on the bias fault) |
 
 ## Use
 
-The electrical characteristics, pins, external parts, ratings and the use of the real-number model are in the datasheet, doc/datasheet.md. The IP has no clocked logic, so no RTL bench, reset test or OpenROAD flow applies. The gain-mode driver is two transistor-level inverters inside the switch block.
+The electrical characteristics, pins, external parts, ratings and the use of the real-number model are in the datasheet, doc/datasheet.md. The IP has no clocked logic, so no RTL bench, reset test or OpenROAD flow applies. The gain-mode driver is a transistor-level NAND of GAIN_HI and EN with an inverter after it, inside the switch block, and ENABLE has its own buffer of two inverters (ip/enable.spice).
 
 The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 (iverilog -g2012, for the model), Python 3 with venv, make, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that all that fails stands in signoff/pending. signoff/pending holds the project's own rows on the strong-input rating at ff_cold and on the supply rejection in both modes, which are stretch rows that gate nothing.
 
@@ -243,6 +267,7 @@ The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Icarus Verilog
 | `make mismatch` | the tran bench with ten fixed-seed mismatch samples at tt |
 | `make crossings` | the sp, noise, tran and startup benches at the three crossings, from sweeps/crossings.toml |
 | `make strong` | the strong-input ratings at tt, ss_cold and ff_cold, from sweeps/strong.toml |
+| `make wake-tone` | the high-gain tone gain 1 us after ENABLE rises against its final value, at tt, from sweeps/wake_tone.toml |
 | `make twotone` | the transistor two-tone intercept at the five corners, from sweeps/twotone.toml |
 | `make model` | the model bench at the five corners, on the extracted core |
 | `make agreement` | the model's intercepts against the transistor runs of `make twotone`, held to 1 dB (MODEL_RUNS names the model runs to read) |
@@ -274,10 +299,10 @@ On a fresh clone of 93a574a with an empty HOME, `.ci/run` took 20 min 36 s on 8 
 | Folder | Contents |
 |---|---|
 | model/ | the real-number model lna.sv and its testbench for Icarus |
-| ip/ | one subcircuit a block: cascode, tank, gain_switch, buffer, bias, lna_core, lna, inductor |
-| benches/ | ngspice decks: sp, noise, tran, startup, tone, compression, op, noise_sources, strong, twotone |
+| ip/ | one subcircuit a block: cascode, tank, gain_switch, buffer, bias, decoupling, enable, lna_core, lna, inductor |
+| benches/ | ngspice decks: sp, noise, tran, startup, power_down, wake_tone, tone, compression, op, noise_sources, strong, twotone, package, supply, supply_step, decoupling |
 | layout/ | the script that draws lna_core, and the script that makes its picture (committed beside them) |
-| sweeps/ | configurations for runs outside CI: crossings, strong input, two tones |
+| sweeps/ | configurations for runs outside CI: crossings, strong input, two tones, the package's sweeps, the tone through the wake-up |
 | measure/ | Touchstone reduction, noise figure, DFT, cubic fit, compression, two-tone intercept, terminal stress, transient measurement and the own layout rules |
 | tests/ | pytest tests of the measurement code, with their decks in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the whole LNA and of the drawn core, the locked limits and the pending list |

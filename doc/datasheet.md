@@ -11,6 +11,7 @@ The amplifier is an inductively degenerated nMOS cascode (M1 and M2) with a tune
 - In low gain a pMOS switch puts a second rsil resistor (R_LG) across the tank.
 - The buffer is a source follower (M3) over a current sink (M4), AC-coupled to RF_OUT.
 - The bias mirrors the reference on IBIAS into a replica of the core and feeds the gates of M1 and M2 through rhigh resistors.
+- A pin ENABLE powers the whole IP down: its switches cut the mirrors, take the gates of M1, M2 and M4 to VSS and release IBIAS.
 
 ## Pins
 
@@ -19,7 +20,8 @@ The amplifier is an inductively degenerated nMOS cascode (M1 and M2) with a tune
 | RF_IN | RF input | from a 50 ohm source through Lg, DC at 0 V |
 | RF_OUT | RF output | into a 50 ohm load, AC-coupled on the core |
 | GAIN_HI | CMOS input | gain mode, 1.2 V logic, high selects high gain |
-| IBIAS | analog input | 50 uA reference current, sunk by the IP |
+| ENABLE | CMOS input | power, 1.2 V logic, high turns the IP on, low powers it down and overrides GAIN_HI |
+| IBIAS | analog input | 50 uA reference current, sunk by the IP, released while ENABLE is low |
 | VDD | supply | 1.2 V nominal: the bias, the mode driver and the on-die decoupling |
 | VDD_BUF | supply | 1.2 V nominal: the drain of the follower alone |
 | VDD_TANK | supply | 1.2 V nominal: the return of the tank's on-die parts and the gain switch, carrying no DC current |
@@ -39,7 +41,8 @@ The inductors are placed outside the core and must match the lumped models that 
 
 - The bias replica carries a source resistor scaled to the 1.13 ohm of Ls. An Ls with less DC resistance raises the core current, by about 0.05 mA for each 0.1 ohm less at tt.
 - IBIAS must be fed with 50 uA within 10 %. The IP sinks it into an nMOS diode that sits at 0.48 to 0.60 V, so the source must hold its current down to that level.
-- GAIN_HI drives a CMOS inverter in the VDD domain and draws no static current beyond leakage (under 1 uA). It must be driven to VDD for high gain and to VSS for low gain.
+- GAIN_HI drives a CMOS NAND gate in the VDD domain and draws no static current beyond leakage (under 1 uA). It must be driven to VDD for high gain and to VSS for low gain.
+- ENABLE drives a CMOS inverter in the VDD domain. It must be driven to VDD for operation and to VSS for power-down, and it overrides GAIN_HI, so the IP sits in low gain while ENABLE is low.
 
 ## Supply, ground and package
 
@@ -216,6 +219,15 @@ Both ratings miss their targets at ff_cold, by 2.7 dB in high gain and 1.3 dB in
 - In low gain the input must stay at or below -10 dBm. Above it no mode keeps the core within its device limits at ff_cold, so the receiver must limit the input ahead of the LNA.
 
 The gain settles within the time of the settling row above after a change on GAIN_HI, so the mode can be changed between bursts.
+
+## Power-down
+
+ENABLE low turns the whole IP off and overrides GAIN_HI. The pMOS mirror's gate is lifted to VDD, the reference mirror's gates go to VSS, and the bias nodes that feed the gates of M1, M2 and M4 are pulled to VSS, so the M1 and M2 gates follow through their rhigh feeds. IBIAS is released, so a reference left on draws nothing from it, and its pin rises towards the reference's own supply. The mode driver selects low gain while ENABLE is low. ENABLE high brings every current back from the reference alone, and the wake-up is set by the M1 gate feed charging Cb.
+
+The figures below are from the power-down bench on the extracted core. ENABLE falls, stays low for 5.5 us and rises again, and every current is read from the transient, 5.1 to 5.5 us after the fall. IBIAS is fed from a pMOS current source on its own supply at the corner's VDD.
+
+<!-- generated block power-down, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/values.csv; edit the script -->
+<!-- end of generated block power-down -->
 
 ## Layout
 

@@ -98,6 +98,16 @@ On the schematic the dummies left the sp figures at tt as they were (`signoff si
 - The pMOS mirror is four slots of four units in one N-well. The diode fills the middle slot; the replica and the buffer share the two slots either side of it, replica, buffer, buffer, replica upwards in the left slot and buffer, replica, replica, buffer in the right one, so the centroids of all three lie at the middle of the diode's slot in both directions and a linear gradient across the bank shifts none against the others. Each shared slot has one Metal3 drain strip per device; the two halves of the replica and of the buffer join across the diode's slot on Metal5, and the replica and the cascode level reach their Metal3 risers on Metal4 under the bank. The cascode level's source, a quarter of the others' size and only a bias for the M2 gate level, stands at the left end and is not in the common centroid.
 - With both changes, DRC, LVS, `make rules` (LU.b, antenna) and `signoff run signoff/lna_core.toml` passed on 2026-12-24; its least S21 in high gain on the extracted core was 14.40 dB at ss_cold, as before.
 
+## Power-down devices
+
+The ENABLE buffer, the switches of the reference mirror and the mirror's pull-up stand in one row under the reference mirror, with the nMOS on the core's substrate tie and the pMOS in one new N-well. EN and EN_B cross the row on Metal3. The pull-downs of the replica and the M2 gate level sit beside their risers, on a small tie of their own, and the pull-down of B4 sits right of the B4 riser between the B4 bar and the sink's VSS bus. ENABLE enters on Metal4 above IBIAS and drops on Metal5. Every switch hangs on a bias node, never on G1, G2 or D, and the cell keeps its 338 by 206.1 um.
+
+- The script first read each size by instance name alone. ip/enable.spice reuses xmn1 to xmp2 of the mode buffer, so the mode buffer's second inverter was silently drawn at the ENABLE buffer's sizes (one finger of 1 and 2 um for two of 3 and 6 um). Each device is now also keyed by its block (gain_switch.xmn2, enable.xmn1), and a name that two blocks share can only be looked up with its block.
+- Without their own tie the pull-downs of the replica and the level lay 16.7 um from a tie, inside LU.b but the furthest point of the cell. With the tie the worst point is back at 8.56 um.
+- EN_B reaches the pull-down of B4 on a Metal4 line of about 300 um over the pMOS mirror bank, because a way under the output capacitors would cross the follower and RF_OUT. It crosses a 0.5 um strip of the gain switch's branch band, a few hundredths of a fF.
+- IBIAS now reaches no gate. The mirror gates on the net reference are protected by the drain diffusions of the transmission gate and of its pull-down, and the via that joined the reference strap to the IBIAS band is gone.
+- `signoff run signoff/lna_core.toml` passed with the drawing (DRC clean, LVS matching 57 devices and 11 ports, S21 in high gain of at least 15.49, 14.38 and 15.75 dB at tt, ss_cold and ff_cold on the extracted core), and `make rules` read no LU.b, spacing or antenna violation, on 2026-12-25.
+
 ## Layout slips found by DRC and LVS
 
 | Check | Cause | Fix |
