@@ -56,7 +56,7 @@ What the board must give each pin, as the package bench models it (benches/packa
 
 The core carries its own damped decoupling: xcvdd, 20 pF of pMOS gate with 2.3 ohm of rsil from VDD to VSS, and xcbuf_left with xcbuf_centre, 40 pF with 2.9 ohm from VDD_BUF to VSS. Their gate leakage is 0.41 uA at tt and 1.14 uA at ff_cold (decoupling bench, schematic; note on the package).
 
-On the extracted core at the five corners, with 0.5 nH and 0.1 ohm on every supply and ground pin and the ESD pads on the die (`signoff sim signoff/lna.toml package supply --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --samples 0`, 2026-12-24, drawing of a46282b):
+On the extracted core at the five corners, with 0.5 nH and 0.1 ohm on every supply and ground pin and the ESD pads on the die (the package and supply benches of the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 7de2d9e, 2026-12-25):
 
 | Figure | Own row's limit | tt | Worst of five corners |
 |---|---|---|---|
@@ -64,8 +64,8 @@ On the extracted core at the five corners, with 0.5 nH and 0.1 ohm on every supp
 | mu in low gain, least over 0.1 to 10 GHz | above 1 | 1.045 | 1.033 (ff_cold, at 0.1 GHz) |
 | mu in high gain, least above 0.5 GHz | | 1.243 | 1.155 (ff_cold, 2.23 GHz) |
 | S11 in high gain, greatest over the band | -8 dB or less | -13.0 dB | -12.5 dB (ff_cold) |
-| S11 in low gain, greatest over the band | -8 dB or less | -16.7 dB | -16.1 dB (ss_cold) |
-| S21 in high gain, least over the band | 12 dB or more | 15.53 dB | 14.38 dB (ss_cold) |
+| S11 in low gain, greatest over the band | -8 dB or less | -16.9 dB | -16.3 dB (ss_cold) |
+| S21 in high gain, least over the band | 12 dB or more | 15.52 dB | 14.36 dB (ss_cold) |
 | Ripple on VDD and VDD_BUF to RF_OUT at 2 GHz, high gain | goal -10 dB or less | +3.6 dB | +4.1 dB (ss_hot_rhigh), not met |
 | The same, low gain | goal -10 dB or less | -9.6 dB | -7.3 dB (ss_hot_rhigh), not met |
 
@@ -77,7 +77,7 @@ The reference is specified at 50 uA within 10 %. At 55 uA the supply current at 
 
 ENABLE low turns the whole IP off and overrides GAIN_HI. The pMOS mirror's gate goes to VDD, the gates of the reference mirror to VSS, and the replica, the M2 gate level and B4 are pulled to VSS, so the gates of M1 and M2 follow through their rhigh feeds and M4 goes off. A transmission gate parts IBIAS from the reference mirror's gates, so a reference left on draws nothing, and the mode driver selects low gain. ENABLE high brings every current back from the reference alone, with no start-up circuit, and the wake-up is set by the M1 gate feed, 10.5 kohm, charging Cb (note on power-down).
 
-The power-down bench runs in CI on the extracted core at the five corners. ENABLE falls, stays low for 5.5 us and rises again, and every current is read from the transient. IBIAS comes from a pMOS current source on its own supply at the corner's VDD. The figures below are from `signoff sim signoff/lna.toml power_down --corner tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold --samples 0` on 2026-12-25 (extracted core), with the tone row from `make wake-tone`.
+The power-down bench runs in CI on the extracted core at the five corners. ENABLE falls, stays low for 5.5 us and rises again, and every current is read from the transient. IBIAS comes from a pMOS current source on its own supply at the corner's VDD. The figures below are from the power-down bench of the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 7de2d9e (2026-12-25, extracted core), with the tone row from `make wake-tone`.
 
 | Figure | Own row's limit | tt | Worst of five corners |
 |---|---|---|---|
@@ -118,54 +118,54 @@ Every bench takes its models, supply and temperature from signoff, which writes 
 
 ## Results
 
-Every locked row is judged on the extracted core: signoff/lna.toml names the GDS built from layout/lna_core.py as the layout of lna_core, and signoff extracts it (capacitance only) before each run. The extracted figures below are from the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 93a574a (2026-12-24), and the two-core `.ci/run` on a fresh clone of da0a730 (2026-12-25) read the same to the digits shown, with the core as drawn now (decoupling, supply pins, antenna protection); the supply current under mismatch is from an earlier `make mismatch`, not run again. The schematic figures beside them are from `make corners-schematic` before the decoupling and the supply pins were added; the sp bench at tt on today's schematic reads the same to the digits shown. All are with Cd of 0.49 pF and R_LG of 39.8 ohm. The schematic now carries no wire loads, so its tank centres higher than the drawn one and its step at ss_hot_rhigh falls to 7.93 dB. It is shown only to give the size of the layout's effect. The mismatch samples of the sp bench are the 10 fixed-seed samples that `make corners` runs at each corner.
+Every locked row is judged on the extracted core: signoff/lna.toml names the GDS built from layout/lna_core.py as the layout of lna_core, and signoff extracts it (capacitance only) before each run. The extracted figures below are from the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 7de2d9e (2026-12-25), with the core as drawn now (power-down switches, decoupling, supply pins, antenna protection); the supply current under mismatch is from an earlier `make mismatch`, not run again. The schematic figures beside them are from `make corners-schematic` on 2026-12-25. All are with Cd of 0.49 pF, R_LG of 39.8 ohm and the M1 gate feed at 10.5 kohm. The schematic carries no wire loads, so its tank centres higher than the drawn one and its step at ss_hot_rhigh falls to 7.93 dB. It is shown only to give the size of the layout's effect. The mismatch samples of the sp bench are the 10 fixed-seed samples that signoff runs at tt.
 
 | Figure | Specification | tt, extracted | tt, schematic | Worst of five corners, extracted | Worst, schematic |
 |---|---|---|---|---|---|
 | S21 in high gain, least over the band | 12 dB or more | 15.5 dB | 15.6 dB | 14.4 dB (ss_cold) | 14.6 dB (ss_cold) |
 | S21 in high gain at 2 GHz | | 16.1 dB | 16.9 dB | 14.9 dB (ss_cold) | 15.6 dB (ss_cold) |
-| S21 in high gain, 10 mismatch samples at tt | 12 dB or more | 15.4 to 15.7 dB | | | |
-| S21 in low gain at 2 GHz | | 5.7 dB | 6.4 dB | | |
+| S21 in high gain, 10 mismatch samples at tt | 12 dB or more | 15.4 to 15.6 dB | | | |
+| S21 in low gain at 2 GHz | | 5.7 dB | 6.3 dB | | |
 | Gain step, least over the band | 8 dB or more | 9.7 dB | 9.0 dB | 8.7 dB (ss_hot_rhigh) | 7.9 dB (ss_hot_rhigh) |
 | Gain step, greatest over the band | 12 dB or less | 10.4 dB | 10.9 dB | 11.4 dB (ss_cold) | 11.8 dB (ss_cold) |
-| S11 in high gain, greatest over the band | -8 dB or less | -11.2 dB | -13.4 dB | -11.0 dB (ff_cold) | -12.3 dB (ss_hot_rhigh) |
-| S11 in low gain, greatest over the band | -8 dB or less | -16.9 dB | -12.2 dB | -16.5 dB (ss_hot_rhigh) | -11.4 dB (ss_hot) |
+| S11 in high gain, greatest over the band | -8 dB or less | -11.2 dB | -13.5 dB | -10.9 dB (ff_cold) | -12.4 dB (ss_hot_rhigh) |
+| S11 in low gain, greatest over the band | -8 dB or less | -17.1 dB | -12.2 dB | -16.5 dB (ss_hot_rhigh) | -11.6 dB (ss_hot) |
 | S22 at 2 GHz, high gain | | -4.1 dB | -3.4 dB | -3.4 dB (ff_cold) | -2.9 dB (ff_cold) |
 | S22 at 2 GHz, low gain | | -3.6 dB | -3.6 dB | -3.1 dB (ff_cold) | -3.1 dB (ff_cold) |
-| Rollett K in high gain, least from 0.1 to 10 GHz | above 1 | 8.6 | 8.3 | 7.7 (ss_hot_rhigh) | 7.4 (ss_hot_rhigh) |
-| Rollett K in low gain, least from 0.1 to 10 GHz | above 1 | 79 | 86 | 55 (ss_hot_rhigh) | 61 (ss_hot_rhigh) |
-| Noise figure in high gain, greatest over the band | 3.5 dB or less | 1.68 dB | 1.50 dB | 2.00 dB (ss_hot) | 1.78 dB (ss_hot) |
-| Noise figure in low gain, at 2 GHz | | 2.66 dB | 2.46 dB | 3.12 dB (ss_hot) | 2.87 dB (ss_hot) |
-| Noise figure in low gain, greatest over the band | | 2.81 dB | 2.55 dB | 3.28 dB (ss_hot) | 2.96 dB (ss_hot) |
+| Rollett K in high gain, least from 0.1 to 10 GHz | above 1 | 8.6 | 8.4 | 7.7 (ss_hot_rhigh) | 7.4 (ss_hot_rhigh) |
+| Rollett K in low gain, least from 0.1 to 10 GHz | above 1 | 79 | 86 | 56 (ss_hot_rhigh) | 62 (ss_hot_rhigh) |
+| Noise figure in high gain, greatest over the band | 3.5 dB or less | 1.70 dB | 1.52 dB | 2.04 dB (ss_hot) | 1.82 dB (ss_hot) |
+| Noise figure in low gain, at 2 GHz | | 2.68 dB | 2.48 dB | 3.15 dB (ss_hot) | 2.90 dB (ss_hot) |
+| Noise figure in low gain, greatest over the band | | 2.83 dB | 2.57 dB | 3.32 dB (ss_hot) | 3.00 dB (ss_hot) |
 | Supply current, idle, with the reference | 14 mA or less at tt | 12.3 mA | 12.3 mA | | |
 | Supply current, 10 mismatch samples at tt | 14 mA or less | 11.8 to 12.5 mA | | | |
-| Core current (M1 and M2) | | 6.18 mA | 6.18 mA | 5.66 to 6.30 mA | 5.66 to 6.31 mA |
-| Core current after a slow supply ramp or a late reference | 5 mA or more | 6.18 mA | 6.18 mA | 5.66 mA (ss_cold) | 5.66 mA (ss_cold) |
-| Tone gain in high gain, from power-up | 12 dB or more | 16.1 dB | 16.9 dB | 14.9 dB (ss_cold) | 15.6 dB (ss_cold) |
+| Core current (M1 and M2) | | 6.18 mA | 6.18 mA | 5.66 to 6.34 mA | 5.66 to 6.34 mA |
+| Core current after a slow supply ramp, a late reference or a ramp in low gain | 5 mA or more | 6.18 mA | 6.18 mA | 5.66 mA (ss_cold) | 5.66 mA (ss_cold) |
+| Tone gain in high gain, from power-up | 12 dB or more | 16.1 dB | 16.9 dB | 14.8 dB (ss_cold) | 15.6 dB (ss_cold) |
 | Tone gain in low gain, from power-up | | 5.7 dB | 6.3 dB | | |
 | Settling of the mode change | | 1.25 ns | 1.25 ns | 1.5 ns | 1.5 ns |
 
-The extracted core loses 0.8 dB of S21 at 2 GHz and 0.18 dB of noise figure against the schematic, mostly through about 0.2 pF more on D and 0.1 pF on the M1 gate (note on the drawn core). Under mismatch the core current spreads with a sigma of 0.17 mA on the extracted core against 0.26 mA on the schematic, because each extracted finger draws its own mismatch. The three crossings of `make crossings` meet every row on the extracted core too, with the gain step 0.33 dB above its floor at the hot fast crossings (note on crossings).
+The extracted core loses 0.8 dB of S21 at 2 GHz and 0.18 dB of noise figure against the schematic, mostly through about 0.2 pF more on D and 0.1 pF on the M1 gate (note on the drawn core). Under mismatch the core current spreads with a sigma of 0.17 mA on the extracted core against 0.26 mA on the schematic, because each extracted finger draws its own mismatch. The three crossings of `make crossings` met every row on the extracted core too, with the gain step 0.33 dB above its floor at the hot fast crossings (note on crossings); they were run before the power-down and not again.
 
 Against the plan's targets at tt, S21 at 2 GHz on the extracted core is 1.4 dB short of 17.5 dB, S11 in high gain is 3.8 dB short of -15 dB, the buffer takes 5.4 mA against 4.5 mA (see the note Buffer gain and current) and the bias 0.7 mA against 0.3 mA (current budget above). The step, K and the noise figure meet their targets.
 
 ### Linearity
 
-The IIP3 rows and the rows that compare the model with the transistors are figures of the real-number model, model/lna.sv, from the model bench of the `signoff run signoff/lna.toml` of a two-core `.ci/run` on a fresh clone of da0a730 (2026-12-25). At each corner the bench fits the model to single 2 GHz tones on the extracted core, at -35 and -30 dBm in high gain and -25 and -20 dBm in low gain, and then runs the model in Icarus with two tones at 2.00 and 2.05 GHz (-35 and -25 dBm a tone). The transistor two-tone figures are from `make twotone` on the extracted core at da0a730 (2026-12-25; note on two tones), the worse of the two IM3 sides at the weaker level, and the compression points from `make compression` at tt on the extracted core at da0a730 (2026-12-25).
+The IIP3 rows and the rows that compare the model with the transistors are figures of the real-number model, model/lna.sv, from the model bench of the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 7de2d9e (2026-12-25). At each corner the bench fits the model to single 2 GHz tones on the extracted core, at -35 and -30 dBm in high gain and -25 and -20 dBm in low gain, and then runs the model in Icarus with two tones at 2.00 and 2.05 GHz (-35 and -25 dBm a tone). The transistor two-tone figures are from `make twotone` on the extracted core at 7de2d9e (2026-12-25; note on two tones), the worse of the two IM3 sides at the weaker level, and the compression points from `make compression` at tt on the extracted core at 7de2d9e (2026-12-25).
 
 | Figure | Mode | tt | Worst of five | From |
 |---|---|---|---|---|
-| IIP3, two tones | high gain | -6.88 dBm | -9.56 dBm (ss_hot_rhigh) | model |
-| IIP3, two tones | low gain | +2.42 dBm | -0.69 dBm (ss_hot_rhigh) | model |
-| IIP3, two tones at -35 dBm a tone | high gain | -6.97 dBm | -9.61 dBm (ss_hot_rhigh) | extracted core |
-| IIP3, two tones at -25 dBm a tone | low gain | +2.50 dBm | -0.71 dBm (ss_hot_rhigh) | extracted core |
-| Model less transistors, IIP3 | both | +0.09, -0.08 dB | 0.12 dB at most (ff_cold, high gain) | model and extracted core |
+| IIP3, two tones | high gain | -6.87 dBm | -9.55 dBm (ss_hot_rhigh) | model |
+| IIP3, two tones | low gain | +2.40 dBm | -0.68 dBm (ss_hot_rhigh) | model |
+| IIP3, two tones at -35 dBm a tone | high gain | -6.95 dBm | -9.59 dBm (ss_hot_rhigh) | extracted core |
+| IIP3, two tones at -25 dBm a tone | low gain | +2.51 dBm | -0.70 dBm (ss_hot_rhigh) | extracted core |
+| Model less transistors, IIP3 | both | +0.08, -0.11 dB | 0.12 dB at most (ff_cold in high gain, ss_cold in low gain) | model and extracted core |
 | Model S21 at 2 GHz less the transistors' | both | 0.003, 0.002 dB | 0.004 dB at most | model and extracted core |
-| Middle tone level against the cubic fit | high, low gain | 0.7 %, 0.8 % | 1.6 % (ss_hot_rhigh, low gain) | extracted core |
+| Middle tone level against the cubic fit | high, low gain | 0.7 %, 0.9 % | 1.6 % (ss_hot_rhigh, low gain) | extracted core |
 | Input 1 dB compression | high gain | -18.9 dBm | | extracted core |
 | Input 1 dB compression | low gain | -9.5 dBm | | extracted core |
 
-`make agreement MODEL_RUNS=build/signoff/lna/spec/model` compares the model's intercepts with the transistor two-tone runs at the five corners in both modes, and every one lies within 1 dB (table in the datasheet). IM3 rises 3.0 to 3.5 dB per dB of drive on the transistors, so the intercept falls as the drive rises and the fit is made where IM3 still rises close to 3 dB per dB. Both modes compress in the buffer. The planted bias fault moves the model's high-gain intercept to -16.56 dBm at tt in the same two-core `.ci/run` (note on the bias fault).
+`make agreement MODEL_RUNS=build/signoff/lna/spec/model` compares the model's intercepts with the transistor two-tone runs at the five corners in both modes, and every one lies within 1 dB (table in the datasheet). IM3 rises 3.0 to 3.5 dB per dB of drive on the transistors, so the intercept falls as the drive rises and the fit is made where IM3 still rises close to 3 dB per dB. Both modes compress in the buffer. The planted bias fault moves the model's high-gain intercept to -16.55 dBm at tt in the same `.ci/run` (note on the bias fault).
 
 ### Strong-input ratings
 
@@ -177,7 +177,7 @@ The rating is the largest input at which every MOS of the core keeps all six of 
 | ss_cold | -17 dBm | -18 dBm | -20.5 dBm | -4 dBm | -4 dBm | -10.3 dBm |
 | ff_cold | -21 dBm | -22 dBm | -18.3 dBm | -10 dBm | -10 dBm | -8.7 dBm |
 
-Both ratings miss their targets at ff_cold, where D rests high and reaches 1.6 V against the substrate first (pending row strong-rating-ff_cold, note on strong input). The operating limits are therefore -21 dBm in high gain and -10 dBm in low gain, and the receiver must select low gain before the high-gain rating is passed.
+Both ratings miss their targets at ff_cold, where D rests high and reaches 1.6 V against the substrate first (pending row strong-rating-ff_cold, note on strong input). `make strong` at ff_cold was run again on the extracted core at 7de2d9e on 2026-12-25, with the power-down switches drawn: high gain -21 dBm (edge -20.4 dBm) against a schematic compression of -17.8 dBm on the same day, and low gain -9 dBm (edge -8.9 dBm) against -8.4 dBm. tt and ss_cold were not run again. The operating limits stay -21 dBm in high gain and -10 dBm in low gain, the worst of the three corners, and the receiver must select low gain before the high-gain rating is passed.
 
 ### Operating point of M1
 
@@ -246,10 +246,10 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| r_lg_decimal | R_LG drawn 2.15 um long for 21.5 um, in the schematic and so in the layout | row step_max on the sp bench: a patched copy read a step of 20.1 to 21.4 dB at tt, ss_hot_rhigh and ss_cold |
+| r_lg_decimal | R_LG drawn 2.15 um long for 21.5 um, in the schematic and so in the layout | row step_max on the sp bench: a patched copy read a step of 20.0 to 22.9 dB at the five corners, in the same `.ci/run` |
 | tie_strip_short | the substrate tie strip above the left half of M4 drawn a tenth of its length | the own rule script: N+ of M4 lies 22.8 um from a tie |
-| sink_gate_unswitched | the pull-down of B4 left out of the bias and the drawing, so B4 is the one mirror gate that power-down does not switch | row power_down_idd_tt on the power-down bench: a patched copy read 4.92 uA at tt against 0.52 uA (`signoff run signoff/lna.toml --only faults`, 2026-12-25, extracted) |
-| buffer_mirror_width | the buffer's copy of the pMOS mirror drawn 120 um wide, the width of the one-unit copy, for 480 um, in the schematic and so in the layout | row iip3_hg on the model bench: a patched copy read -16.56 dBm at tt, against -6.88 dBm, in the two-core `.ci/run` on a fresh clone of da0a730 (note on the bias fault) |
+| sink_gate_unswitched | the pull-down of B4 left out of the bias and the drawing, so B4 is the one mirror gate that power-down does not switch | row power_down_idd_tt on the power-down bench: a patched copy read 4.92 uA at tt against 0.52 uA, in the same `.ci/run` (extracted) |
+| buffer_mirror_width | the buffer's copy of the pMOS mirror drawn 120 um wide, the width of the one-unit copy, for 480 um, in the schematic and so in the layout | row iip3_hg on the model bench: a patched copy read -16.55 dBm at tt, against -6.87 dBm, in the `.ci/run` on a fresh clone of 7de2d9e (note on the bias fault) |
 
 ## Use
 
@@ -287,12 +287,13 @@ Each bench's time at tt on one thread, measured by `signoff sim signoff/lna.toml
 | tran | 118 s | 3.3 s |
 | model | 132 s | |
 | startup | 32 s | 1.2 s |
+| power_down | 64 s | 2.5 s |
 
-The model bench is the exception to one thread: it starts its nine ngspice runs at once, each on one thread, and then runs the model in Icarus. Its 132 s are the wall time of `signoff sim signoff/lna.toml model --corner tt` on 2026-12-24 on the machine unloaded, of which the longest ngspice run took 67 s.
+The power_down figures were measured the same way on 2026-12-25, with seven other runs on the machine. The model bench is the exception to one thread: it starts its nine ngspice runs at once, each on one thread, and then runs the model in Icarus. Its 132 s are the wall time of `signoff sim signoff/lna.toml model --corner tt` on 2026-12-24 on the machine unloaded, of which the longest ngspice run took 67 s.
 
 The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 60 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. The bench as it stood before, one record on an 8 ps step throughout, took 63 s on the schematic at tt (`signoff sim signoff/lna.toml tran --corner tt` on 2026-12-24), so about 30 minutes a corner would be expected on the extracted core.
 
-On a fresh clone of 93a574a with an empty HOME, `.ci/run` took 20 min 36 s on 8 cores on 2026-12-24. The spec rows of signoff/lna.toml took 677 s of it, its two faults 454 s (the bias fault reruns the model bench at the five corners), the drawn core's configuration about 70 s and the tests 35 s. Run again on 8 cores on a fresh clone of fffb1d9 on 2026-12-25, with no other run of the project on the machine, it took 26 min 27 s: spec rows 915 s, faults 564 s, the drawn core's configuration about 80 s and the tests 39 s. On two cores, `taskset -c 0,1 .ci/run` on a fresh clone of da0a730 with an empty HOME took 85 min 18 s on 2026-12-25, while `make twotone` ran on five of the other cores for its first 58 minutes and `make compression` on the sixth for its first 52. There the spec rows took 3095 s, the faults 1888 s, the drawn core's configuration about 85 s and the tests 48 s. All three runs ended SIGNOFF PASS on both configurations. The model bench starts one ngspice run a deck, up to the number of cores, at each of the five corners at once.
+On a fresh clone of 93a574a with an empty HOME, `.ci/run` took 20 min 36 s on 8 cores on 2026-12-24. The spec rows of signoff/lna.toml took 677 s of it, its two faults 454 s (the bias fault reruns the model bench at the five corners), the drawn core's configuration about 70 s and the tests 35 s. Run again on 8 cores on a fresh clone of fffb1d9 on 2026-12-25, with no other run of the project on the machine, it took 26 min 27 s: spec rows 915 s, faults 564 s, the drawn core's configuration about 80 s and the tests 39 s. On two cores, `taskset -c 0,1 .ci/run` on a fresh clone of da0a730 with an empty HOME took 85 min 18 s on 2026-12-25, while `make twotone` ran on five of the other cores for its first 58 minutes and `make compression` on the sixth for its first 52. There the spec rows took 3095 s, the faults 1888 s, the drawn core's configuration about 85 s and the tests 48 s. All three runs ended SIGNOFF PASS on both configurations. With the power-down, `.ci/run` on a fresh clone of 7de2d9e with an empty HOME took 28 min 30 s on 8 cores on 2026-12-25, while one strong-input run of `make strong` at ff_cold shared the machine: spec rows 1046 s, its three faults 540 s, the drawn core's configuration about 75 s and the tests 52 s. It ended SIGNOFF PASS on both configurations with rc 0. The two-core time was not measured again. The model bench starts one ngspice run a deck, up to the number of cores, at each of the five corners at once.
 
 ## Files
 

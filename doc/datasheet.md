@@ -46,7 +46,7 @@ The inductors are placed outside the core and must match the lumped models that 
 
 ## Supply, ground and package
 
-The IP must be bonded as the package bench models it (0.5 nH and 0.1 ohm on each supply and ground pin, the ESD pads on the die); every figure below in this section is from that bench on the extracted core at the five corners (`signoff sim signoff/lna.toml package supply`, 2026-12-24).
+The IP must be bonded as the package bench models it (0.5 nH and 0.1 ohm on each supply and ground pin, the ESD pads on the die); every figure below in this section is from that bench on the extracted core at the five corners (the package and supply benches of the `signoff run signoff/lna.toml` of 2026-12-25).
 
 | Pin | What the integrator must provide |
 |---|---|
@@ -64,12 +64,12 @@ The core holds 20 pF of damped pMOS decoupling from VDD to VSS and 40 pF from VD
 |---|---|---|---|---|---|
 | mu in high gain, least over 0.1 to 10 GHz | above 1 | 1.033 (ff_cold) | 1.045 | 1.062 (ss_hot_rhigh) | none |
 | mu in low gain, least over 0.1 to 10 GHz | above 1 | 1.033 (ff_cold) | 1.045 | 1.062 (ss_hot_rhigh) | none |
-| S11 in high gain, greatest over the band | -8 or less | -14.1 (ss_cold) | -13.0 | -12.5 (ff_cold) | dB |
-| S11 in low gain, greatest over the band | -8 or less | -17.4 (ff_cold) | -16.7 | -16.1 (ss_cold) | dB |
-| S21 in high gain, least over the band | 12 or more | 14.38 (ss_cold) | 15.53 | 15.94 (ff_cold) | dB |
+| S11 in high gain, greatest over the band | -8 or less | -14.0 (ss_cold) | -13.0 | -12.5 (ff_cold) | dB |
+| S11 in low gain, greatest over the band | -8 or less | -17.6 (ff_cold) | -16.9 | -16.3 (ss_cold) | dB |
+| S21 in high gain, least over the band | 12 or more | 14.36 (ss_cold) | 15.52 | 15.93 (ff_cold) | dB |
 | Ripple on VDD and VDD_BUF to RF_OUT at 2 GHz, high gain | goal -10 or less, not met | +1.8 (ss_cold) | +3.6 | +4.1 (ss_hot_rhigh) | dB |
 | Ripple on VDD and VDD_BUF to RF_OUT at 2 GHz, low gain | goal -10 or less, not met | -12.9 (ss_cold) | -9.6 | -7.3 (ss_hot_rhigh) | dB |
-| Ripple on VDD and VDD_BUF to RF_OUT at 10 MHz, both modes | | -62.0 (ss_cold) | -55.0 | -54.5 (ss_hot_rhigh) | dB |
+| Ripple on VDD and VDD_BUF to RF_OUT at 10 MHz, both modes | | -62.6 (ss_cold) | -55.1 | -54.6 (ss_hot_rhigh) | dB |
 
 The least mu over the sweep falls at 0.1 GHz, where both ports are almost lossless reflections and mu tends to 1/|S22|; above 0.5 GHz it is 1.155 or more in high gain and 1.130 or more in low gain. Ripple on the supply pins in band reaches the output nearly undamped, mostly because the decoupling's current lifts the die's VSS through its bond wire; the receiver's supply must be clean near 2 GHz, or the die given a ground of about 0.06 nH. A 50 mV step on the board's VDD, with a 20 ohm source, rings down by 56 to 62 dB within 8 ns at tt and ff_cold.
 
@@ -103,21 +103,21 @@ Each row is a row of the specification, judged by signoff at every corner it nam
 |---|---|---|---|---|---|---|
 | S21 in high gain, least over 1.8 to 2.1 GHz | 12 or more | 14.4 (ss_cold) | 15.5 | 15.8 (ss_hot_rhigh) | dB | extracted core |
 | High-gain S21 less low-gain S21, least over the band | 8 or more | 8.66 (ss_hot_rhigh) | 9.72 | 10.7 (ss_cold) | dB | extracted core |
-| High-gain S21 less low-gain S21, greatest over the band | 12 or less | 9.30 (ss_hot_rhigh) | 10.4 | 11.4 (ss_cold) | dB | extracted core |
-| S11 in high gain, greatest over the band | -8 or less | -12.3 (ss_cold) | -11.2 | -11.0 (ff_cold) | dB | extracted core |
-| S11 in low gain, greatest over the band | -8 or less | -17.3 (ff_cold) | -16.9 | -16.5 (ss_hot_rhigh) | dB | extracted core |
-| Rollett K in high gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 7.65 (ss_hot_rhigh) | 8.61 | 11.2 (ss_cold) | none | extracted core |
-| Rollett K in low gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 55.4 (ss_hot_rhigh) | 78.8 | 117 (ss_cold) | none | extracted core |
-| Noise figure in high gain from .noise, source at 290 K, noiseless load, greatest over the band | 3.5 or less | 1.33 (ff_cold) | 1.68 | 2.00 (ss_hot) | dB | extracted core |
-| IIP3 in high gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -9.56 (ss_hot_rhigh) | -6.88 | -6.59 (ff_cold) | dBm | model |
-| IIP3 in low gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -0.688 (ss_hot_rhigh) | 2.42 | 2.60 (ff_cold) | dBm | model |
-| Model S21 at 2 GHz against the transistors, high gain, magnitude of the difference | 0.5 or less | 0.00269 (ff_cold) | 0.00320 | 0.00398 (ss_hot) | dB | model |
-| Model S21 at 2 GHz against the transistors, low gain, magnitude of the difference | 0.5 or less | 0.0000365 (ss_hot_rhigh) | 0.00187 | 0.00301 (ss_cold) | dB | model |
+| High-gain S21 less low-gain S21, greatest over the band | 12 or less | 9.31 (ss_hot_rhigh) | 10.4 | 11.4 (ss_cold) | dB | extracted core |
+| S11 in high gain, greatest over the band | -8 or less | -12.2 (ss_cold) | -11.2 | -10.9 (ff_cold) | dB | extracted core |
+| S11 in low gain, greatest over the band | -8 or less | -17.2 (ff_cold) | -17.1 | -16.5 (ss_hot_rhigh) | dB | extracted core |
+| Rollett K in high gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 7.68 (ss_hot_rhigh) | 8.64 | 11.2 (ss_cold) | none | extracted core |
+| Rollett K in low gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 55.6 (ss_hot_rhigh) | 79.2 | 118 (ss_cold) | none | extracted core |
+| Noise figure in high gain from .noise, source at 290 K, noiseless load, greatest over the band | 3.5 or less | 1.34 (ff_cold) | 1.70 | 2.04 (ss_hot) | dB | extracted core |
+| IIP3 in high gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -9.55 (ss_hot_rhigh) | -6.87 | -6.59 (ff_cold) | dBm | model |
+| IIP3 in low gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -0.682 (ss_hot_rhigh) | 2.40 | 2.58 (ff_cold) | dBm | model |
+| Model S21 at 2 GHz against the transistors, high gain, magnitude of the difference | 0.5 or less | 0.00273 (ff_cold) | 0.00326 | 0.00405 (ss_hot) | dB | model |
+| Model S21 at 2 GHz against the transistors, low gain, magnitude of the difference | 0.5 or less | 0.0000783 (ss_hot_rhigh) | 0.00202 | 0.00321 (ss_cold) | dB | model |
 | Supply current with the reference current, idle, from a transient | 14 or less | 12.3 (tt) | 12.3 | 12.3 (tt) | mA | extracted core |
 | Tone gain in high gain, whole circuit from power-up, typical corner | 12 or more | 16.1 (tt) | 16.1 | 16.1 (tt) | dB | extracted core |
-| Tone gain in high gain, whole circuit from power-up, every corner | 12 or more | 14.9 (ss_cold) | 16.1 | 16.6 (ss_hot_rhigh) | dB | extracted core |
+| Tone gain in high gain, whole circuit from power-up, every corner | 12 or more | 14.8 (ss_cold) | 16.1 | 16.6 (ss_hot_rhigh) | dB | extracted core |
 | Core current after a slow supply ramp and after a late reference, the lesser of the two, whole circuit from 0 V | 5 or more | 5.66 (ss_cold) | 6.18 | 6.34 (ff_cold) | mA | extracted core |
-| S21 in high gain over the band, ten mismatch samples at the typical corner | 12 or more | 15.4 (sample 1) | 15.5 (mean) | 15.7 (sample 8) | dB | extracted core, 10 mismatch samples at tt |
+| S21 in high gain over the band, ten mismatch samples at the typical corner | 12 or more | 15.4 (sample 4) | 15.5 (mean) | 15.6 (sample 9) | dB | extracted core, 10 mismatch samples at tt |
 
 From `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core unless the last column says otherwise.
 <!-- end of generated block electrical -->
@@ -127,16 +127,16 @@ The following figures are printed by the same benches but carry no limit.
 <!-- generated block typical, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/BENCH/CORNER/post.log, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 | Parameter | Min | Typ (tt) | Max | Unit | From |
 |---|---|---|---|---|---|
-| S21 in high gain at 2 GHz | 14.9 (ss_cold) | 16.1 | 16.7 (ss_hot_rhigh) | dB | extracted core |
-| S21 in low gain at 2 GHz | 3.52 (ss_cold) | 5.73 | 7.45 (ss_hot_rhigh) | dB | extracted core |
+| S21 in high gain at 2 GHz | 14.9 (ss_cold) | 16.1 | 16.6 (ss_hot_rhigh) | dB | extracted core |
+| S21 in low gain at 2 GHz | 3.50 (ss_cold) | 5.71 | 7.43 (ss_hot_rhigh) | dB | extracted core |
 | S22 in high gain at 2 GHz | -5.00 (ss_hot_rhigh) | -4.06 | -3.40 (ff_cold) | dB | extracted core |
 | S22 in low gain at 2 GHz | -4.16 (ss_hot_rhigh) | -3.56 | -3.10 (ff_cold) | dB | extracted core |
-| Noise figure in high gain at 2 GHz | 1.26 (ff_cold) | 1.59 | 1.90 (ss_hot) | dB | extracted core |
-| Noise figure in low gain at 2 GHz | 2.23 (ff_cold) | 2.66 | 3.12 (ss_hot) | dB | extracted core |
-| Noise figure in low gain, greatest over the band | 2.36 (ff_cold) | 2.81 | 3.28 (ss_hot) | dB | extracted core |
-| Core current (M1 and M2), idle | 5.66 (ss_cold) | 6.18 | 6.30 (ff_cold) | mA | extracted core |
-| Tone gain in low gain, whole circuit from power-up | 3.47 (ss_cold) | 5.68 | 7.41 (ss_hot_rhigh) | dB | extracted core |
-| Settling of the mode change, within 5 % at 2 GHz | 1.25 (tt) | 1.25 | 1.50 (ss_hot_rhigh) | ns | extracted core |
+| Noise figure in high gain at 2 GHz | 1.27 (ff_cold) | 1.61 | 1.94 (ss_hot) | dB | extracted core |
+| Noise figure in low gain at 2 GHz | 2.24 (ff_cold) | 2.68 | 3.15 (ss_hot) | dB | extracted core |
+| Noise figure in low gain, greatest over the band | 2.37 (ff_cold) | 2.83 | 3.32 (ss_hot) | dB | extracted core |
+| Core current (M1 and M2), idle | 5.66 (ss_cold) | 6.18 | 6.34 (ff_cold) | mA | extracted core |
+| Tone gain in low gain, whole circuit from power-up | 3.45 (ss_cold) | 5.66 | 7.39 (ss_hot_rhigh) | dB | extracted core |
+| Settling of the mode change, within 5 % at 2 GHz | 1.25 (tt) | 1.25 | 1.50 (ss_hot) | ns | extracted core |
 
 From `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core.
 <!-- end of generated block typical -->
@@ -168,8 +168,8 @@ Both modes compress in the buffer while the tank is still linear. The follower r
 <!-- generated block compression, by doc/datasheet/build.py (make datasheet) from build/compression/spec/compression/tt, `make compression` of 2026-12-25; edit the script -->
 | Mode | Small-signal gain | Input 1 dB compression | Output at compression |
 |---|---|---|---|
-| high gain | 16.14 dB | -18.9 dBm | -3.8 dBm |
-| low gain | 5.72 dB | -9.5 dBm | -4.8 dBm |
+| high gain | 16.12 dB | -18.9 dBm | -3.8 dBm |
+| low gain | 5.70 dB | -9.5 dBm | -4.8 dBm |
 
 ![Output against input](datasheet/compression.png)
 
@@ -189,16 +189,16 @@ The model agrees with the transistors when its IIP3 lies within 1 dB of the tran
 <!-- generated block agreement, by doc/datasheet/build.py (make datasheet) from build/agreement/agreement.csv; edit the script -->
 | Corner | Mode | Model | Transistors | Model less transistors | Within 1 dB |
 |---|---|---|---|---|---|
-| tt | high gain | -6.88 dBm | -6.97 dBm | +0.09 dB | yes |
-| tt | low gain | +2.42 dBm | +2.50 dBm | -0.08 dB | yes |
-| ss_hot | high gain | -8.50 dBm | -8.53 dBm | +0.04 dB | yes |
-| ss_hot | low gain | +0.74 dBm | +0.79 dBm | -0.06 dB | yes |
-| ss_hot_rhigh | high gain | -9.56 dBm | -9.61 dBm | +0.05 dB | yes |
-| ss_hot_rhigh | low gain | -0.69 dBm | -0.71 dBm | +0.02 dB | yes |
-| ss_cold | high gain | -9.20 dBm | -9.28 dBm | +0.08 dB | yes |
-| ss_cold | low gain | +0.11 dBm | +0.20 dBm | -0.09 dB | yes |
-| ff_cold | high gain | -6.59 dBm | -6.72 dBm | +0.12 dB | yes |
-| ff_cold | low gain | +2.60 dBm | +2.65 dBm | -0.05 dB | yes |
+| tt | high gain | -6.87 dBm | -6.95 dBm | +0.08 dB | yes |
+| tt | low gain | +2.40 dBm | +2.51 dBm | -0.11 dB | yes |
+| ss_hot | high gain | -8.48 dBm | -8.51 dBm | +0.03 dB | yes |
+| ss_hot | low gain | +0.74 dBm | +0.82 dBm | -0.08 dB | yes |
+| ss_hot_rhigh | high gain | -9.55 dBm | -9.59 dBm | +0.05 dB | yes |
+| ss_hot_rhigh | low gain | -0.68 dBm | -0.70 dBm | +0.01 dB | yes |
+| ss_cold | high gain | -9.19 dBm | -9.26 dBm | +0.07 dB | yes |
+| ss_cold | low gain | +0.10 dBm | +0.22 dBm | -0.12 dB | yes |
+| ff_cold | high gain | -6.59 dBm | -6.71 dBm | +0.12 dB | yes |
+| ff_cold | low gain | +2.58 dBm | +2.66 dBm | -0.08 dB | yes |
 
 Read from build/agreement/agreement.csv. The transistor side is the two-tone bench on the extracted core.
 <!-- end of generated block agreement -->
@@ -213,7 +213,7 @@ D sits at VDD through Ld and swings around it, so at strong inputs it rises well
 | ss_cold | -17 dBm | -20.5 dBm | -4 dBm | -10.3 dBm |
 | ff_cold | -21 dBm | -18.3 dBm | -10 dBm | -8.7 dBm |
 
-Both ratings miss their targets at ff_cold, by 2.7 dB in high gain and 1.3 dB in low gain. There D rests close to VDD and reaches 1.6 V against the substrate before the buffer compresses, and no change to the gain switch can mend it. The part is therefore rated over all corners as follows:
+Both ratings miss their targets at ff_cold, by 2.7 dB in high gain and 1.3 dB in low gain. Run again at ff_cold on 2026-12-25 with the power-down switches drawn, the ratings were -21 dBm in high gain and -9 dBm in low gain, against compression points of -17.8 and -8.4 dBm on the schematic that day, so both still miss. There D rests close to VDD and reaches 1.6 V against the substrate before the buffer compresses, and no change to the gain switch can mend it. The part is therefore rated over all corners as follows:
 
 - In high gain the input must stay at or below -21 dBm. The receiver must select low gain before the input passes -21 dBm.
 - In low gain the input must stay at or below -10 dBm. Above it no mode keeps the core within its device limits at ff_cold, so the receiver must limit the input ahead of the LNA.
@@ -226,8 +226,19 @@ ENABLE low turns the whole IP off and overrides GAIN_HI. The pMOS mirror's gate 
 
 The figures below are from the power-down bench on the extracted core. ENABLE falls, stays low for 5.5 us and rises again, and every current is read from the transient, 5.1 to 5.5 us after the fall. IBIAS is fed from a pMOS current source on its own supply at the corner's VDD.
 
-<!-- generated block power-down, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/values.csv; edit the script -->
+<!-- generated block power-down, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/values.csv, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
+| Parameter | Limit | Min | Typ (tt) | Max | Unit | From |
+|---|---|---|---|---|---|---|
+| Supply current of the IP with ENABLE low, the decoupling's gate leakage included | 1 or less | 0.522 (tt) | 0.522 | 0.522 (tt) | uA | extracted core |
+| Supply current of the IP with ENABLE low, the decoupling's gate leakage included | 10 or less | 0.113 (ss_cold) | 0.522 | 1.20 (ff_cold) | uA | extracted core |
+| Current into the IBIAS pin with ENABLE low, from a reference on its own supply at the corner's VDD | 1 or less | 0.0000179 (ss_cold) | 0.00309 | 0.0104 (ss_hot_rhigh) | uA | extracted core |
+| Time from ENABLE rising until the core current, the buffer current and the M1 gate stay within 5 % of their final values | 1000 or less | 366 (ss_hot) | 515 | 676 (ff_cold) | ns | extracted core |
+| S21 with ENABLE low and GAIN_HI high, greatest over 1.8 to 2.1 GHz | -20 or less | -46.0 (ss_cold) | -43.3 | -41.7 (ss_hot_rhigh) | dB | extracted core |
+
+Own rows of signoff/lna.toml, from `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core.
 <!-- end of generated block power-down -->
+
+A 2 GHz tone at -40 dBm, read over the 20 periods from 1 us after ENABLE rises, gives a high-gain gain within 0.002 dB of its value from the operating point at tt (16.032 against 16.034 dB, `make wake-tone` of 2026-12-25, extracted core). The decoupling's gate leakage is most of the power-down current. The reference may stay on while ENABLE is low, as it does on the bench.
 
 ## Layout
 
@@ -238,6 +249,8 @@ The core is one cell of 338 by 206.1 um (69,662 um2), decoupling included, drawn
 ## Real-number model
 
 model/lna.sv is a timed real-number model of the whole amplifier, for the chip's simulations in Icarus Verilog. Each mode is a delayed, clamped cubic at 2 GHz, and a change on gain_hi blends from one mode to the other over the settling time of the transistors.
+
+The model has no ENABLE input yet. It stands for the IP with ENABLE high, and a chip simulation must not rely on it while ENABLE is low.
 
 | Port | Direction | Type | Description |
 |---|---|---|---|
@@ -260,11 +273,11 @@ The model bench runs single tones and a mode change on the transistors at each c
 <!-- generated block model-parameters, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/model/CORNER/model_params.txt, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 | Corner | GAIN_HG | DELAY_HG_PS | CUBIC_HG | CLAMP_HG_V | GAIN_LG | DELAY_LG_PS | CUBIC_LG | CLAMP_LG_V | SETTLE_NS |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.414 | 424 | -415.2 | 0.07176 | 1.933 | 414 | -14.7 | 0.2094 | 1.5 |
-| ss_hot | 6.129 | 432.1 | -574.5 | 0.05963 | 1.905 | 416.9 | -21.27 | 0.1728 | 1.75 |
-| ss_hot_rhigh | 6.803 | 432.4 | -812.9 | 0.05282 | 2.357 | 415.7 | -36.42 | 0.1469 | 2 |
-| ss_cold | 5.561 | 420.1 | -611.7 | 0.05505 | 1.499 | 414 | -19.32 | 0.1608 | 1.5 |
-| ff_cold | 6.494 | 417.8 | -393.6 | 0.07416 | 1.846 | 412.2 | -13.45 | 0.2139 | 1.5 |
+| tt | 6.402 | 423.9 | -413.3 | 0.07185 | 1.928 | 413.9 | -14.72 | 0.209 | 1.5 |
+| ss_hot | 6.112 | 432 | -570.3 | 0.05977 | 1.898 | 416.9 | -21.2 | 0.1728 | 1.75 |
+| ss_hot_rhigh | 6.791 | 432.4 | -809.2 | 0.05289 | 2.353 | 415.6 | -36.3 | 0.147 | 2 |
+| ss_cold | 5.549 | 420 | -608.5 | 0.05513 | 1.495 | 414 | -19.29 | 0.1607 | 1.5 |
+| ff_cold | 6.486 | 417.7 | -392.5 | 0.07422 | 1.844 | 412.1 | -13.49 | 0.2134 | 1.5 |
 
 From the model bench of `signoff run signoff/lna.toml` of 2026-12-25.
 <!-- end of generated block model-parameters -->
@@ -275,8 +288,8 @@ A chip bench sets the parameters of the corner that it simulates when it instant
 ```systemverilog
 // tt parameters
 lna #(
-  .GAIN_HG(6.41376), .DELAY_HG_PS(424.008), .CUBIC_HG(-415.176), .CLAMP_HG_V(0.0717595),
-  .GAIN_LG(1.93284), .DELAY_LG_PS(413.953), .CUBIC_LG(-14.6976), .CLAMP_LG_V(0.20937),
+  .GAIN_HG(6.40223), .DELAY_HG_PS(423.946), .CUBIC_HG(-413.342), .CLAMP_HG_V(0.0718538),
+  .GAIN_LG(1.9285), .DELAY_LG_PS(413.881), .CUBIC_LG(-14.717), .CLAMP_LG_V(0.208997),
   .SETTLE_NS(1.5)
 ) lna_tt (
   .rf_in(lna_in),      // incident wave, V

@@ -85,6 +85,17 @@ The gain switch at each rating, summed over its 96 fingers:
 
 The extracted core takes about 68 s a level, so a corner takes 38 min on one thread (2304 s at tt) and the two cold corners took 44 min with two at once. The records take about 380 MB a corner, because every node of the flat netlist is stored. The bench allows 90 minutes a run.
 
+## After the power-down
+
+`signoff sim sweeps/strong.toml strong --corner ff_cold --out build/strong/ff_cold` on 2026-12-25 (extracted core at 7de2d9e) ran the bench again with the power-down switches drawn, the NAND mode driver and the M1 gate feed at 10.5 kohm, all held on by ENABLE. The post found 1,250 MOS fingers, the new switches among them, and none of them reaches a limit first. The targets are from `signoff sim signoff/lna.toml compression --corner ff_cold --schematic` on the same day, which moved from -18.3 to -17.8 dBm in high gain and from -8.7 to -8.4 dBm in low gain since 2026-12-24.
+
+| Mode | Rating | Edge | Target | Rating less target | Limit reached at the next level |
+|---|---|---|---|---|---|
+| high gain | -21 dBm | -20.4 dBm | -17.8 dBm | -3.2 dB | D to ground, 1.613 V at -20 dBm |
+| low gain | -9 dBm | -8.9 dBm | -8.4 dBm | -0.6 dB | D to ground, 1.630 V at -8 dBm |
+
+The low-gain rating rose by 1 dB and its edge by 0.1 dB, and the high-gain edge by 0.1 dB, but both still miss for the reason in the section Misses at ff_cold. The gain switch at the high-gain rating carries 2.8 uA of peak channel current, and its branch rises 0.251 V over VDD. The run took 63 minutes on one thread with other runs on the machine. A first attempt timed out at 90 minutes with 31 of its 34 levels done, while CI, `make twotone` and `make compression` shared the machine.
+
 ## Run time
 
 On the schematic the bench takes 52 to 57 s a corner on one thread (34 levels of 22 ns), and the three corners take 2 min 1 s with two at once. The records take about 15 MB a corner. On the extracted core `make strong` runs the three corners at once, about 45 minutes.

@@ -75,3 +75,7 @@ At -35 dBm a tone in high gain the worse side lies within 0.4 dB of the schemati
 - A one-off run at ss_hot_rhigh with the step halved to 1.25 ps and reltol 1e-6 moved every intercept by less than 0.006 dB and every slope by less than 0.001.
 - A one-off run at tt in high gain at -35 dBm, 160 ns long, read every line in consecutive 20 ns periods from 20 ns on within 0.005 dB, and the supply current within 0.001 mA.
 - On the schematic one corner takes about 40 s (four runs of 80 ns), and the five corners take 2 min 17 s with two at once. On the extracted core a corner takes 30 to 38 minutes, and `make twotone` runs the five at once.
+
+## After the power-down
+
+`make twotone` was run again on the extracted core at 7de2d9e on 2026-12-25, with the power-down switches drawn and the M1 gate feed at 10.5 kohm. It took 53 minutes for the five corners at once. The worse side at the weaker level reads -6.95 dBm at tt and -9.59 dBm at ss_hot_rhigh in high gain, and +2.51 dBm at tt and -0.70 dBm at ss_hot_rhigh in low gain. Each lies within 0.03 dB of the run before, and `make agreement` holds the model within 0.12 dB of it at every corner in both modes.
