@@ -24,11 +24,13 @@ gds: build/gds/lna_core.gds
 KIT_CHECK = @test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT is not set to a folder holding ihp-sg13g2 (PDK_ROOT='$(PDK_ROOT)')" >&2; exit 1; }
 
 # A failed build leaves no GDS behind, so nothing downstream reads an old one.
+# The kit's PCell library writes its preprocessed via code to one fixed name in the temporary folder,
+# so builds that run at once (the planted faults) get a folder each.
 build/gds/lna_core.gds: layout/lna_core.py $(wildcard ip/*.spice)
 	$(KIT_CHECK)
 	mkdir -p build/gds
 	rm -f $@
-	$(KLAYOUT) -zz -r layout/lna_core.py -rd gds=$@
+	scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -r layout/lna_core.py -rd gds=$@; status=$$?; rm -rf $$scratch; exit $$status
 
 layout-png: build/gds/lna_core.gds
 	$(KIT_CHECK)

@@ -124,3 +124,7 @@ The ENABLE buffer, the switches of the reference mirror and the mirror's pull-up
 | LVS, branch shorted to VDD | With a short R_LG, the Metal2 riser from its head crossed the Metal2 VDD bars of the switch | Riser moved to Metal3 |
 
 The last one was found while planting the mis-sized R_LG fault, whose layout must stay clean in DRC and LVS so that only the gain step catches it.
+
+## Builds at once
+
+The `.ci/run` of 803d608 failed its three planted faults, because their GDS builds ran at once and the kit's PCell library preprocesses its via code into one fixed file in the temporary folder (via_stack_code_pre.py), which one build removed while another read it. The earlier runs had not collided. The GDS rule now gives each KLayout run a temporary folder of its own through TMPDIR, and three builds started together on 2026-12-25 all ended without an error.
