@@ -293,7 +293,7 @@ The power_down figures were measured the same way on 2026-12-25, with seven othe
 
 The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 60 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. The bench as it stood before, one record on an 8 ps step throughout, took 63 s on the schematic at tt (`signoff sim signoff/lna.toml tran --corner tt` on 2026-12-24), so about 30 minutes a corner would be expected on the extracted core.
 
-On a fresh clone of 93a574a with an empty HOME, `.ci/run` took 20 min 36 s on 8 cores on 2026-12-24. The spec rows of signoff/lna.toml took 677 s of it, its two faults 454 s (the bias fault reruns the model bench at the five corners), the drawn core's configuration about 70 s and the tests 35 s. Run again on 8 cores on a fresh clone of fffb1d9 on 2026-12-25, with no other run of the project on the machine, it took 26 min 27 s: spec rows 915 s, faults 564 s, the drawn core's configuration about 80 s and the tests 39 s. On two cores, `taskset -c 0,1 .ci/run` on a fresh clone of da0a730 with an empty HOME took 85 min 18 s on 2026-12-25, while `make twotone` ran on five of the other cores for its first 58 minutes and `make compression` on the sixth for its first 52. There the spec rows took 3095 s, the faults 1888 s, the drawn core's configuration about 85 s and the tests 48 s. All three runs ended SIGNOFF PASS on both configurations. With the power-down, `.ci/run` on a fresh clone of 7de2d9e with an empty HOME took 28 min 30 s on 8 cores on 2026-12-25, while one strong-input run of `make strong` at ff_cold shared the machine: spec rows 1046 s, its three faults 540 s, the drawn core's configuration about 75 s and the tests 52 s. It ended SIGNOFF PASS on both configurations with rc 0. The two-core time was not measured again. The model bench starts one ngspice run a deck, up to the number of cores, at each of the five corners at once.
+On a fresh clone of 93a574a with an empty HOME, `.ci/run` took 20 min 36 s on 8 cores on 2026-12-24. The spec rows of signoff/lna.toml took 677 s of it, its two faults 454 s (the bias fault reruns the model bench at the five corners), the drawn core's configuration about 70 s and the tests 35 s. Run again on 8 cores on a fresh clone of fffb1d9 on 2026-12-25, with no other run of the project on the machine, it took 26 min 27 s: spec rows 915 s, faults 564 s, the drawn core's configuration about 80 s and the tests 39 s. On two cores, `taskset -c 0,1 .ci/run` on a fresh clone of da0a730 with an empty HOME took 85 min 18 s on 2026-12-25, while `make twotone` ran on five of the other cores for its first 58 minutes and `make compression` on the sixth for its first 52. There the spec rows took 3095 s, the faults 1888 s, the drawn core's configuration about 85 s and the tests 48 s. All three runs ended SIGNOFF PASS on both configurations. With the power-down, `.ci/run` on a fresh clone of 7de2d9e with an empty HOME took 28 min 30 s on 8 cores on 2026-12-25, while one strong-input run of `make strong` at ff_cold shared the machine: spec rows 1046 s, its three faults 540 s, the drawn core's configuration about 75 s and the tests 52 s. It ended SIGNOFF PASS on both configurations with rc 0. The two-core time was not measured again. On a fresh clone of a2aa4d7, where each GDS build has a temporary folder of its own, `.ci/run` took 33 min 7 s on 8 cores on 2026-12-25 with no other run on the machine: spec rows 1116 s and faults 723 s. It ended SIGNOFF PASS on both configurations with rc 0. The model bench starts one ngspice run a deck, up to the number of cores, at each of the five corners at once.
 
 ## Files
 
