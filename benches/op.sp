@@ -8,6 +8,9 @@ vgain gain_drive 0 {vdd}
 rgain gain_drive GAIN_HI 1k
 venable enable_drive 0 {vdd}
 renable enable_drive ENABLE 1k
+.param band_hi=0
+vband band_drive 0 {band_hi*vdd}
+rband band_drive BAND_HI 1k
 
 * SOURCE AND LOAD
 rsource RF_IN 0 50
@@ -16,7 +19,7 @@ rload RF_OUT 0 50
 * PADS
 .include pads.spice
 
-xdut RF_IN RF_OUT GAIN_HI ENABLE IBIAS VDD 0 lna
+xdut RF_IN RF_OUT GAIN_HI BAND_HI ENABLE IBIAS VDD 0 lna
 
 .control
 op

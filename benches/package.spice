@@ -7,7 +7,7 @@
 .include ../ip/lna_core.spice
 .include ../ip/inductor.spice
 
-.subckt packaged_lna RF_IN RF_OUT GAIN_HI ENABLE IBIAS PIN_VDD PIN_VDD_BUF BOARD_VDD
+.subckt packaged_lna RF_IN RF_OUT GAIN_HI BAND_HI ENABLE IBIAS PIN_VDD PIN_VDD_BUF BOARD_VDD
 + lbond=0.5n rbond=0.1 lground=0.5n
 
 * BOND WIRES
@@ -23,7 +23,7 @@ rvss vss_wire vss_die {rbond}
 * BOARD PARTS
 xlg RF_IN G lumped_inductor l=6.7n
 xls S 0 lumped_inductor l=0.9n
-xld BOARD_VDD D lumped_inductor l=3.3n
+xld BOARD_VDD D lumped_inductor l=2.8n
 
 * PADS
 xesd_in_vdd vdd_die RF_IN vss_die diodevdd_2kv
@@ -31,5 +31,5 @@ xesd_in_vss vdd_die RF_IN vss_die diodevss_2kv
 xesd_out_vdd vdd_die RF_OUT vss_die diodevdd_2kv
 xesd_out_vss vdd_die RF_OUT vss_die diodevss_2kv
 
-xcore G S D RF_OUT GAIN_HI ENABLE IBIAS vdd_die buf_die tank_die vss_die lna_core
+xcore G S D RF_OUT GAIN_HI BAND_HI ENABLE IBIAS vdd_die buf_die tank_die vss_die lna_core
 .ends packaged_lna

@@ -28,6 +28,9 @@ rgain gain_drive GAIN_HI 1k
 venable enable_drive 0 pwl(0 {vdd} {t_fall} {vdd} {t_fall + t_edge} 0
 + {t_fall + t_off} 0 {t_fall + t_off + t_edge} {vdd})
 renable enable_drive ENABLE 1k
+.param band_hi=0
+vband band_drive 0 {band_hi*vdd}
+rband band_drive BAND_HI 1k
 
 * PORTS
 vport1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
@@ -42,9 +45,9 @@ xesd_out_vss VDD_PADS RF_OUT 0 diodevss_2kv
 * BOARD PARTS
 xlg RF_IN G lumped_inductor l=6.7n
 xls S 0 lumped_inductor l=0.9n
-xld supply D lumped_inductor l=3.3n
+xld supply D lumped_inductor l=2.8n
 
-xcore G S D RF_OUT GAIN_HI ENABLE IBIAS supply VDD_BUF supply 0 lna_core
+xcore G S D RF_OUT GAIN_HI BAND_HI ENABLE IBIAS supply VDD_BUF supply 0 lna_core
 
 .csparam t_stop={t_fall + t_off + t_wake}
 

@@ -10,6 +10,9 @@ vgain gain_drive 0 {vdd}
 rgain gain_drive GAIN_HI 1k
 venable enable_drive 0 {vdd}
 renable enable_drive ENABLE 1k
+.param band_hi=0
+vband band_drive 0 {band_hi*vdd}
+rband band_drive BAND_HI 1k
 
 * PADS
 .include pads.spice
@@ -18,7 +21,7 @@ renable enable_drive ENABLE 1k
 vport1 RF_IN 0 dc 0 ac 1 portnum 1 z0 50
 vport2 RF_OUT 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut RF_IN RF_OUT GAIN_HI ENABLE IBIAS VDD 0 lna
+xdut RF_IN RF_OUT GAIN_HI BAND_HI ENABLE IBIAS VDD 0 lna
 
 .control
 * A 10 MHz grid puts 1.8, 2.0 and 2.1 GHz on points.
@@ -29,4 +32,14 @@ wrs2p hg.s2p
 alter vgain dc = 0
 sp lin 991 0.1e9 10e9
 wrs2p lg.s2p
+
+* BAND 40
+alterparam band_hi = 1
+reset
+sp lin 991 0.1e9 10e9
+wrs2p hg_b40.s2p
+
+alter vgain dc = 0
+sp lin 991 0.1e9 10e9
+wrs2p lg_b40.s2p
 .endc

@@ -14,12 +14,15 @@ vgain gain_drive 0 {vdd}
 rgain gain_drive GAIN_HI 1k
 venable enable_drive 0 {vdd}
 renable enable_drive ENABLE 1k
+.param band_hi=0
+vband band_drive 0 {band_hi*vdd}
+rband band_drive BAND_HI 1k
 
 * SOURCE AND LOAD
 rsource RF_IN 0 50
 rload RF_OUT 0 50
 
-xdut RF_IN RF_OUT GAIN_HI ENABLE IBIAS PIN_VDD PIN_VDD_BUF BOARD_VDD packaged_lna
+xdut RF_IN RF_OUT GAIN_HI BAND_HI ENABLE IBIAS PIN_VDD PIN_VDD_BUF BOARD_VDD packaged_lna
 
 .control
 * The sweep reads 10 MHz, 1.005 GHz and 2 GHz, since ngspice returns a single point for ac lin 2.

@@ -11,13 +11,16 @@ vgain gain_drive 0 {vdd}
 rgain gain_drive GAIN_HI 1k
 venable enable_drive 0 {vdd}
 renable enable_drive ENABLE 1k
+.param band_hi=0
+vband band_drive 0 {band_hi*vdd}
+rband band_drive BAND_HI 1k
 
 * SOURCE AND LOAD
 * A 20 ohm source sits nearer the unstable region of a high-gain input than 50 ohm does.
 rsource RF_IN 0 20
 rload RF_OUT 0 50
 
-xdut RF_IN RF_OUT GAIN_HI ENABLE IBIAS BOARD_VDD BOARD_VDD BOARD_VDD packaged_lna lground={lground}
+xdut RF_IN RF_OUT GAIN_HI BAND_HI ENABLE IBIAS BOARD_VDD BOARD_VDD BOARD_VDD packaged_lna lground={lground}
 
 .csparam t_stop={t_stop}
 

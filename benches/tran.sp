@@ -16,6 +16,9 @@ vgain gain_drive 0 pwl(0 0 {t_ramp} {vdd})
 rgain gain_drive GAIN_HI 1k
 venable enable_drive 0 pwl(0 0 {t_ramp} {vdd})
 renable enable_drive ENABLE 1k
+.param band_hi=0
+vband band_drive 0 {band_hi*vdd}
+rband band_drive BAND_HI 1k
 
 * SOURCE AND LOAD
 vemf emf 0 dc 0 sin(0 {emf_peak} 2e9 {2*t_settle})
@@ -25,7 +28,7 @@ rload RF_OUT 0 50
 * PADS
 .include pads.spice
 
-xdut RF_IN RF_OUT GAIN_HI ENABLE IBIAS VDD 0 lna
+xdut RF_IN RF_OUT GAIN_HI BAND_HI ENABLE IBIAS VDD 0 lna
 
 .csparam t_settle={t_settle} t_switch={t_switch} t_tone={t_tone} emf_peak={emf_peak} t_stop={t_stop}
 .csparam iref={iref}

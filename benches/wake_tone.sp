@@ -25,6 +25,9 @@ vgain gain_drive 0 {vdd}
 rgain gain_drive GAIN_HI 1k
 venable enable_drive 0 pwl(0 0 {t_rise} 0 {t_rise + t_edge} {vdd})
 renable enable_drive ENABLE 1k
+.param band_hi=0
+vband band_drive 0 {band_hi*vdd}
+rband band_drive BAND_HI 1k
 
 * SOURCE AND LOAD
 vemf emf 0 dc 0 sin(0 {emf_peak} 2e9 {t_rise + t_edge + t_window - t_lead})
@@ -40,9 +43,9 @@ xesd_out_vss VDD_PADS RF_OUT 0 diodevss_2kv
 * BOARD PARTS
 xlg RF_IN G lumped_inductor l=6.7n
 xls S 0 lumped_inductor l=0.9n
-xld supply D lumped_inductor l=3.3n
+xld supply D lumped_inductor l=2.8n
 
-xcore G S D RF_OUT GAIN_HI ENABLE IBIAS supply supply supply 0 lna_core
+xcore G S D RF_OUT GAIN_HI BAND_HI ENABLE IBIAS supply supply supply 0 lna_core
 
 .csparam t_wake_stop={t_rise + t_edge + t_window + t_read}
 .csparam t_lead={t_lead} t_read={t_read} emf_peak={emf_peak} supply_level={vdd}

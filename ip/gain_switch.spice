@@ -1,4 +1,4 @@
-.subckt gain_switch D GAIN_HI EN VDD VDD_TANK VSS
+.subckt gain_switch D GAIN_HI EN BAND_LO_B VDD VDD_TANK VSS
 
 * MODE BUFFER
 * A NAND with EN, so power-down selects low gain whatever GAIN_HI says.
@@ -20,10 +20,14 @@ xmp2 switch_gate gain_lo VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 + as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * LOW-GAIN BRANCH
-* The branch of 44 ohm centres the step in its window on the extracted core: 8.7 dB at
-* ss_hot_rhigh, where rsil is 35 % high, and 11.4 dB at ss_cold, where it is 32 % low.
-xrlg D branch VSS rsil w=4u l=21.5u b=0  ; 39.8 ohm
-xmsw branch switch_gate VDD_TANK VDD_TANK sg13_lv_pmos w=480u l=0.13u ng=96
+* The branch centres the step in its window: rsil is 35 % high at ss_hot_rhigh and 32 % low at ss_cold.
+* Band 40 sees a higher tank Q, so the branch is longer there. The band short sits on the VDD side,
+* where the open switch hides it from D in high gain.
+xrlg D branch VSS rsil w=4u l=17u b=0  ; 31.6 ohm
+xmsw branch switch_gate lg_return VDD_TANK sg13_lv_pmos w=480u l=0.13u ng=96
 + as=92.7p ad=91.2p ps=527.1u pd=516.5u  ; Ron 4.2 ohm, 9 % of the branch, so the step hardly follows the pMOS corner
+xrlg_band lg_return VDD_TANK VSS rsil w=8u l=7.3u b=0  ; 6.8 ohm, band 40 only
+xmshort lg_return BAND_LO_B VDD_TANK VDD_TANK sg13_lv_pmos w=480u l=0.13u ng=96
++ as=92.7p ad=91.2p ps=527.1u pd=516.5u  ; shorts the band-40 resistor in band 1
 
 .ends gain_switch

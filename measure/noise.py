@@ -7,6 +7,7 @@ from measure import MeasureError, band_index, grid_index, read_table, report, ru
 BOLTZMANN = 1.380649e-23
 REFERENCE = 290.0  # K
 BAND = (1.8e9, 2.1e9)
+BAND_40 = (2.3e9, 2.4e9)
 CENTRE = 2.0e9
 
 
@@ -55,14 +56,26 @@ def spectrum_figures(path, mode="hg"):
     return figures(table["frequency"], noise_figure_db(table["inoise_spectrum"]), mode)
 
 
+def band40_figures(path):
+    table = read(path)
+    frequency = np.asarray(table["frequency"], dtype=float)
+    nf_db = noise_figure_db(table["inoise_spectrum"])
+    if not np.all(np.diff(frequency) > 0):
+        raise MeasureError("frequency not increasing")
+    return {"nf_b40_max_db": nf_db[band_index(frequency, *BAND_40)].max()}
+
+
 def main():
     parser = argparse.ArgumentParser(description="Noise figure from an ngspice noise spectrum.")
     parser.add_argument("spectrum", help="high-gain wrdata file with frequency and inoise_spectrum")
     parser.add_argument("--low", help="low-gain wrdata file of the same form")
+    parser.add_argument("--band40", help="high-gain wrdata file with BAND_HI high, judged over 2.3 to 2.4 GHz")
     arguments = parser.parse_args()
     results = spectrum_figures(arguments.spectrum)
     if arguments.low is not None:
         results.update(spectrum_figures(arguments.low, "lg"))
+    if arguments.band40 is not None:
+        results.update(band40_figures(arguments.band40))
     report(results)
 
 

@@ -3,7 +3,7 @@ import argparse
 import numpy as np
 
 from measure import MeasureError, band_index, report, run
-from measure.touchstone import BAND, SPAN, TOLERANCE, decibel, read
+from measure.touchstone import BAND, BAND_40, SPAN, TOLERANCE, decibel, read
 
 # Near 0.1 GHz both ports are almost lossless reflections and mu sits just above 1 whatever the
 # design, so the least mu above 0.5 GHz is printed too, where the margin of the design shows.
@@ -54,12 +54,38 @@ def figures(high, low):
     }
 
 
+def band40_figures(high, low):
+    """mu and match with BAND_HI high, named with _b40 after the mode."""
+    frequency = high.f
+    if len(low.f) != len(frequency) or np.any(np.abs(low.f - frequency) > TOLERANCE):
+        raise MeasureError("high-gain and low-gain frequency grids differ")
+    span = band_index(frequency, *SPAN, TOLERANCE)
+    band = band_index(frequency, *BAND_40, TOLERANCE)
+
+    mu_high, at_high = least(high, span)
+    mu_low, at_low = least(low, span)
+    return {
+        "mu_hg_b40_min": mu_high,
+        "mu_lg_b40_min": mu_low,
+        "mu_hg_b40_min_ghz": at_high / 1e9,
+        "mu_lg_b40_min_ghz": at_low / 1e9,
+        "s11_hg_b40_max_db": decibel(high.s[band, 0, 0]).max(),
+        "s11_lg_b40_max_db": decibel(low.s[band, 0, 0]).max(),
+        "s21_hg_b40_min_db": decibel(high.s[band, 1, 0]).min(),
+    }
+
+
 def main():
     parser = argparse.ArgumentParser(description="Stability factor mu and match of the packaged LNA in both gain modes.")
     parser.add_argument("high", help="high-gain 2-port Touchstone file")
     parser.add_argument("low", help="low-gain 2-port Touchstone file")
+    parser.add_argument("--band40", nargs=2, metavar=("HIGH", "LOW"),
+                        help="high-gain and low-gain files with BAND_HI high, matched over 2.3 to 2.4 GHz")
     arguments = parser.parse_args()
-    report(figures(read(arguments.high), read(arguments.low)))
+    result = figures(read(arguments.high), read(arguments.low))
+    if arguments.band40:
+        result.update(band40_figures(*(read(path) for path in arguments.band40)))
+    report(result)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import skrf
 from measure import MeasureError, band_index, grid_index, report, run
 
 BAND = (1.8e9, 2.1e9)
+BAND_40 = (2.3e9, 2.4e9)
 CENTRE = 2.0e9
 SPAN = (0.1e9, 10e9)
 TOLERANCE = 1e3  # Hz, grid match
@@ -51,7 +52,8 @@ def rollett(network):
     return (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
 
 
-def figures(high, low):
+def figures(high, low, band=BAND, tag=""):
+    """Figures over a band, named with the band's tag after the mode (s21_hg_b40_min_db)."""
     if high.nports != 2 or low.nports != 2:
         raise MeasureError("figures need two 2-port networks")
     frequency = high.f
@@ -62,35 +64,45 @@ def figures(high, low):
             f"grid {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz does not span "
             f"{SPAN[0] / 1e9:g} to {SPAN[1] / 1e9:g} GHz"
         )
-    band = band_index(frequency, *BAND, TOLERANCE)
-    centre = grid_index(frequency, CENTRE, TOLERANCE)
+    inside = band_index(frequency, *band, TOLERANCE)
     span = (frequency >= SPAN[0] - TOLERANCE) & (frequency <= SPAN[1] + TOLERANCE)
 
     s21_high = decibel(high.s[:, 1, 0])
     s21_low = decibel(low.s[:, 1, 0])
-    step = s21_high[band] - s21_low[band]
-    return {
-        "s21_hg_min_db": s21_high[band].min(),
-        "s21_lg_min_db": s21_low[band].min(),
-        "s11_hg_max_db": decibel(high.s[band, 0, 0]).max(),
-        "s11_lg_max_db": decibel(low.s[band, 0, 0]).max(),
-        "step_min_db": step.min(),
-        "step_max_db": step.max(),
-        "k_hg_min": rollett(high)[span].min(),
-        "k_lg_min": rollett(low)[span].min(),
-        "s21_hg_2g_db": s21_high[centre],
-        "s21_lg_2g_db": s21_low[centre],
-        "s22_hg_2g_db": decibel(high.s[centre, 1, 1]),
-        "s22_lg_2g_db": decibel(low.s[centre, 1, 1]),
+    step = s21_high[inside] - s21_low[inside]
+    result = {
+        f"s21_hg{tag}_min_db": s21_high[inside].min(),
+        f"s21_lg{tag}_min_db": s21_low[inside].min(),
+        f"s11_hg{tag}_max_db": decibel(high.s[inside, 0, 0]).max(),
+        f"s11_lg{tag}_max_db": decibel(low.s[inside, 0, 0]).max(),
+        f"step{tag}_min_db": step.min(),
+        f"step{tag}_max_db": step.max(),
+        f"k_hg{tag}_min": rollett(high)[span].min(),
+        f"k_lg{tag}_min": rollett(low)[span].min(),
     }
+    if not tag:
+        centre = grid_index(frequency, CENTRE, TOLERANCE)
+        result.update({
+            "s21_hg_2g_db": s21_high[centre],
+            "s21_lg_2g_db": s21_low[centre],
+            "s22_hg_2g_db": decibel(high.s[centre, 1, 1]),
+            "s22_lg_2g_db": decibel(low.s[centre, 1, 1]),
+        })
+    return result
 
 
 def main():
     parser = argparse.ArgumentParser(description="Reduce high-gain and low-gain Touchstone files to figures.")
     parser.add_argument("high", help="high-gain 2-port Touchstone file")
     parser.add_argument("low", help="low-gain 2-port Touchstone file")
+    parser.add_argument("--band40", nargs=2, metavar=("HIGH", "LOW"),
+                        help="high-gain and low-gain files with BAND_HI high, judged over 2.3 to 2.4 GHz")
     arguments = parser.parse_args()
-    report(figures(read(arguments.high), read(arguments.low)))
+    result = figures(read(arguments.high), read(arguments.low))
+    if arguments.band40:
+        high, low = (read(path) for path in arguments.band40)
+        result.update(figures(high, low, BAND_40, "_b40"))
+    report(result)
 
 
 if __name__ == "__main__":

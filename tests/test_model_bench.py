@@ -197,7 +197,7 @@ def test_drive_that_never_changes_fails(tmp_path):
 def inputs(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* tt\n.param vdd=1.2\n")
-    netlist.write_text(".subckt lna_core G S D RF_OUT GAIN_HI ENABLE IBIAS VDD VSS\n.ends lna_core\n")
+    netlist.write_text(".subckt lna_core G S D RF_OUT GAIN_HI BAND_HI ENABLE IBIAS VDD VSS\n.ends lna_core\n")
     return header, netlist
 
 
@@ -218,7 +218,7 @@ def test_decks_include_what_exists(inputs):
         assert any(Path(path).name == "inductor.spice" for path in found)
         assert found[:2] == [str(path.resolve()) for path in inputs]
         assert re.search(r"^\.subckt lna RF_IN", item.text, re.MULTILINE)
-        assert "xdut RF_IN RF_OUT GAIN_HI ENABLE IBIAS VDD 0 lna" in item.text
+        assert "xdut RF_IN RF_OUT GAIN_HI BAND_HI ENABLE IBIAS VDD 0 lna" in item.text
 
 
 def test_tone_decks_hold_their_levels(inputs):
