@@ -239,3 +239,69 @@ def test_own_rows_missing_or_garbled_fail(tmp_path):
         datasheet.read_own_rows(path, "power_down")
     with pytest.raises(MeasureError, match="no such file"):
         datasheet.read_own_rows(tmp_path / "absent.toml", "power_down")
+
+
+# BANDS
+def band_values(step_1, step_40):
+    """values.csv entries: step least and greatest at tt and ss_cold in each band."""
+    values = {}
+    for name, by_corner in (("step_min", {c: s[0] for c, s in step_1.items()}),
+                            ("step_max", {c: s[1] for c, s in step_1.items()}),
+                            ("step_min_b40", {c: s[0] for c, s in step_40.items()}),
+                            ("step_max_b40", {c: s[1] for c, s in step_40.items()})):
+        values[name] = [(corner, value, "dB", "extracted") for corner, value in by_corner.items()]
+    return values
+
+
+@pytest.mark.parametrize("near", ["low", "high"])
+def test_step_margin_is_the_nearer_edge(near):
+    step = (8.5, 10.0) if near == "low" else (10.0, 11.2)
+    values = band_values({"tt": step, "ss_cold": (9.0, 11.0)}, {"tt": (9.0, 10.0), "ss_cold": (9.0, 11.75)})
+    lines = datasheet.step_margins(values, ["tt", "ss_cold"]).splitlines()
+    tt = lines[2].split("|")
+    assert tt[3].strip() == ("0.500" if near == "low" else "0.800")
+    assert tt[5].strip() == "1.00"
+    assert lines[3].split("|")[5].strip() == "0.250"
+
+
+def test_step_margin_outside_the_window_is_negative():
+    values = band_values({"tt": (7.5, 10.0)}, {"tt": (9.0, 12.4)})
+    cells = datasheet.step_margins(values, ["tt"]).splitlines()[2].split("|")
+    assert cells[3].strip() == "-0.500"
+    assert cells[5].strip() == "-0.400"
+
+
+def test_step_margin_missing_corner_fails():
+    values = band_values({"tt": (9.0, 10.0)}, {"tt": (9.0, 10.0)})
+    with pytest.raises(MeasureError, match="step_min at ss_cold"):
+        datasheet.step_margins(values, ["tt", "ss_cold"])
+
+
+@pytest.mark.parametrize("order", [(13.0, 14.0), (14.0, 13.0)])
+def test_band_table_sets_each_band_beside_the_other_at_its_worst(order):
+    specs = [{"name": "s21_hg", "figure": "sp.s21_hg_min_db", "min": 12, "unit": "dB", "about": "S21 in high gain, least"}]
+    band = [{"name": "s21_hg_b40", "figure": "sp.s21_hg_b40_min_db", "min": 12, "unit": "dB", "about": "x"}]
+    values = {"s21_hg": [("tt", 15.0, "dB", "x"), ("ss_cold", 14.5, "dB", "x")],
+              "s21_hg_b40": [("tt", order[0], "dB", "x"), ("ss_cold", order[1], "dB", "x")]}
+    cells = datasheet.band_table(specs, band, values, ["tt", "ss_cold"]).splitlines()[2].split("|")
+    assert cells[3].strip() == "14.5 (ss_cold)"
+    assert cells[4].strip() == ("13.0 (tt)" if order[0] < order[1] else "13.0 (ss_cold)")
+
+
+def test_band_table_without_a_band_1_row_fails():
+    band = [{"name": "s21_hg_b40", "figure": "sp.s21_hg_b40_min_db", "min": 12, "unit": "dB", "about": "x"}]
+    with pytest.raises(MeasureError, match="no band-1 row s21_hg"):
+        datasheet.band_table([], band, {"s21_hg_b40": [("tt", 13.0, "dB", "x")]}, ["tt"])
+
+
+def test_band_rows_are_those_named_for_band_40(tmp_path):
+    path = tmp_path / "own.toml"
+    path.write_text('[[spec]]\nname = "s21_hg_b40"\nfigure = "sp.s21_hg_b40_min_db"\nmin = 12\n'
+                    '[[spec]]\nname = "package_s21_hg"\nfigure = "package.s21_hg_min_db"\nmin = 12\n'
+                    '[[spec]]\nname = "x_b40"\nfigure = "sp.x"\nmin = 1\nstretch = true\n')
+    band, gating = datasheet.read_band_rows(path)
+    assert [spec["name"] for spec in band] == ["s21_hg_b40"]
+    assert [spec["name"] for spec in gating] == ["s21_hg_b40", "package_s21_hg"]
+    path.write_text('[[spec]]\nname = "package_s21_hg"\nfigure = "package.s21_hg_min_db"\nmin = 12\n')
+    with pytest.raises(MeasureError, match="no rows named with _b40"):
+        datasheet.read_band_rows(path)

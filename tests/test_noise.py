@@ -157,3 +157,28 @@ def test_bad_noise_fails(tmp_path, bad):
     path = tmp_path / "noise_spectrum.txt"
     write_spectrum(path, 1.8e9 + 10e6 * np.arange(31), inoise)
     assert run_cli(path).returncode != 0
+
+
+# BAND 40
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_band_40_worst_over_2_3_to_2_4_ghz(tmp_path, rising):
+    frequency = 1.8e9 + 10e6 * np.arange(31)
+    write_spectrum(tmp_path / "high.txt", frequency, inoise_for(np.full(31, 2.0)))
+    band_40 = 2.25e9 + 10e6 * np.arange(21)
+    inside = (band_40 >= 2.3e9 - 1) & (band_40 <= 2.4e9 + 1)
+    ramp = 2.0 + (band_40 - 2.3e9) / 0.1e9 if rising else 3.0 - (band_40 - 2.3e9) / 0.1e9
+    write_spectrum(tmp_path / "band40.txt", band_40, inoise_for(np.where(inside, ramp, 5.0)))
+    completed = run_cli(tmp_path / "high.txt", "--band40", tmp_path / "band40.txt")
+    assert completed.returncode == 0, completed.stderr
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in completed.stdout.splitlines())}
+    assert printed["nf_b40_max_db"] == pytest.approx(3.0, abs=1e-6)
+    assert printed["nf_max_db"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_missing_band_40_spectrum_fails(tmp_path):
+    frequency = 1.8e9 + 10e6 * np.arange(31)
+    write_spectrum(tmp_path / "high.txt", frequency, inoise_for(np.full(31, 2.0)))
+    completed = run_cli(tmp_path / "high.txt", "--band40", tmp_path / "band40.txt")
+    assert completed.returncode != 0
+    assert completed.stdout == ""

@@ -136,3 +136,41 @@ def test_grids_differ():
     other = skrf.Frequency(0.1, 10.0, 1981, unit="GHz")
     with pytest.raises(MeasureError):
         stability.figures(attenuator(np.full(991, 2.0)), network(0, 0.5, 0.5, 0, other))
+
+
+# BAND 40
+
+@pytest.mark.parametrize("high_least, low_least", [(0.95, 1.3), (1.3, 0.95)])
+def test_band_40_mu_per_mode(high_least, low_least):
+    result = stability.band40_figures(attenuator(dipped(high_least, 3.0e9)), attenuator(dipped(low_least, 7.0e9)))
+    assert result["mu_hg_b40_min"] == pytest.approx(high_least, abs=1e-9)
+    assert result["mu_lg_b40_min"] == pytest.approx(low_least, abs=1e-9)
+    assert result["mu_hg_b40_min_ghz"] == pytest.approx(3.0, abs=1e-6)
+    assert result["mu_lg_b40_min_ghz"] == pytest.approx(7.0, abs=1e-6)
+
+
+def test_band_40_match_and_gain_read_in_band_40_only():
+    frequency = grid().f
+    in_band = (frequency >= 2.3e9 - 1e3) & (frequency <= 2.4e9 + 1e3)
+    high = network(np.where(in_band, 0.25, 0.9), np.where(in_band, 4.0, 0.5), 0.01, 0.1)
+    low = network(np.where(in_band, 0.125, 0.9), 1.0, 0.01, 0.1)
+    result = stability.band40_figures(high, low)
+    assert result["s11_hg_b40_max_db"] == pytest.approx(20 * np.log10(0.25), abs=1e-9)
+    assert result["s11_lg_b40_max_db"] == pytest.approx(20 * np.log10(0.125), abs=1e-9)
+    assert result["s21_hg_b40_min_db"] == pytest.approx(20 * np.log10(4.0), abs=1e-9)
+
+
+def test_missing_band_40_file_fails(tmp_path):
+    completed = subprocess.run(
+        ["ngspice", "-b", str(CASES / "pad_sparameters.sp")],
+        cwd=tmp_path, capture_output=True, text=True, timeout=60,
+    )
+    assert completed.returncode == 0, completed.stderr
+    pad = tmp_path / "pad.s2p"
+    completed = run_cli(pad, pad, "--band40", pad, tmp_path / "absent.s2p")
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    completed = run_cli(pad, pad, "--band40", pad, pad)
+    assert completed.returncode == 0, completed.stderr
+    printed = dict(line.split(" = ") for line in completed.stdout.splitlines())
+    assert float(printed["mu_lg_b40_min"]) == pytest.approx(4.0, abs=1e-4)

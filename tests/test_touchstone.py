@@ -212,3 +212,47 @@ def test_grids_differ():
 def test_bad_grid_fails(frequency):
     with pytest.raises(MeasureError):
         touchstone.figures(pad(frequency), pad(frequency))
+
+
+# BAND 40
+
+def across_band_40(frequency, low, high, outside):
+    """Straight line from low at 2.3 GHz to high at 2.4 GHz, with another value outside."""
+    line = low + (high - low) * (frequency.f - 2.3e9) / 0.1e9
+    inside = (frequency.f >= 2.3e9 - 1e3) & (frequency.f <= 2.4e9 + 1e3)
+    return np.where(inside, line, outside)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_band_40_figures_read_2_3_to_2_4_ghz_only(rising):
+    frequency = grid()
+    ends = (16, 18) if rising else (18, 16)
+    high = shaped(frequency, across_band_40(frequency, *ends, 11), -20, 3.0)
+    low = shaped(frequency, across_band_40(frequency, 7, 6, 1), -14, 5.0)
+    result = touchstone.figures(high, low, touchstone.BAND_40, "_b40")
+    assert result["s21_hg_b40_min_db"] == pytest.approx(16, abs=1e-9)
+    assert result["s21_lg_b40_min_db"] == pytest.approx(6, abs=1e-9)
+    assert result["step_b40_min_db"] == pytest.approx(9 if rising else 10, abs=1e-9)
+    assert result["step_b40_max_db"] == pytest.approx(12 if rising else 11, abs=1e-9)
+    assert result["s11_lg_b40_max_db"] == pytest.approx(-14, abs=1e-9)
+    assert result["k_hg_b40_min"] == pytest.approx(3.0, abs=1e-9)
+    assert "s21_hg_2g_db" not in result
+
+
+def test_cli_prints_band_40_figures_apart(ngspice_pad, tmp_path):
+    frequency = grid()
+    band_40 = tmp_path / "band40.s2p"
+    shaped(frequency, across_band_40(frequency, 14, 14, 3), -20, 3.0).write_touchstone(str(band_40.with_suffix("")))
+    completed = run_cli(ngspice_pad, ngspice_pad, "--band40", band_40, ngspice_pad)
+    assert completed.returncode == 0, completed.stderr
+    printed = parse(completed.stdout)
+    assert printed["s21_hg_min_db"] == pytest.approx(PAD_S21_DB, abs=1e-4)
+    assert printed["s21_hg_b40_min_db"] == pytest.approx(14, abs=1e-6)
+    assert printed["s21_lg_b40_min_db"] == pytest.approx(PAD_S21_DB, abs=1e-4)
+    assert printed["step_b40_min_db"] == pytest.approx(14 - PAD_S21_DB, abs=1e-4)
+
+
+def test_missing_band_40_file_fails(ngspice_pad, tmp_path):
+    completed = run_cli(ngspice_pad, ngspice_pad, "--band40", tmp_path / "absent.s2p", ngspice_pad)
+    assert completed.returncode != 0
+    assert completed.stdout == ""

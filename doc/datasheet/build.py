@@ -37,6 +37,7 @@ COMMANDS = {
 WIDTH_IN, HEIGHT_IN, DPI = 7.0, 4.0, 100  # 700 px wide
 SPAN_HZ = (1.0e9, 3.0e9)
 BAND_HZ = (1.8e9, 2.1e9)
+BAND_40_HZ = (2.3e9, 2.4e9)
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_hot_rhigh": "tab:orange", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
 STYLES = {"hg": "-", "lg": "--"}
 
@@ -99,6 +100,20 @@ def read_own_rows(path, prefix):
     if not specs:
         raise MeasureError(f"{path}: no rows on bench {prefix}")
     return specs
+
+
+def read_band_rows(path, tag="_b40"):
+    """Gating rows of the project's own configuration: those named with the band's tag, and all."""
+    path = need_file(path)
+    try:
+        configuration = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    gating = [spec for spec in configuration.get("spec", []) if not spec.get("stretch")]
+    specs = [spec for spec in gating if spec.get("name", "").endswith(tag)]
+    if not specs:
+        raise MeasureError(f"{path}: no rows named with {tag}")
+    return specs, gating
 
 
 def read_values(path):
@@ -263,6 +278,43 @@ def electrical(run_folder, corners, specs, values):
     return table(header, rows)
 
 
+def band_table(specs, band_specs, values, corners):
+    """Each band-1 row beside its band-40 row, worst value and corner of each."""
+    by_name = {spec["name"]: spec for spec in specs + band_specs}
+    rows = []
+    for band_spec in band_specs:
+        name = band_spec["name"].removesuffix("_b40")
+        if name not in by_name:
+            raise MeasureError(f"band-40 row {band_spec['name']} has no band-1 row {name}")
+        cells = []
+        for spec in (by_name[name], band_spec):
+            if spec["name"] not in values:
+                raise MeasureError(f"no value for row {spec['name']}")
+            where, value = worst(spec, values[spec["name"]], corners)
+            cells.append(f"{fmt(value)} ({where})")
+        rows.append([by_name[name]["about"].split(",")[0], limit_text(band_spec), *cells,
+                     band_spec.get("unit", "none")])
+    return table(["Parameter", "Limit", "1.8 to 2.1 GHz", "2.3 to 2.4 GHz", "Unit"], rows)
+
+
+def step_margins(values, corners, window=(8.0, 12.0)):
+    """The step's least and greatest at each corner in both bands, with its margin inside the window."""
+    rows = []
+    for corner in corners:
+        cells = []
+        for low_row, high_row in (("step_min", "step_max"), ("step_min_b40", "step_max_b40")):
+            found = {}
+            for name in (low_row, high_row):
+                read = dict((where, value) for where, value, *_ in values.get(name, []))
+                if corner not in read:
+                    raise MeasureError(f"no value for row {name} at {corner}")
+                found[name] = read[corner]
+            least, greatest = found[low_row], found[high_row]
+            cells += [f"{fmt(least)} to {fmt(greatest)}", fmt(min(least - window[0], window[1] - greatest))]
+        rows.append([corner, *cells])
+    return table(["Corner", "Step, 1.8 to 2.1 GHz (dB)", "Margin (dB)", "Step, 2.3 to 2.4 GHz (dB)", "Margin (dB)"], rows)
+
+
 def typical(run_folder, corners):
     rows = []
     for bench, name, about, unit in TYPICAL:
@@ -306,24 +358,24 @@ def save(figure, path):
         raise MeasureError(f"{path}: {size} bytes, above 100 kB")
 
 
-def shade_band(axis):
-    axis.axvspan(BAND_HZ[0] / 1e9, BAND_HZ[1] / 1e9, color="0.92", zorder=0)
+def shade_band(axis, band=BAND_HZ):
+    axis.axvspan(band[0] / 1e9, band[1] / 1e9, color="0.92", zorder=0)
 
 
-def plot_sparameters(run_folder, corners, out):
+def plot_sparameters(run_folder, corners, out, tag="", band=BAND_HZ):
     networks = {}
     for corner in corners:
         for mode in MODES:
-            networks[corner, mode] = touchstone.read(need_file(Path(run_folder) / "spec" / "sp" / corner / f"{mode}.s2p"))
+            networks[corner, mode] = touchstone.read(need_file(Path(run_folder) / "spec" / "sp" / corner / f"{mode}{tag}.s2p"))
 
     paths = []
     for name, (row, column) in (("s21", (1, 0)), ("s11", (0, 0)), ("s22", (1, 1))):
         figure, (axis,) = figure_axes()
-        shade_band(axis)
+        shade_band(axis, band)
         for (corner, mode), network in networks.items():
             inside = (network.f >= SPAN_HZ[0]) & (network.f <= SPAN_HZ[1])
             if not inside.any():
-                raise MeasureError(f"{run_folder}/spec/sp/{corner}/{mode}.s2p: no point from 1 to 3 GHz")
+                raise MeasureError(f"{run_folder}/spec/sp/{corner}/{mode}{tag}.s2p: no point from 1 to 3 GHz")
             axis.plot(network.f[inside] / 1e9, touchstone.decibel(network.s[inside, row, column]),
                       STYLES[mode], color=COLOURS.get(corner, "grey"), label=f"{corner}, {MODES[mode]}")
         axis.set_xlabel("Frequency (GHz)")
@@ -331,17 +383,18 @@ def plot_sparameters(run_folder, corners, out):
         axis.set_xlim(SPAN_HZ[0] / 1e9, SPAN_HZ[1] / 1e9)
         axis.grid(True, color="0.8", linewidth=0.5)
         axis.legend(fontsize=7, ncol=2)
-        path = Path(out) / f"{name}.png"
+        path = Path(out) / f"{name}{tag}.png"
         save(figure, path)
         paths.append(path)
     return paths
 
 
-def plot_noise(run_folder, corners, out):
+def plot_noise(run_folder, corners, out, spectra=(("hg", "noise_spectrum.txt"), ("lg", "noise_lg_spectrum.txt")),
+               name="noise"):
     figure, (axis,) = figure_axes()
     for corner in corners:
-        for mode, name in (("hg", "noise_spectrum.txt"), ("lg", "noise_lg_spectrum.txt")):
-            path = need_file(Path(run_folder) / "spec" / "noise" / corner / name)
+        for mode, file_name in spectra:
+            path = need_file(Path(run_folder) / "spec" / "noise" / corner / file_name)
             spectrum = with_path(path, noise.read)
             figure_db = with_path(path, lambda _: noise.noise_figure_db(spectrum["inoise_spectrum"]))
             axis.plot(spectrum["frequency"] / 1e9, figure_db, STYLES[mode],
@@ -350,7 +403,7 @@ def plot_noise(run_folder, corners, out):
     axis.set_ylabel("Noise figure (dB)")
     axis.grid(True, color="0.8", linewidth=0.5)
     axis.legend(fontsize=7, ncol=2)
-    path = Path(out) / "noise.png"
+    path = Path(out) / f"{name}.png"
     save(figure, path)
     return path
 
@@ -558,9 +611,12 @@ def build(arguments):
     # Every input is read before anything is written.
     corners, specs = read_limits(arguments.limits)
     power_down_specs = read_own_rows(arguments.own, "power_down")
+    band_specs, own_specs = read_band_rows(arguments.own)
     values = read_values(values_path)
     sparameter_corners = plotted_corners(specs, values, corners, {"sp"})
     noise_corners = plotted_corners(specs, values, corners, {"noise"})
+    band_sparameter_corners = plotted_corners(band_specs, values, corners, {"sp"})
+    band_noise_corners = plotted_corners(band_specs, values, corners, {"noise"})
     compression_netlist = netlist_in(compression_folder)
     twotone_netlist = netlist_in(twotone_folder / "tt")
     for folder, found in ((compression_folder, compression_netlist), (twotone_folder / "tt", twotone_netlist)):
@@ -585,6 +641,8 @@ def build(arguments):
     out.mkdir(parents=True, exist_ok=True)
     s21, s11, s22 = plot_sparameters(run_folder, sparameter_corners, out)
     noise_plot = plot_noise(run_folder, noise_corners, out)
+    band_s21, band_s11, band_s22 = plot_sparameters(run_folder, band_sparameter_corners, out, "_b40", BAND_40_HZ)
+    band_noise_plot = plot_noise(run_folder, band_noise_corners, out, (("hg", "noise_b40_spectrum.txt"),), "noise_b40")
     compression_plot = plot_compression(compressed, out)
     twotone_plot = plot_two_tones(points, parameters, out)
 
@@ -594,6 +652,19 @@ def build(arguments):
                        + f"\n\nFrom {signoff}, on the {netlist} unless the last column says otherwise."),
         "power-down": (f"{values_path}, {signoff}", electrical(run_folder, corners, power_down_specs, values)
                        + f"\n\nOwn rows of {arguments.own}, from {signoff}, on the {netlist_of(run_folder, 'power_down', 'tt', 'configured')}."),
+        "bands": (f"{values_path}, {signoff}", band_table(specs + own_specs, band_specs, values, corners)
+                  + f"\n\nThe worst corner of each row, from {signoff}, on the {netlist}."),
+        "band-40": (f"{values_path}, {signoff}", electrical(run_folder, corners, band_specs, values)
+                    + f"\n\nOwn rows of {arguments.own}, from {signoff}, on the {netlist}."),
+        "step-margins": (f"{values_path}, {signoff}", step_margins(values, corners)
+                         + f"\n\nFrom {signoff}, on the {netlist}. The margin is the nearer distance to 8 or 12 dB."),
+        "band-40-plots": (f"{run_folder}/spec/sp and {run_folder}/spec/noise, {signoff}", "\n\n".join([
+            image(band_s21, "S21 with BAND_HI high"), image(band_s11, "S11 with BAND_HI high"),
+            image(band_s22, "S22 with BAND_HI high"),
+            image(band_noise_plot, "Noise figure with BAND_HI high"),
+            f"With BAND_HI high, from {signoff}, on the {netlist}, S-parameters at "
+            f"{', '.join(band_sparameter_corners)} and the noise figure in high gain at {', '.join(band_noise_corners)}. "
+            "Solid lines are high gain, dashed lines low gain, and 2.3 to 2.4 GHz is shaded."])),
         "typical": (f"{run_folder}/spec/BENCH/CORNER/post.log, {signoff}",
                     typical(run_folder, corners) + f"\n\nFrom {signoff}, on the {netlist}."),
         "sparameters": (f"{run_folder}/spec/sp, {signoff}", "\n\n".join([
@@ -633,7 +704,7 @@ def build(arguments):
 
     generator = "doc/datasheet/build.py --no-model" if arguments.no_model else GENERATOR
     Path(arguments.doc).write_text(refill(document, blocks, generator))
-    for path in (s21, s11, s22, noise_plot, compression_plot, twotone_plot):
+    for path in (s21, s11, s22, noise_plot, band_s21, band_s11, band_s22, band_noise_plot, compression_plot, twotone_plot):
         print(f"wrote {path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path}")
     print(f"refilled {arguments.doc}")
 
