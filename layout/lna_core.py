@@ -355,7 +355,7 @@ cuts('M3', 170, 31, 175, 150)
 
 # FOLLOWER SUPPLY
 # VDD_BUF rises on TopMetal2 from the drain bus to its capacitor left of the bias corridor.
-stack(104, 27, 160, 29.5, 'M3', 'TM2')
+stack(104, 27, 148.5, 29.5, 'M3', 'TM2')  # clear of the band capacitor
 box('TM2', 104, 27, 114, 148)
 
 # TANK RETURN
@@ -368,16 +368,35 @@ port('VDD_TANK', 'TM2', W - 2, 53.5, W, 58.5)
 stack(XD, 15.8, XD + 5, 19.45, 'M2', 'TM2')
 box('TM2', XD, 0, XD + 5, 56.93)
 port('D', 'TM2', XD, 0, XD + 5, 2)
-cd = cap('xcd', 176 - DEV['xcd']['w'] * 1e6, 32)  # right edge on the VDD bar, which a retuned Cd keeps
-cuts('TM1', XD, 33, XD + 5, 37)
-cuts('M4', 170, cd[1], 175, cd[3])
 rlg_low, rlg_high = resistor('xrlg', 144, 57)
-rd_low, rd_high = resistor('xrd', 156, 57)
-stack(143.5, 54.6, 158.5, rd_low[3], 'M1', 'TM2')
-box('TM2', 143.5, 54.6, XD + 5, rd_low[3])
-stack(156, rd_high[1] - 0.5, 160, rd_high[3] + 0.9, 'M1', 'M4')
+rd_low, rd_high = resistor('xrd', 166, 57)
+stack(143.5, 54.6, 148.5, rd_low[3], 'M1', 'TM2')
+stack(165.5, 54.6, 168.5, rd_low[3], 'M1', 'TM2')
+box('TM2', 143.5, 54.6, 168.5, rd_low[3])
+stack(165.5, rd_high[1] - 0.5, 169, rd_high[3] + 0.9, 'M1', 'M4')
 for metal in ('M3', 'M4'):
-    box(metal, 160, rd_high[1] - 0.5, 175, rd_high[3] + 0.9)
+    box(metal, 165.5, rd_high[1] - 0.5, 175, rd_high[3] + 0.9)
+
+# BAND CAPACITOR
+# The plate hangs on the D riser by TopVia2, so D gains no wiring. The switch sits under the plate with its
+# drain band stacked straight up into the bottom plate, and its source band joins the bias ground bar.
+band = cap('xcband', 150.5, 27.0)
+cuts('TM1', XD, 33, XD + 5, 37)
+band_switch = Fet('xmband', 150.5, 42.0)
+band_switch.strap('below', reach=[149.0])
+plate_band, band_vss = band_switch.bands(1, 0)
+stack(band_switch.x, plate_band[0], band_switch.x1, plate_band[1], 'M2', 'M5')
+box('M2', 148.0, band_vss[0], band_switch.x, band_vss[1])
+band_tie = tie('ptap1', 150.5, 47.6, band_switch.x1 - 150.5, 0.8)
+cuts('M1', *band_tie)
+box('M2', 150.5, band_vss[0], band_switch.x1, band_tie[3])
+# Hold resistor between the plate and the VDD_TANK riser
+hold_low, hold_high = resistor('xrhold', 176.1, 30.0)
+stack(176.1, hold_low[1] - 0.1, 176.6, hold_low[3] + 0.1, 'M1', 'M5')
+box('M5', band[2], hold_low[1] - 0.1, 176.6, hold_low[3] + 0.1)
+box('M2', 172.5, hold_high[1] - 0.15, 176.6, hold_high[3] + 0.15)
+cuts('M1', *hold_high)
+cuts('M2', 172.5, hold_high[1] - 0.15, 175, hold_high[3] + 0.15)
 
 # REPLICA
 # M2 of the replica stands 0.5 um higher than the core's, so the gate straps of the dummies above
@@ -496,14 +515,33 @@ box('TM1', 326, 70, 330, 143)
 
 # GAIN SWITCH
 # The switch sits above the top head of R_LG, so a longer R_LG moves it up.
-YS = max(85.0, rlg_high[3] + 4.7)
+YS = max(80.0, rlg_high[3] + 4.7)
+YT2 = YS + 6.2
 switch = Fet('xmsw', 103, YS)
 switch.strap('below')
 branch_band, _ = switch.bands(1, 0, height=BAND)
-box('NWell', 102.5, YS - 1.4, 153.3, YS + 7.3)
-ntap = tie('ntap1', 103, YS + 5.7, 49.5)
-box('M2', 103, switch.y1 - 0.7, switch.x1, ntap[3])
+# The band short stands above the switch on the VDD_TANK side, lg_return on the bands between them.
+short = Fet('xmshort', 103, YT2)
+short.strap('below')
+short.bands(1, 0, height=BAND)
+box('NWell', 102.5, YS - 1.4, 153.3, YT2 + 7.0)
+ntap = tie('ntap1', 103, YT2 + 5.4, 49.5)
+box('M2', 103, short.y1 - 0.7, short.x1, ntap[3])
 cuts('M1', *ntap)
+# A gap in the lg_return bar lets BAND_LO_B reach the gate strap of the short.
+box('M2', 103, switch.y1 - 0.7, 104.2, YT2 + 0.1 + BAND)
+box('M2', 105.45, switch.y1 - 0.7, switch.x1, YT2 + 0.1 + BAND)
+stack(104.55, YT2 - 0.49, 105.05, YT2 - 0.19, 'M1', 'M3')
+# Band-40 resistor above the pair, away from Rd
+return_low, return_high = resistor('xrlg_band', 144.5, 96.0)
+box('M2', 144.5, return_low[1] - 0.2, 152.5, return_low[3] + 0.2)
+cuts('M1', *return_low)
+cuts('M2', 149, return_low[1] - 0.2, 152, return_low[3] + 0.2)
+box('M3', 149, switch.y1 - 0.7, 152, return_low[3] + 0.2)
+cuts('M2', 149, switch.y1 - 0.7, 152, YT2 + 0.1 + BAND)
+box('M2', 144.5, return_high[1] - 0.2, 175, return_high[3] + 0.2)
+cuts('M1', *return_high)
+cuts('M2', 170, return_high[1] - 0.2, 175, return_high[3] + 0.2)
 box('M2', switch.x1, ntap[1], 175, ntap[3])
 cuts('M2', 170, ntap[1], 175, ntap[3])
 # The branch rises on Metal3, so a shorter R_LG does not cross the Metal2 VDD bars.
@@ -516,7 +554,7 @@ cuts('M2', 144, branch_band[0], 148, branch_band[1])
 
 # MODE BUFFER
 high_n, high_p = gate_pair('gain_switch.xmn1', 'gain_switch.xmp1', 105, 59.5, 69.5, 74.5)
-enable_n, enable_p = gate_pair('xmn1_enable', 'xmp1_enable', 108.5, 59.5, 69.5, 74.5)
+enable_n, enable_p = gate_pair('gain_switch.xmn1_enable', 'gain_switch.xmp1_enable', 108.5, 59.5, 69.5, 74.5)
 switch_x = inverter('gain_switch.xmn2', 'gain_switch.xmp2', 112, 59.5, 69.5, 57.5, 74.5)
 gain_lo_x = riser(high_n, high_p)
 # NAND nMOS in series, joined under them
@@ -540,6 +578,74 @@ box('M4', 103.6, 64, 104.5, 81)
 box('M4', 0, 79.5, 104.5, 81)
 port('GAIN_HI', 'M4', 0, 79.5, 2, 81)
 mode_tie = tie('ptap1', 103, 57, 16.5)
+
+# BAND SELECT
+# A NOR of BAND_HI and EN_B and two inverters, right of the mode buffer above the M2 gate level, the nMOS
+# on the level's tie and the pMOS in an N-well of their own. EN_B comes down from its Metal4 line at x 136.3.
+YBN, YBP, YBT = 66.2, 70.8, 74.5
+tie('ptap1', 134.5, 63.7, 4.8)
+box('M1', 133.5, 63.73, 135.0, 64.67)
+band_ntap = tie('ntap1', 123.0, 74.3, 16.3)
+box('NWell', 121.7, 69.6, 140.1, 76.2)
+box('M2', 119, band_ntap[1], band_ntap[2], band_ntap[3])
+cuts('M1', *band_ntap)
+band_lo_x = inverter('band_select.xmn3', 'band_select.xmp3', 124.0, YBN, YBP, 64.5, YBT)
+band_lo_b_x = inverter('band_select.xmn2', 'band_select.xmp2', 127.8, YBN, YBP, 64.5, YBT)
+# NOR: nMOS in parallel on a Metal2 bar at their feet, pMOS in series through a Metal2 bar
+hi_n = Fet('band_select.xmn1', 134.0, YBN)
+hi_p = Fet('band_select.xmp1', 134.0, YBP)
+off_n = Fet('band_select.xmn1_enable', 137.5, YBN)
+off_p = Fet('band_select.xmp1_enable', 137.5, YBP)
+for n, p in ((hi_n, hi_p), (off_n, off_p)):
+    n.strap('above', reach=[n.x - 1.2])
+    p.strap('below', reach=[n.x - 1.2])
+    box('M1', n.x - 1.2, n.y1 + 0.21, n.x - 0.9, p.y - 0.21)
+    a, b = n.columns[0]
+    box('M1', a, 64.5, b, n.y + 0.1)
+    n.band(1, n.y + 0.05, n.y + 0.45)
+    p.band(1, p.y + 0.1, p.y + 0.9)
+box('M2', hi_n.x, YBN + 0.05, off_n.x1, YBN + 0.45)
+box('M2', hi_p.x, YBP + 0.1, off_p.x1, YBP + 0.9)
+a, b = off_p.columns[0]
+box('M1', a, off_p.y1 - 0.1, b, YBT)
+stack(136.3, 68.7, 136.8, 69.2, 'M1', 'M4')
+# band_lo_weak rises from the nMOS bar to the free end of the pMOS pair and runs left to the first inverter
+c = sum(hi_p.columns[0]) / 2
+stack(c - 0.105, YBP + 1.2, c + 0.105, YBP + 1.95, 'M1', 'M3')
+box('M3', c - 0.15, YBN + 0.05, c + 0.15, YBP + 1.95)
+cuts('M2', c - 0.105, YBN + 0.05, c + 0.105, YBN + 0.45)
+box('M3', 126.6, 68.5, c + 0.15, 68.9)
+stack(126.6, 68.5, 127.0, 68.9, 'M1', 'M3')
+# Antenna protection of the pin's gates, as on GAIN_HI
+band_antenna = Fet('xantenna_band', 130.2, YBN)
+band_antenna.strap('below', reach=[band_antenna.columns[0][0]])
+box('M1', band_antenna.columns[0][0], 64.5, band_antenna.columns[0][1], YBN + 0.1)
+box('M1', band_antenna.columns[1][0], band_antenna.y1 - 0.1, band_antenna.columns[1][1], 67.9)
+box('M1', band_antenna.columns[1][0], 67.6, hi_n.x - 0.9, 67.9)
+stack(130.9, 67.4, 131.4, 67.9, 'M1', 'M4')
+# BAND_HI enters on Metal4 above ENABLE and bridges the VDD riser on Metal5.
+port('BAND_HI', 'M4', 0, 87.0, 2, 88.5)
+box('M4', 0, 87.0, 117.5, 88.5)
+stack(116.5, 87.0, 117.5, 88.5, 'M4', 'M5')
+box('M5', 116.5, 87.0, 123.5, 88.5)
+stack(122.5, 87.0, 123.5, 88.5, 'M4', 'M5')
+box('M4', 122.5, 87.0, 131.4, 88.5)
+box('M4', 130.9, 67.4, 131.4, 88.5)
+# BAND_LO_B to the second inverter and up to the gate strap of the short
+cuts('M2', band_lo_b_x, 69.3, band_lo_b_x + 0.4, 69.7)
+box('M3', 122.8, 69.3, band_lo_b_x + 0.4, 69.7)
+stack(122.8, 69.3, 123.2, 69.7, 'M1', 'M3')
+box('M3', band_lo_b_x, 69.3, band_lo_b_x + 0.4, 77.4)
+box('M3', 104.6, 77.0, band_lo_b_x + 0.4, 77.4)
+box('M3', 104.6, 77.0, 105.0, YT2 - 0.19)
+# BAND_LO to the band switch, on Metal4 past the reference riser
+box('M2', band_lo_x, 65.3, band_lo_x + 0.4, YBN + 0.45)
+cuts('M2', band_lo_x, 65.3, band_lo_x + 0.4, 65.7)
+box('M3', band_lo_x, 65.3, 139.4, 65.7)
+stack(138.9, 65.3, 139.4, 65.7, 'M3', 'M4')
+box('M4', 138.9, 65.3, 149.6, 65.7)
+box('M4', 149.0, 41.2, 149.6, 65.7)
+stack(149.0, 41.2, 149.6, 41.9, 'M1', 'M4')
 # Antenna protection of the pin's gates: an off nMOS, gate and source on VSS, its drain diffusion on
 # GAIN_HI. The kit's dantenna stalls ngspice transients at 85 C (note on the drawn core).
 tie_off = Fet('xantenna_gain', 101.9, 59.5)
@@ -718,7 +824,7 @@ box('M2', pull_down.x, vss_span[0], pull_down.x1, m4_vss[0] + 0.2)
 # bottom row. A row of long fingers fills the gap above the gain switch, its band stacked up beside
 # the VDD riser on Metal4 at x 119 to 122 and onto the VDD_BUF column.
 buf_rows, _ = decap('xcbuf_left', 3, 81, 22, reach=87.8)
-centre_rows, _ = decap('xcbuf_centre', 102.3, 97.5, 10, reach=87.8, stacks=[(102.3, 118), (123, 135.6)])
+centre_rows, _ = decap('xcbuf_centre', 102.3, 98.5, 10, reach=87.8, stacks=[(102.3, 118), (123, 135.6)])
 box('TM2', 104, centre_rows[0][2] - 1.9, centre_rows[0][1], centre_rows[0][3] + 1.9)
 box('M1', 87.0, buf_rows[0][4], 87.8, buf_rows[-1][5])
 for _, _, low, high, _, _ in buf_rows:

@@ -25,7 +25,7 @@ The core has three supply pins and two ground pins, each labelled on metal at th
 |---|---|---|
 | VDD | TopMetal2 rail along the top | the pMOS mirror, the mode inverters (on a Metal4 riser) and xcvdd |
 | VDD_BUF | TopMetal2 at the left edge | the drain of M3, xcbuf_left and xcbuf_centre, on a 10 um TopMetal2 line from the drain bus |
-| VDD_TANK | TopMetal2 at the right edge, between Cg2 and the output plates | Rd, the bottom plate of Cd, the source and N-well of the gain switch |
+| VDD_TANK | TopMetal2 at the right edge, between Cg2 and the output plates | Rd, the band-40 resistor xrlg_band, the hold resistor xrhold, the band short xmshort and the N-well of the gain switch |
 | VSS | Metal4, at the bottom beside Cb and at the right end of the sink bus | one net, joined through the cell on wide Metal2 |
 
 - Each decoupling capacitor is drawn in pMOS PCells of two fingers, in rows with the gate strap below and the channel band and N-well tie above, so a changed w, l or ng of xcvdd, xcbuf_left or xcbuf_centre only changes the number of units and rows (an odd finger count stops the script).
@@ -34,6 +34,26 @@ The core has three supply pins and two ground pins, each labelled on metal at th
 - xcvdd did not fit into the remaining gaps, which are all narrower than one row. It sits in one row on top of the mirror bank, in the bank's N-well and under the VDD rail, with xrvdd to its right returned to the sink's VSS bus. The cell grew by 20.1 um in height, from 62,868 to 69,662 um2.
 - `signoff run signoff/lna_core.toml` passed with the first drawing of the supply pins (DRC clean, LVS matching 35 devices and 10 ports, S21 in high gain of at least 14.50 dB on the extracted core), and in the `.ci/run` of 93a574a with the drawing as it is now: LVS matching 43 devices and 10 ports, S21 in high gain of 15.51, 14.40 and 15.76 dB at tt, ss_cold and ff_cold.
 - The two VSS pins were joined only through the 1 um tie ring before. A Metal2 and Metal3 corridor now runs from the ground trunk past the bias devices to the sink bus, so either pin can carry the whole ground current.
+
+## Second band
+
+The band capacitor, its switch and the band select are drawn in the floor plan of the single-band core, which keeps its 338 by 206.1 um (69,662 um2).
+
+- xcband (24.5 by 24.5 um) takes the place of Cd right of the D riser, at x 150.5 to 175 and y 27 to 51.5. Its top plate hangs on the D riser by TopVia2, so D gains no wire of its own for it. The VDD_BUF stack on the drain bus of M3 now stops at x 148.5, clear of the plate.
+- xmband (34 fingers of 5 um) stands under the plate. Its drain band is stacked from Metal2 to Metal5 over the whole device, 17 um by 2.25 um straight into the bottom plate, and its source band joins the ground bar of the reference mirror on Metal2 beside it. A tie strip above the device is on the same band.
+- xrhold stands between the plate and the VDD_TANK riser, its plate end on a Metal5 stub and its other end on the riser.
+- Rd moved from x 156 to x 166, beside the D riser, so D reaches the heads of Rd and R_LG through two small stacks on the TopMetal2 line instead of one stack 15 um wide. D lost wiring with this.
+- xmshort stands directly above xmsw in the switch's N-well, with lg_return on the two bands between them joined on Metal2, and its VDD_TANK band on the N-well tie. The pair moved down by 5 um to make room. xrlg_band stands above the pair right of xcbuf_centre, fed from lg_return by a Metal3 riser at x 149 to 152 and returned to the VDD_TANK riser on Metal2, so lg_return runs nowhere near D. xcbuf_centre moved up by 1 um, which keeps 3.3 um of P-well between its N-well and the switch's (NBL.c asks for 3.2 um between wells of different nets).
+- The band select stands right of the mode buffer above the M2 gate level, the nMOS on the level's tie and the pMOS in an N-well of their own fed from the VDD riser. EN_B drops from its Metal4 line at x 136.3. BAND_HI enters on Metal4 above ENABLE and bridges the VDD riser on Metal5. BAND_LO reaches the gate strap of xmband on Metal4 past the reference riser, and BAND_LO_B the gate strap of xmshort on Metal3 through a gap in the lg_return bar.
+- `signoff run signoff/lna_core.toml` passed with this drawing (DRC clean, LVS matching 74 devices and 12 ports), and `make rules` read no LU.b, spacing or antenna violation, on 2026-12-25.
+
+### Area
+
+The cell is not yet smaller. Taking Cbias above Cb and closing up the right-hand column does not reach 135 um in height, because the mirror bank and xcvdd take 55 um across the top and Cb with the follower's decoupling fills the left column up to the bank. A plan that reaches about 327 by 175 um (57,300 um2, 18 % less) is as follows.
+
+- xcvdd moves into the left column above Cb in two rows of 22 units, in place of xcbuf_left, with a TopMetal2 strap up the left edge to the rail. The top strip then holds the bank alone, about 23 um lower.
+- xcbuf_left moves under Cbias and xcbuf_centre under Cg2, both bottom plates on VSS, with their bands stacked to Metal3 only and VDD_BUF on a Metal4 line from the drain bus of M3.
+- Cbias stands above Cg2 (x 186 to 261), and Cout1 and Cout2 stack in the right-hand column from x 264, fed by the follower on Metal4 under Cg2. The sink and the bank then drop by 8 um and the right edge comes in by 11 um.
 
 ## Current density
 
