@@ -5,7 +5,7 @@ CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 CORNERS := tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold
 
-.PHONY: venv gds layout-png rules tt test pytest signoff pending corners corners-schematic mismatch crossings strong wake-tone twotone tone model agreement compression op noise-sources datasheet clean
+.PHONY: venv gds layout-png rules tt test pytest signoff pending corners corners-schematic mismatch crossings strong wake-tone twotone twotone-b40 strong-b40 tone model agreement compression op noise-sources datasheet clean
 
 venv: $(VENV)/ready
 
@@ -85,6 +85,16 @@ wake-tone: venv gds
 
 twotone: venv gds
 	signoff sim sweeps/twotone.toml twotone --corner $(CORNERS) -j 5 --out build/twotone
+
+# BAND 40
+# The band and the tones reach the decks as parameters, and each configuration's post names the same tones.
+BAND40 := --at band_hi=1
+
+twotone-b40: venv gds
+	signoff sim sweeps/twotone_b40.toml twotone_b40 --corner tt,ss_hot_rhigh $(BAND40) --at f_low=2.35e9 --at f_high=2.4e9 -j 2 --out build/twotone-b40
+
+strong-b40: venv gds
+	signoff sim sweeps/strong_b40.toml strong_b40 --corner ff_cold $(BAND40) --at f_tone=2.35e9 --out build/strong-b40
 
 tone: venv gds
 	signoff sim $(CONFIG) tone --corner tt --out build/tone

@@ -1,4 +1,4 @@
-* LNA single 2 GHz tones stepped in available power, for the terminal stress of every core MOS
+* LNA single tones at f_tone stepped in available power, for the terminal stress of every core MOS
 .include ../ip/lna.spice
 
 * SUPPLY AND REFERENCE
@@ -13,7 +13,8 @@ vband band_drive 0 {band_hi*vdd}
 rband band_drive BAND_HI 1k
 
 * SOURCE AND LOAD
-vemf emf 0 dc 0 sin(0 1m 2e9 0)
+.param f_tone=2e9
+vemf emf 0 dc 0 sin(0 1m {f_tone} 0)
 rsource emf RF_IN 50
 rload RF_OUT 0 50
 
@@ -21,6 +22,8 @@ rload RF_OUT 0 50
 .include pads.spice
 
 xdut RF_IN RF_OUT GAIN_HI BAND_HI ENABLE IBIAS VDD 0 lna
+
+.csparam f_tone={f_tone}
 
 .control
 * RECORD
@@ -33,14 +36,14 @@ source switch.ngs
 save all $switch_ids $switch_ijd $switch_ijs $switch_sdint
 
 * Levels are available power in dBm, 1 dB apart around each mode's compression and rating.
-* Each run starts from the operating point and stores only its last four periods, from 20 ns.
+* Each run starts from the operating point and stores only its last 2 ns, four periods or more.
 set hg_levels = ( -28 -27 -26 -25 -24 -23 -22 -21 -20 -19 -18 -17 -16 -15 -14 -12 -10 )
 set lg_levels = ( -18 -17 -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -2 0 )
 
 * HIGH GAIN
 foreach level $hg_levels
   let peak = 2 * sqrt(0.1 * 10^($level / 10))
-  alter @vemf[sin] = [ 0 $&peak 2e9 0 ]
+  alter @vemf[sin] = [ 0 $&peak $&f_tone 0 ]
   tran 5p 22n 20n 5p
   set file = "strong_hg_{$level}.raw"
   write $file
@@ -51,7 +54,7 @@ end
 alter vgain dc = 0
 foreach level $lg_levels
   let peak = 2 * sqrt(0.1 * 10^($level / 10))
-  alter @vemf[sin] = [ 0 $&peak 2e9 0 ]
+  alter @vemf[sin] = [ 0 $&peak $&f_tone 0 ]
   tran 5p 22n 20n 5p
   set file = "strong_lg_{$level}.raw"
   write $file

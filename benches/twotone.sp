@@ -1,4 +1,4 @@
-* LNA two tones at 2.00 and 2.05 GHz, two levels a mode, for IM3 and the input intercept
+* LNA two tones at f_low and f_high, two levels a mode, for IM3 and the input intercept
 .include ../ip/lna.spice
 
 * SUPPLY AND REFERENCE
@@ -13,8 +13,10 @@ vband band_drive 0 {band_hi*vdd}
 rband band_drive BAND_HI 1k
 
 * SOURCE AND LOAD
-vtone1 emf tone2 dc 0 sin(0 1m 2e9 0)
-vtone2 tone2 0 dc 0 sin(0 1m 2.05e9 0)
+* The record below holds two periods of the tone spacing, so keep the tones 50 MHz apart.
+.param f_low=2e9 f_high=2.05e9
+vtone1 emf tone2 dc 0 sin(0 1m {f_low} 0)
+vtone2 tone2 0 dc 0 sin(0 1m {f_high} 0)
 rsource emf RF_IN 50
 rload RF_OUT 0 50
 
@@ -25,6 +27,8 @@ xdut RF_IN RF_OUT GAIN_HI BAND_HI ENABLE IBIAS VDD 0 lna
 
 * IM3 lies 50 to 60 dB under the tones, so the amplitudes need a tight reltol.
 .option reltol=1e-5
+
+.csparam f_low={f_low} f_high={f_high}
 
 .control
 set wr_singlescale
@@ -37,13 +41,13 @@ save emf rf_out
 
 * HIGH GAIN
 * EMF peaks a tone for -35 and -30 dBm available
-alter @vtone1[sin] = [ 0 11.247m 2e9 0 ]
-alter @vtone2[sin] = [ 0 11.247m 2.05e9 0 ]
+alter @vtone1[sin] = [ 0 11.247m $&f_low 0 ]
+alter @vtone2[sin] = [ 0 11.247m $&f_high 0 ]
 tran 2.5p 80n 36n
 wrdata twotone_hg_1.txt v(emf) v(rf_out)
 destroy all
-alter @vtone1[sin] = [ 0 20.000m 2e9 0 ]
-alter @vtone2[sin] = [ 0 20.000m 2.05e9 0 ]
+alter @vtone1[sin] = [ 0 20.000m $&f_low 0 ]
+alter @vtone2[sin] = [ 0 20.000m $&f_high 0 ]
 tran 2.5p 80n 36n
 wrdata twotone_hg_2.txt v(emf) v(rf_out)
 destroy all
@@ -51,13 +55,13 @@ destroy all
 * LOW GAIN
 * EMF peaks a tone for -25 and -20 dBm available
 alter vgain dc = 0
-alter @vtone1[sin] = [ 0 35.566m 2e9 0 ]
-alter @vtone2[sin] = [ 0 35.566m 2.05e9 0 ]
+alter @vtone1[sin] = [ 0 35.566m $&f_low 0 ]
+alter @vtone2[sin] = [ 0 35.566m $&f_high 0 ]
 tran 2.5p 80n 36n
 wrdata twotone_lg_1.txt v(emf) v(rf_out)
 destroy all
-alter @vtone1[sin] = [ 0 63.246m 2e9 0 ]
-alter @vtone2[sin] = [ 0 63.246m 2.05e9 0 ]
+alter @vtone1[sin] = [ 0 63.246m $&f_low 0 ]
+alter @vtone2[sin] = [ 0 63.246m $&f_high 0 ]
 tran 2.5p 80n 36n
 wrdata twotone_lg_2.txt v(emf) v(rf_out)
 destroy all

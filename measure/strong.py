@@ -12,6 +12,7 @@ from measure.spectrum import fundamental
 
 LIMIT_V = 1.6  # VGS_MAX, VGD_MAX, VGB_MAX, VDS_MAX, VDB_MAX and VSB_MAX of the sg13_lv cards
 FORWARD_V = 0.4  # a junction counts as forward-biased beyond this
+DRIVE_AT_TONE = 0.9  # least share of the EMF's power in the tone
 POLARITY = {"sg13_lv_nmos": +1, "sg13_lv_pmos": -1}
 MODEL = {polarity: cell for cell, polarity in POLARITY.items()}
 CORE = "lna_core"
@@ -304,7 +305,7 @@ def switch_vectors(table):
 
 
 def switch_frame(core, paths):
-    """The fingers in the record and the switch's drain node, the channel side not tied to the body."""
+    """The fingers in the record and the switch's drain node: the channel side on the branch, or else the side off the body."""
     devices = {device.path: device for device in core.devices}
     fingers = []
     for path in sorted(paths):
@@ -317,9 +318,13 @@ def switch_frame(core, paths):
         same = (finger.polarity, finger.nodes["g"], finger.nodes["b"]) == (first.polarity, first.nodes["g"], first.nodes["b"])
         if not same or {finger.nodes["d"], finger.nodes["s"]} != channel:
             raise MeasureError(f"{core.name(finger)} is not in parallel with {core.name(first)}")
-    free = channel - {first.nodes["b"]}
+    # The band switch parts the switch's source from its body, so the branch comes first.
+    on_branch = {node for node in channel if core.net(node) == SWITCH_BRANCH}
+    free = on_branch or channel - {first.nodes["b"]}
     if len(free) != 1:
-        raise MeasureError(f"{core.name(first)} has no channel side tied to its body, so its frame is unknown")
+        raise MeasureError(
+            f"{core.name(first)} has neither a channel side on {SWITCH_BRANCH} nor one tied to its body, so its frame is unknown"
+        )
     return fingers, free.pop()
 
 
@@ -393,9 +398,14 @@ def level_result(path, core, frequency):
     time = table["time"]
 
     # level and mode
-    emf = fundamental(time, voltage(table, "emf"), frequency, time[0])
+    source = voltage(table, "emf")
+    emf = fundamental(time, source, frequency, time[0])
     if emf == 0:
         raise MeasureError(f"{path}: no drive at {frequency:g} Hz")
+    # The deck and the post name the tone apart, so the tone must carry the drive.
+    share = abs(emf) ** 2 / 2 / period_mean(time, source**2, frequency)
+    if share < DRIVE_AT_TONE:
+        raise MeasureError(f"{path}: the tone at {frequency / 1e9:g} GHz carries {100 * share:.0f} % of the drive, so the deck ran another tone")
     high = np.mean(voltage(table, core.ports["gain_hi"])) > 0.5 * np.mean(voltage(table, core.ports["vdd"]))
     if high != (mode == "hg"):
         raise MeasureError(f"{path}: GAIN_HI is {'high' if high else 'low'} in a {mode} record")

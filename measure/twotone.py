@@ -15,6 +15,7 @@ LOAD = 50.0  # ohm
 SETTLED_DB = 0.05  # largest change of any line between the last two common periods
 EQUAL_TONES_DB = 0.1
 MINIMUM_STEP_DB = 1.0  # least drive step for the IM3 slope
+DRIVE_AT_TONES = 0.9  # least share of the EMF's power in the two tones
 
 
 @dataclass(frozen=True)
@@ -86,9 +87,11 @@ def two_tone_level(path, tones, start):
     table = read(path)
     if "time" not in table:
         raise MeasureError(f"{path}: no time column")
+    time = table["time"]
     try:
-        drive = period_phasors(table["time"], vector(table, "emf", path), tones.period, tones.lines, start)
-        output = period_phasors(table["time"], vector(table, "rf_out", path), tones.period, tones.lines, start)
+        source = vector(table, "emf", path)
+        drive = period_phasors(time, source, tones.period, tones.lines, start)
+        output = period_phasors(time, vector(table, "rf_out", path), tones.period, tones.lines, start)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from error
 
@@ -97,6 +100,16 @@ def two_tone_level(path, tones, start):
     emf = drive.mean(axis=0)
     if np.any(emf[1:3] == 0):
         raise MeasureError(f"{path}: no drive at one of the tones")
+
+    # The deck and the post name the tones apart, so the tones must carry the drive.
+    inside = time >= time[-1] - len(drive) * tones.period
+    power = np.trapezoid(source[inside] ** 2, time[inside]) / (time[inside][-1] - time[inside][0])
+    share = np.sum(np.abs(emf[1:3]) ** 2) / 2 / power
+    if share < DRIVE_AT_TONES:
+        raise MeasureError(
+            f"{path}: the tones at {tones.low / 1e9:g} and {tones.high / 1e9:g} GHz carry {100 * share:.0f} % "
+            f"of the drive, so the deck ran other tones"
+        )
     pin_low, pin_high = available_dbm(np.abs(emf[1:3]) / 2)
     if abs(pin_low - pin_high) > EQUAL_TONES_DB:
         raise MeasureError(f"{path}: tones of {pin_low:.2f} and {pin_high:.2f} dBm are not equal")

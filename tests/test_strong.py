@@ -13,15 +13,15 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "tests" / "cases" / "strong_core.sp"
 EXTRACTED = ROOT / "tests" / "cases" / "strong_extracted.sp"
 SCHEMATIC = ROOT / "tests" / "cases" / "strong_schematic.sp"
+BAND_SWITCHED = ROOT / "tests" / "cases" / "strong_band_switch.sp"
 FREQUENCY = 2e9
-PERIOD = 1 / FREQUENCY
 SWITCH = "@n.xdut.xcore.xswitch.nsg13_lv_pmos"
 FINGER = "@n.xdut.xcore.x2.nsg13_lv_pmos"  # drain on the branch
 REVERSED = "@n.xdut.xcore.x4.nsg13_lv_pmos"  # drain on VDD
 
 
-def record_time(periods=4, points=400):
-    return 20e-9 + PERIOD / points * np.arange(periods * points + 1)
+def record_time(periods=4, points=400, frequency=FREQUENCY):
+    return 20e-9 + 1 / frequency / points * np.arange(periods * points + 1)
 
 
 def write_raw(path, vectors):
@@ -44,10 +44,10 @@ def incident_for(dbm):
     return np.sqrt(10 ** (dbm / 10) * 1e-3 * 100)
 
 
-def level_vectors(dbm, high_gain, gain, dc=1.2, vdd=1.2):
+def level_vectors(dbm, high_gain, gain, dc=1.2, vdd=1.2, frequency=FREQUENCY, periods=4):
     """D swings gain times the incident wave around dc, so VDB of xm1 reaches 1.6 V where gain * incident = 1.6 - dc."""
-    time = record_time()
-    phase = 2 * np.pi * FREQUENCY * time
+    time = record_time(periods, frequency=frequency)
+    phase = 2 * np.pi * frequency * time
     incident = incident_for(dbm)
     return {
         "time": time,
@@ -233,6 +233,21 @@ def test_record_of_the_wrong_mode_fails(tmp_path):
         strong.level_result(path, strong.find_core(NETLIST), FREQUENCY)
 
 
+def test_level_of_a_band40_tone(tmp_path):
+    vectors = level_vectors(-20, True, 10.0, frequency=2.35e9, periods=5)
+    # 2 ns of record, as the deck keeps, holds 4.7 periods at 2.35 GHz
+    vectors = {name: values[vectors["time"] <= 22e-9] for name, values in vectors.items()}
+    level = strong.level_result(write_raw(tmp_path / "strong_hg_-20.raw", vectors), strong.find_core(NETLIST), 2.35e9)
+    assert level.dbm == pytest.approx(-20.0, abs=0.01)
+    assert level.volts == pytest.approx(1.2 + 10 * incident_for(-20), abs=1e-3)
+
+
+def test_record_of_another_tone_fails(tmp_path):
+    path = level_record(tmp_path / "strong_hg_-20.raw", -20, True, 10.0)
+    with pytest.raises(MeasureError, match="ran another tone"):
+        strong.level_result(path, strong.find_core(NETLIST), 2.35e9)
+
+
 # GAIN SWITCH
 
 def switch_table(drain_node="d"):
@@ -284,6 +299,24 @@ def test_reversed_finger_adds_to_the_switch():
     assert figures["drain_junction_mean_na"] == pytest.approx(4000 / np.pi - 1.0, rel=1e-3)
     assert figures["source_junction_mean_na"] == pytest.approx(-1.0, rel=0.01)
     assert figures["branch_over_vdd_v"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_switch_with_its_source_off_the_body():
+    core = strong.find_core(BAND_SWITCHED)
+    (finger,) = strong.switch_fingers(core)
+    device = f"@n.{finger.path}.nsg13_lv_pmos"
+    table = {name.replace(SWITCH, device): values for name, values in switch_table(finger.nodes["d"]).items()}
+    figures = strong.switch_figures(table, core, FREQUENCY)
+    assert figures["channel_peak_ua"] == pytest.approx(1000.0, rel=1e-6)
+    assert figures["drain_junction_peak_na"] == pytest.approx(2000.0, rel=1e-6)
+    assert figures["branch_over_vdd_v"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_switch_without_a_frame_fails():
+    finger = Device("xdut.xcore.xfloating", -1, {"d": "xdut.xcore.upper", "g": "xdut.xcore.gate", "s": "xdut.xcore.lower", "b": "vdd"})
+    core = Core("xdut.xcore", {"vdd": "vdd"}, (finger,))
+    with pytest.raises(MeasureError, match="neither a channel side on xswitch_branch nor one tied to its body"):
+        strong.switch_frame(core, [finger.path])
 
 
 def test_devices_not_in_parallel_fail():

@@ -43,8 +43,8 @@ def write_record(path, time, emf, out, names=("v(emf)", "v(rf_out)")):
     path.write_text("\n".join(rows) + "\n")
 
 
-def two_tone(time, incident, upper_db=0.0):
-    omega_low, omega_high = 2 * np.pi * LOW, 2 * np.pi * HIGH
+def two_tone(time, incident, upper_db=0.0, tones=(LOW, HIGH)):
+    omega_low, omega_high = 2 * np.pi * tones[0], 2 * np.pi * tones[1]
     scale = 10 ** (upper_db / 20)
     return incident * np.cos(omega_low * time + PHASES[0]) + scale * incident * np.cos(omega_high * time + PHASES[1])
 
@@ -57,7 +57,7 @@ def upper_tone(time, amplitude):
     return amplitude * np.cos(2 * np.pi * HIGH * time + PHASES[1])
 
 
-def build(folder, a3_scale=1.0, a5=0.0, lopsided=False, stop=STOP, upper_db=0.0, drift=False):
+def build(folder, a3_scale=1.0, a5=0.0, lopsided=False, stop=STOP, upper_db=0.0, drift=False, tones=(LOW, HIGH)):
     """Records of a memoryless cubic, optionally with the upper IM3 halved and the upper tone cut by a fifth."""
     for mode, setting in MODES.items():
         a1 = setting["a1"]
@@ -65,7 +65,7 @@ def build(folder, a3_scale=1.0, a5=0.0, lopsided=False, stop=STOP, upper_db=0.0,
         for number, level_dbm in enumerate(setting["levels_dbm"], 1):
             incident = incident_for(level_dbm)
             time = jittered_time(stop, seed=number)
-            x = two_tone(time, incident, upper_db)
+            x = two_tone(time, incident, upper_db, tones)
             out = 1e-3 + a1 * x + a3 * x**3 + a5 * x**5
             if lopsided:
                 out -= upper_im3(time, 0.5 * 0.75 * a3 * incident**3) + upper_tone(time, 0.2 * a1 * incident)
@@ -133,6 +133,18 @@ def test_known_cubic_on_both_sides(tmp_path):
     assert printed["pout_2000_hg_1_dbm"] == pytest.approx(-35 + 20 * np.log10(7.5) - 0.07, abs=0.02)
 
 
+def test_known_cubic_in_band_40(tmp_path):
+    tones = (2.35e9, 2.4e9)
+    completed = run_cli(build(tmp_path, tones=tones), tones=tones)
+    assert completed.returncode == 0, completed.stderr
+    printed = parse(completed.stdout)
+    lines = expected("hg", 1)
+    assert printed["pout_2350_hg_1_dbm"] == pytest.approx(lines["fund_low"], abs=0.02)
+    assert printed["pim3_2300_hg_1_dbm"] == pytest.approx(lines["im3_low"], abs=0.02)
+    assert printed["pim3_2450_hg_1_dbm"] == pytest.approx(lines["im3_high"], abs=0.02)
+    assert printed["iip3_upper_hg_1_dbm"] == pytest.approx(lines["iip3_upper"], abs=0.02)
+
+
 def test_doubled_cubic_lowers_the_intercept_by_3_db(tmp_path):
     single, double = tmp_path / "single", tmp_path / "double"
     single.mkdir()
@@ -197,6 +209,12 @@ def test_unequal_tones_fail(tmp_path):
     completed = run_cli(build(tmp_path, upper_db=-0.5))
     assert completed.returncode != 0
     assert "not equal" in completed.stderr
+
+
+def test_tones_other_than_the_deck_ran_fail(tmp_path):
+    completed = run_cli(build(tmp_path), tones=(2.35e9, 2.4e9))
+    assert completed.returncode != 0
+    assert "other tones" in completed.stderr
 
 
 def test_tones_without_common_period_fail(tmp_path):

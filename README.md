@@ -179,6 +179,21 @@ The rating is the largest input at which every MOS of the core keeps all six of 
 
 Both ratings miss their targets at ff_cold, where D rests high and reaches 1.6 V against the substrate first (pending row strong-rating-ff_cold, note on strong input). `make strong` at ff_cold was run again on the extracted core at 7de2d9e on 2026-12-25, with the power-down switches drawn: high gain -21 dBm (edge -20.4 dBm) against a schematic compression of -17.8 dBm on the same day, and low gain -9 dBm (edge -8.9 dBm) against -8.4 dBm. tt and ss_cold were not run again. The operating limits stay -21 dBm in high gain and -10 dBm in low gain, the worst of the three corners, and the receiver must select low gain before the high-gain rating is passed.
 
+### Band 40 on the benches
+
+BAND_HI high selects 2.3 to 2.4 GHz. The tran bench raises it once in its tone record, after the mode change, and reads the high-gain tone gain at 2.35 GHz and the settling of the band change, in the same way as the 2 GHz figures. `make twotone-b40` and `make strong-b40` run the two-tone and strong-input decks with the band and the tones given as parameters. The figures below are from the schematic on 2026-12-25 (`signoff sim ... --schematic`); none has been run on the extracted core.
+
+| Figure | tt, schematic | Five corners, schematic | From |
+|---|---|---|---|
+| High-gain tone gain at 2.35 GHz, band 40 | 13.99 dB | 12.90 (ss_cold) to 14.55 dB (ss_hot_rhigh) | tran bench, gain_hg_b40_db |
+| Settling of the band change, within 5 % at 2.35 GHz | 2.77 ns | 2.13 (ff_cold) to 3.40 ns (ss_cold) | tran bench, band_settle_ns |
+| IIP3, tones at 2.35 and 2.40 GHz, -35 dBm a tone, worse side | -3.29 dBm in high gain | | make twotone-b40 at tt alone |
+| The same, -25 dBm a tone | +4.66 dBm in low gain | | make twotone-b40 at tt alone |
+
+The tran bench's other figures read as before at tt to the digits printed. The band's settling depends on the phase of the tone when the band capacitor switches: with the band change moved to three other times within a period of the tone, and once to a later schedule, it read 1.70 to 2.77 ns at tt, so it is known to about 1 ns. Its band-40 gain reads 0.06 dB above S21 at 2.35 GHz from the sp bench (13.93 dB, the same day), because the plate of the band capacitor still charges through its 48 kohm hold resistor when the record ends. The same two-tone deck at 2.00 and 2.05 GHz read -5.21 dBm in high gain and +3.62 dBm in low gain at tt on the schematic that day, so band 40 gains about 2 dB and 1 dB of intercept with its lower gain. IM3 rose by 3.12 dB per dB of drive in high gain and 3.29 to 3.33 in low gain.
+
+`make strong-b40` has not been run. A check with two levels a mode at ff_cold on the schematic started the deck and the post read it, and showed the open band switch xtank.xmband at 1.41 V from drain to source at -28 dBm in both modes, the largest stress in the core at that level: its plate rests at VDD_TANK in band 40, so the tone's swing on the plate adds to a full VDD. The ladder starts at -28 dBm in high gain and -18 dBm in low gain, and the post fails if the first level already fails.
+
 ### Operating point of M1
 
 From `make op` at tt on 2026-12-24 (schematic). Cgs and Cgd include the overlap capacitance.
@@ -267,8 +282,10 @@ The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Icarus Verilog
 | `make mismatch` | the tran bench with ten fixed-seed mismatch samples at tt |
 | `make crossings` | the sp, noise, tran and startup benches at the three crossings, from sweeps/crossings.toml |
 | `make strong` | the strong-input ratings at tt, ss_cold and ff_cold, from sweeps/strong.toml |
+| `make strong-b40` | the strong-input ratings in band 40, BAND_HI high with the tone at 2.35 GHz, at ff_cold, from sweeps/strong_b40.toml |
 | `make wake-tone` | the high-gain tone gain 1 us after ENABLE rises against its final value, at tt, from sweeps/wake_tone.toml |
 | `make twotone` | the transistor two-tone intercept at the five corners, from sweeps/twotone.toml |
+| `make twotone-b40` | the same in band 40, BAND_HI high with tones at 2.35 and 2.40 GHz, at tt and ss_hot_rhigh, from sweeps/twotone_b40.toml |
 | `make model` | the model bench at the five corners, on the extracted core |
 | `make agreement` | the model's intercepts against the transistor runs of `make twotone`, held to 1 dB (MODEL_RUNS names the model runs to read) |
 | `make datasheet` | doc/datasheet.md's generated tables and its plots, from the last `signoff run`, `make compression`, `make twotone` and `make agreement` |
@@ -291,7 +308,11 @@ Each bench's time at tt on one thread, measured by `signoff sim signoff/lna.toml
 
 The power_down figures were measured the same way on 2026-12-25, with seven other runs on the machine. The model bench is the exception to one thread: it starts its nine ngspice runs at once, each on one thread, and then runs the model in Icarus. Its 132 s are the wall time of `signoff sim signoff/lna.toml model --corner tt` on 2026-12-24 on the machine unloaded, of which the longest ngspice run took 67 s.
 
-The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 60 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. The bench as it stood before, one record on an 8 ps step throughout, took 63 s on the schematic at tt (`signoff sim signoff/lna.toml tran --corner tt` on 2026-12-24), so about 30 minutes a corner would be expected on the extracted core.
+The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 67 ns: 2 GHz in high gain, low gain from 23 ns, high gain again with a 2.35 GHz tone from 44 ns, and BAND_HI high from 49.1 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. The bench as it stood before, one record on an 8 ps step throughout, took 63 s on the schematic at tt (`signoff sim signoff/lna.toml tran --corner tt` on 2026-12-24), so about 30 minutes a corner would be expected on the extracted core.
+
+The band change lengthened the tone record from 60 to 67 ns: each part now holds twice the post's 20-period gain window and no more. On the schematic at tt the deck's two transient runs took 25,428 Newton iterations before the change and 28,559 after it, 12 % more (ngspice's rusage on the run folders of `signoff sim signoff/lna.toml tran --corner tt --schematic`, 2026-12-25). Their wall time on one thread, six runs each with other runs sharing the machine, was 7.3 to 11.7 s before and 8.7 to 12.4 s after. The extracted tran bench should then take about 133 s at tt against 118 s; it was not run.
+
+The band-40 runs outside CI are as long as their band-1 counterparts, since they run the same decks: `make twotone-b40` about 30 to 38 minutes a corner on the extracted core (its two corners at once on two cores) and `make strong-b40` about 30 minutes at ff_cold. On the schematic at tt, `signoff sim sweeps/twotone_b40.toml twotone_b40` took 1 min 57 s on one thread on 2026-12-25.
 
 On a fresh clone of 93a574a with an empty HOME, `.ci/run` took 20 min 36 s on 8 cores on 2026-12-24. The spec rows of signoff/lna.toml took 677 s of it, its two faults 454 s (the bias fault reruns the model bench at the five corners), the drawn core's configuration about 70 s and the tests 35 s. Run again on 8 cores on a fresh clone of fffb1d9 on 2026-12-25, with no other run of the project on the machine, it took 26 min 27 s: spec rows 915 s, faults 564 s, the drawn core's configuration about 80 s and the tests 39 s. On two cores, `taskset -c 0,1 .ci/run` on a fresh clone of da0a730 with an empty HOME took 85 min 18 s on 2026-12-25, while `make twotone` ran on five of the other cores for its first 58 minutes and `make compression` on the sixth for its first 52. There the spec rows took 3095 s, the faults 1888 s, the drawn core's configuration about 85 s and the tests 48 s. All three runs ended SIGNOFF PASS on both configurations. With the power-down, `.ci/run` on a fresh clone of 7de2d9e with an empty HOME took 28 min 30 s on 8 cores on 2026-12-25, while one strong-input run of `make strong` at ff_cold shared the machine: spec rows 1046 s, its three faults 540 s, the drawn core's configuration about 75 s and the tests 52 s. It ended SIGNOFF PASS on both configurations with rc 0. The two-core time was not measured again. On a fresh clone of a2aa4d7, where each GDS build has a temporary folder of its own, `.ci/run` took 33 min 7 s on 8 cores on 2026-12-25 with no other run on the machine: spec rows 1116 s and faults 723 s. It ended SIGNOFF PASS on both configurations with rc 0. The model bench starts one ngspice run a deck, up to the number of cores, at each of the five corners at once.
 
@@ -303,7 +324,7 @@ On a fresh clone of 93a574a with an empty HOME, `.ci/run` took 20 min 36 s on 8 
 | ip/ | one subcircuit a block: cascode, tank, gain_switch, buffer, bias, decoupling, enable, lna_core, lna, inductor |
 | benches/ | ngspice decks: sp, noise, tran, startup, power_down, wake_tone, tone, compression, op, noise_sources, strong, twotone, package, supply, supply_step, decoupling |
 | layout/ | the script that draws lna_core, and the script that makes its picture (committed beside them) |
-| sweeps/ | configurations for runs outside CI: crossings, strong input, two tones, the package's sweeps, the tone through the wake-up |
+| sweeps/ | configurations for runs outside CI: crossings, strong input and two tones in both bands, the package's sweeps, the tone through the wake-up |
 | measure/ | Touchstone reduction, noise figure, DFT, cubic fit, compression, two-tone intercept, terminal stress, transient measurement and the own layout rules |
 | tests/ | pytest tests of the measurement code, with their decks in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations of the whole LNA and of the drawn core, the locked limits and the pending list |

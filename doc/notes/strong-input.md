@@ -12,7 +12,7 @@ A junction counts as forward-biased when its forward voltage passes 0.4 V at any
 
 The strong bench drives single 2 GHz tones from the 50 ohm source through the pads, stepped in available power, in high gain (GAIN_HI at VDD) and then in low gain (GAIN_HI at 0). High gain runs from -28 to -14 dBm and low gain from -18 to -4 dBm, 1 dB apart, each with two more levels 2 dB apart beyond. Each level starts from the operating point and runs 22 ns, and only the last four periods (20 to 22 ns, 5 ps steps, 100 points a period) are stored. A 60 ns copy at tt and ff_cold moved the worst peaks by under 1 mV at the levels next to each rating, and 2.5 ps steps moved the peak of D by under 1 mV at -10 dBm.
 
-The post (measure/strong.py) reads the deck as run, finds every MOS inside lna_core with its four nodes, and takes the peaks of the six terminal voltages and of each junction's forward voltage from the stored node voltages. It finds the 20 MOS of the schematic core, or the 999 fingers of the extracted one, by itself, so a changed block needs no change to the bench. The channel and junction currents of the gain switch are stored too. The deck names no device for them, because Magic renumbers the devices at each extraction. Before the first level it runs the post with --probes, which finds every pMOS gated by the switch gate with its channel on the branch and lists its vectors for the save list. That is xmsw alone in the schematic and its 96 fingers in the extracted core, half of them drawn with drain and source exchanged. The model reports the currents in its own frame, with drain and source swapped when the drain rises above the source, and the post turns them back to the switch's frame, whose source is the side tied to the well, and sums the fingers. The rating is the highest level of the ladder below which every level holds. The edge is the level at which the first limit is reached, interpolated linearly in dB between the rating and the next level.
+The post (measure/strong.py) reads the deck as run, finds every MOS inside lna_core with its four nodes, and takes the peaks of the six terminal voltages and of each junction's forward voltage from the stored node voltages. It finds the 20 MOS of the schematic core, or the 999 fingers of the extracted one, by itself, so a changed block needs no change to the bench. The channel and junction currents of the gain switch are stored too. The deck names no device for them, because Magic renumbers the devices at each extraction. Before the first level it runs the post with --probes, which finds every pMOS gated by the switch gate with its channel on the branch and lists its vectors for the save list. That is xmsw alone in the schematic and its 96 fingers in the extracted core, half of them drawn with drain and source exchanged. The model reports the currents in its own frame, with drain and source swapped when the drain rises above the source, and the post turns them back to the switch's frame, whose drain is the side on the branch, and sums the fingers. Since the band switch came in, the source of xmsw reaches VDD_TANK through the band-switched return rather than the well, so the frame is taken from the branch. The rating is the highest level of the ladder below which every level holds. The edge is the level at which the first limit is reached, interpolated linearly in dB between the rating and the next level.
 
 ## Ratings
 
