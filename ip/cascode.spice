@@ -3,7 +3,7 @@
 * INPUT DEVICE
 xcb G G1 cap_cmim w=75u l=75u                        ; 8.4 pF, largest single plate
 xm1 middle G1 S VSS sg13_lv_nmos w=696u l=0.13u ng=116
-+ as=134p ad=132.2p ps=752.68u pd=740.08u            ; 116 replica fingers, for Lg of 6.7 nH and S11 near -15 dB
++ as=134p ad=132.2p ps=752.68u pd=740.08u            ; 116 replica fingers, a low input Q so that one match spans both bands
 
 * CASCODE
 xm2 D G2 middle VSS sg13_lv_nmos w=696u l=0.13u ng=116

@@ -23,7 +23,7 @@ xmp2 switch_gate gain_lo VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2
 * The branch centres the step in its window: rsil is 35 % high at ss_hot_rhigh and 32 % low at ss_cold.
 * Band 40 sees a higher tank Q, so the branch is longer there. The band short sits on the VDD side,
 * where the open switch hides it from D in high gain.
-xrlg D branch VSS rsil w=4u l=17u b=0  ; 31.6 ohm
+xrlg D branch VSS rsil w=4u l=15.5u b=0  ; 29 ohm
 xmsw branch switch_gate lg_return VDD_TANK sg13_lv_pmos w=480u l=0.13u ng=96
 + as=92.7p ad=91.2p ps=527.1u pd=516.5u  ; Ron 4.2 ohm, 9 % of the branch, so the step hardly follows the pMOS corner
 xrlg_band lg_return VDD_TANK VSS rsil w=8u l=7.3u b=0  ; 6.8 ohm, band 40 only

@@ -1,7 +1,7 @@
 .subckt tank D BAND_LO VDD_TANK VSS
 
 * DAMPING RESISTOR
-xrd D VDD_TANK VSS rsil w=2u l=60u b=0  ; 213 ohm, Rp near 110 ohm in high gain with the loss of Ld and the device loads
+xrd D VDD_TANK VSS rsil w=2u l=55u b=0  ; 195 ohm, damps band 40 for mu at ff_cold in the package
 
 * BAND CAPACITOR
 * Switched in for 1.8 to 2.1 GHz. D carries about 1.5 pF of devices and wiring, so 2.3 to 2.4 GHz takes
