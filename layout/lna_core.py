@@ -181,14 +181,14 @@ class Fet:
         return spans
 
 
-def decap(name, x, y, columns, reach, span=0, bottom_tie=True, stacks=None):
+def decap(name, x, y, columns, reach, span=None, upper='TM2'):
     """A MOS capacitor in rows of two-finger PCells from x, y upwards, the bottom row taking the
     remainder. Each row has its gate strap below, joined out to reach, and its channel band and
-    N-well tie at the top, the band stacked to TopMetal2 out to span, or only over the x spans in
-    stacks where other nets cross the row on Metal3 or Metal4. Each tie is as wide as the
+    N-well tie at the top, the band stacked up to upper and out to span. Each tie is as wide as the
     wider of its two rows, so every finger end lies within 20 um of one (LU.a). Returns the rows as
     (x0, x1, band bottom, band top, strap bottom, strap top) and the top of the last tie."""
     device = DEV[name]
+    span = x if span is None else span
     fingers = round(device['ng'])
     if fingers % 2:
         raise ValueError(f"{name}: {fingers} fingers do not split into two-finger PCells")
@@ -205,7 +205,7 @@ def decap(name, x, y, columns, reach, span=0, bottom_tie=True, stacks=None):
         width = units[0].x1 - x
         pitch_x = width + 0.3  # the pSD of neighbours merges
         units += [Fet(name, x + i * pitch_x, y0, parts=count) for i in range(1, size)]
-        if row == 0 and bottom_tie:
+        if row == 0:
             tie('ntap1', x, y0 - 1.7, size * pitch_x - 0.3)
             box('NWell', x - 0.31, y0 - 1.94, x + size * pitch_x + 0.01, y0)
         band = (top_y - 2.3, top_y - 0.1)
@@ -219,8 +219,7 @@ def decap(name, x, y, columns, reach, span=0, bottom_tie=True, stacks=None):
         strip = tie('ntap1', x, top_y + 0.8, wider * pitch_x - 0.3)
         box('M2', x, band[0], max(x1, strip[2]), strip[3])
         cuts('M1', *strip)
-        for a, b in stacks or [(x, max(x1, span))]:
-            stack(a, band[0], b, band[1], 'M2', 'TM2')
+        stack(min(x, span), band[0], max(x1, span), band[1], 'M2', upper)
         box('NWell', x - 0.31, y0 - 0.5, x1 + 0.31, top_y + 0.8)
         box('NWell', x - 0.31, top_y + 0.5, x + wider * pitch_x + 0.01, top_y + 2.04)
         placed.append((x, x1, *band, *bar))
@@ -265,9 +264,10 @@ def tap(x, y, line, metal='M3'):
 
 # FLOOR PLAN
 # The core column from x=103 stacks the S bus, M1, M2, the D bus and M3, with shared bands between
-# neighbours. Cb and the bias corridor are to its left, the tank and bias devices above it, Cg2 and
-# the buffer capacitors to its right, and the PMOS mirror bank along the top under the VDD rail.
-W = 338.0
+# neighbours. Cb with the core decoupling above it and the bias corridor are to its left, the tank and
+# bias devices above it, Cg2 under Cbias and the output plates to its right, with the follower's
+# decoupling under Cg2 and Cbias, and the PMOS mirror bank along the top under the VDD rail.
+W = 327.0
 X0 = 103.0
 Y1, Y2, Y3 = 5.6, 12.6, 20.6
 XD = 163.06  # drain riser, right of M2
@@ -341,25 +341,28 @@ for metal in ('M2', 'M3', 'M4'):
     box(metal, X0, follower_band[0], 182.5, follower_band[1])
 cuts('M2', X0, follower_band[0], 182.5, follower_band[1])
 cuts('M3', X0, follower_band[0], 182.5, follower_band[1])
-stack(177.5, follower_band[0], 182.5, follower_band[0] + 3.7, 'M2', 'M5')  # on the band's via grid
-box('M5', 177.5, follower_band[0], 182.5, 90)
+# The follower runs on to the output plates on Metal4 under Cg2.
+box('M4', 177.5, follower_band[0], 258, follower_band[0] + 5)
+stack(252, follower_band[0], 258, follower_band[0] + 5, 'M4', 'M5')
+box('M5', 252, follower_band[0], 264.5, follower_band[0] + 5)
 core_tie = tie('ptap1', 101, 26.2, 75.5)
 box('M2', X0, vdd_band[0], m3.x1, 29.5)
 for metal in ('M3', 'M4'):
     box(metal, X0, 27, 168, 29.5)
-    box(metal, 170, 31, 175, 150)
+    box(metal, 170, 31, 175, 142)
 cuts('M2', X0, 27, 168, 29.5)
 cuts('M3', X0, 27, 168, 29.5)
-cuts('M3', 170, 31, 175, 150)
+cuts('M3', 170, 31, 175, 142)
 
 
 # FOLLOWER SUPPLY
-# VDD_BUF rises on TopMetal2 from the drain bus to its capacitor left of the bias corridor.
+# VDD_BUF rises on TopMetal2 from the drain bus, left to its pin and right to its capacitors under Cg2
+# and Cbias.
 stack(104, 27, 148.5, 29.5, 'M3', 'TM2')  # clear of the band capacitor
-box('TM2', 104, 27, 114, 148)
+box('TM2', 104, 27, 114, 124)
 
 # TANK RETURN
-# VDD_TANK leaves on TopMetal2 to the right edge, between Cg2 and the output plates.
+# VDD_TANK leaves on TopMetal2 to the right edge, between Cg2 and Cbias and over the lower output plate.
 stack(170.5, 53.5, 175, 58.5, 'M3', 'TM2')
 box('TM2', 170.5, 53.5, W, 58.5)
 port('VDD_TANK', 'TM2', W - 2, 53.5, W, 58.5)
@@ -415,7 +418,7 @@ box('M1', 91.0, Y1 - 0.47, 91.3, replica_band[0] + 0.7)
 cuts('M1', 91.0, replica_band[0], 91.3, replica_band[0] + 0.7)
 stack(91.6, YR - 0.7, 92.3, YR, 'M1', 'M3')
 box('M3', 91.6, YR - 0.7, 94.0, YR)
-box('M3', 92.5, YR - 0.7, 94.0, 154)
+box('M3', 92.5, YR - 0.7, 94.0, 146)
 
 # Off dummies at both ends of both replica devices, each on the source of its device
 box('M2', r1.x1, source_band[0], 97.9, source_band[1])
@@ -426,7 +429,7 @@ for name, fet, band in (('xm1replica_dummy', r1, source_band), ('xm2replica_dumm
         box('M1', dummy.columns[0][0], dummy.y1 - 0.1, dummy.columns[0][1], bar[1])
         dummy.band(0, *band)
         dummy.band(1, *band)
-box('M3', 89.0, replica_band[0], 90.5, 154)
+box('M3', 89.0, replica_band[0], 90.5, 146)
 cuts('M2', 89.0, replica_band[0], 90.5, replica_band[1])
 bottom, top_head = resistor('xrreplica', 84, 9)
 box('M2', 84, source_band[0], 88, 9.0)
@@ -448,25 +451,26 @@ cuts('M3', 83.2, 0.5, 92, 4.2)
 port('VSS', 'M4', 79.6, 0, 92, 2)
 
 # OUTPUT COUPLING
-cout1 = cap('xcout1', 186, 59)
-cbias = cap('xcbias', 258, 3)
-cout2 = cap('xcout2', 258, 80)
-box('M5', 177.5, 84, cout1[0], 90)
-box('M5', cout1[2], 90, cout2[0], 100)
-cuts('TM1', 235, 95, 245, 105)
-cuts('TM1', 259, 95, 269, 105)
-box('TM2', 235, 95, W, 105)
+# Cbias stands on Cg2, its bottom plate joined to Cg2's on VSS, and the two output plates stack in the
+# right-hand column, joined plate to plate.
+cbias = cap('xcbias', 186, 55)
+box('M5', 186, 53, 236, 55)
+cout1 = cap('xcout1', 264, 3)
+cout2 = cap('xcout2', 264, 65)
+box('M5', 264, 63, 324, 65)
+box('TM1', 270, 62, 318, 66)
+cuts('TM1', 300, 95, 310, 105)
+box('TM2', 300, 95, W, 105)
 port('RF_OUT', 'TM2', W - 2, 95, W, 105)
-stack(290, 0.5, 300, 2.9, 'M2', 'M5')
 
 # SINK
 # M4 is two halves with the diode between them, each small device flanked by off dummies. The diode
 # joins its drain to the shared gate strap on Metal1 beside it, and B4 leaves at the strap's right end.
-m4 = Fet('xm4', 186, 142, parts=2)
-dummies = [Fet('xmdiode_dummy1', m4.x1 + 0.3, 142)]
-diode = Fet('xmdiode', dummies[0].x1 + 0.3, 142)
-dummies.append(Fet('xmdiode_dummy2', diode.x1 + 1.3, 142))
-m4_right = Fet('xm4', dummies[1].x1 + 0.3, 142, parts=2)
+m4 = Fet('xm4', 186, 134, parts=2)
+dummies = [Fet('xmdiode_dummy1', m4.x1 + 0.3, 134)]
+diode = Fet('xmdiode', dummies[0].x1 + 0.3, 134)
+dummies.append(Fet('xmdiode_dummy2', diode.x1 + 1.3, 134))
+m4_right = Fet('xm4', dummies[1].x1 + 0.3, 134, parts=2)
 m4.strap('above', reach=[m4_right.x + 1])
 diode.strap('above')
 m4_right.strap('above', reach=[m4_right.x1 + 1.2])
@@ -474,44 +478,47 @@ m4_follower, m4_vss = m4.bands(1, 0, height=BAND)
 m4_right.bands(1, 0, height=BAND)
 b4_band, diode_vss = diode.bands(1, 0, height=BAND)
 for half in (m4, m4_right):
-    box('M2', half.x, 140.2, half.x1, m4_follower[1])
-    stack(half.x + 2, 140.2, half.x1 - 2, 141.8, 'M2', 'M5')
-box('M5', 188, 140.2, m4_right.x1 - 2, 141.8)
-box('M5', 190, cout1[3], 240, 141.8)
+    box('M2', half.x, 132.2, half.x1, m4_follower[1])
+    stack(half.x + 2, 132.2, half.x1 - 2, 133.8, 'M2', 'M5')
+# Half the sink current crosses under the diode, so the strip is Metal3 to Metal5 all along.
+for metal in ('M3', 'M4', 'M5'):
+    box(metal, 188, 132.2, m4_right.x1 - 2, 133.8)
+box('M5', 264, cout2[3], 284, 133.8)
 box('M2', diode.x, b4_band[0], diode.x1 + 1.0, b4_band[1])
-box('M1', diode.x1 + 0.3, b4_band[0], diode.x1 + 1.0, 148.47)
+box('M1', diode.x1 + 0.3, b4_band[0], diode.x1 + 1.0, 140.47)
 cuts('M1', diode.x1 + 0.3, b4_band[0], diode.x1 + 1.0, b4_band[1])
 
 # Off dummies, gate strapped below to the source, every column on the VSS bus
 for dummy in dummies:
     bar = dummy.strap('below', reach=[dummy.columns[0][0]])
-    box('M1', dummy.columns[0][0], bar[0], dummy.columns[0][1], 142.1)
+    box('M1', dummy.columns[0][0], bar[0], dummy.columns[0][1], 134.1)
     dummy.band(0, *m4_vss)
     dummy.band(1, *m4_vss)
 
 # One strip above the left half and one from there to the ring
-sink_tie = tie('ptap1', 185, 149, m4.x1 + 0.5 - 185)
-diode_tie = tie('ptap1', m4.x1 + 1.0, 149, W - 2.0 - m4.x1 - 1.0)
+sink_tie = tie('ptap1', 185, 141, m4.x1 + 0.5 - 185)
+diode_tie = tie('ptap1', m4.x1 + 1.0, 141, W - 2.0 - m4.x1 - 1.0)
 # The bus runs unbroken on Metal2 to Metal4, so B4 crosses it on Metal1 and Metal5.
 for metal in ('M2', 'M3', 'M4'):
-    box(metal, 186, m4_vss[0], W - 0.5, 150)
+    box(metal, 186, m4_vss[0], W - 0.5, 142)
 cuts('M1', 186, sink_tie[1], sink_tie[2], sink_tie[3])
 cuts('M1', *diode_tie)
-cuts('M2', 186, m4_vss[0], W - 0.5, 150)
-cuts('M3', 186, m4_vss[0], W - 0.5, 150)
-box('M4', 331, 143.6, W, 150)
-port('VSS', 'M4', W - 2, 143.6, W, 150)
+cuts('M2', 186, m4_vss[0], W - 0.5, 142)
+cuts('M3', 186, m4_vss[0], W - 0.5, 142)
+box('M4', W - 7, 135.6, W, 142)
+port('VSS', 'M4', W - 2, 135.6, W, 142)
 
 # SINK BYPASS
 XB = m4_right.x1 + 0.5  # B4 riser from the gate strap
-box('M1', XB, 141.2, XB + 0.7, 148.47)
-cuts('M1', XB, 141.2, XB + 0.7, 143)
-box('M2', XB, 141.2, 330, 143)
-stack(XB + 1.5, 141.2, XB + 5, 143, 'M2', 'M5')
-box('M5', XB + 1.5, 141.2, XB + 5, 154)
-stack(XB + 1.5, 150.6, XB + 5, 154, 'M3', 'M5')
-stack(326, 141.2, 330, 143, 'M2', 'TM1')
-box('TM1', 326, 70, 330, 143)
+# B4 reaches the top plate of Cbias on TopMetal1 over the sink.
+box('M1', XB, 133.2, XB + 0.7, 140.47)
+cuts('M1', XB, 133.2, XB + 0.7, 135)
+box('M2', XB, 133.2, 300, 135)
+stack(XB + 1.5, 133.2, XB + 5, 135, 'M2', 'TM1')
+box('M5', XB + 1.5, 133.2, XB + 5, 146)
+stack(XB + 1.5, 142.6, XB + 5, 146, 'M3', 'M5')
+box('TM1', 252, 133.2, XB + 5, 135)
+box('TM1', 252, 126, 258, 135)
 
 # GAIN SWITCH
 # The switch sits above the top head of R_LG, so a longer R_LG moves it up.
@@ -670,7 +677,7 @@ cuts('M2', 101.8, YB - 0.6, 103.3, drain_band[1])
 box('M4', 0, 82, 103.3, 83.5)
 port('IBIAS', 'M4', 0, 82, 2, 83.5)
 cuts('M3', 101.8, 82, 103.3, 83.5)
-box('M3', 140, drain_band[0], 143, 154)
+box('M3', 140, drain_band[0], 143, 146)
 cuts('M2', 140, drain_band[0], 143, drain_band[1])
 bias_tie = tie('ptap1', 102, 48.5, 47)
 box('M2', bias_tie[0], vss_band[0], bias_tie[2], 49.5)
@@ -808,46 +815,62 @@ tie('ptap1', 86.5, 38.3, 10.5, 0.8)  # on both sources
 # EN_B reaches it on Metal4 over the mirror bank, since a way under the output capacitors would cross the
 # follower and RF_OUT.
 cuts('M3', 136.3, EN_B_LINE[0], 136.8, EN_B_LINE[1])
-box('M4', 136.3, EN_B_LINE[0], 136.8, 157.6)
-box('M4', 136.3, 157.0, 295.0, 157.6)
-stack(294.0, 157.0, 295.0, 157.6, 'M4', 'M5')
-box('M5', 294.0, 143.6, 294.6, 157.6)
-stack(294.0, 143.6, 294.6, 144.2, 'M1', 'M5')
-pull_down = Fet('xoffbuffer', 296.0, 144.3)
+box('M4', 136.3, EN_B_LINE[0], 136.8, 149.6)
+box('M4', 136.3, 149.0, 295.0, 149.6)
+stack(294.0, 149.0, 295.0, 149.6, 'M4', 'M5')
+box('M5', 294.0, 135.6, 294.6, 149.6)
+stack(294.0, 135.6, 294.6, 136.2, 'M1', 'M5')
+pull_down = Fet('xoffbuffer', 296.0, 136.3)
 pull_down.strap('below', reach=[294.0])
 b4_span, vss_span = pull_down.bands(1, 0, height=0.6)
-box('M2', pull_down.x, 142.5, pull_down.x1, b4_span[1])
+box('M2', pull_down.x, 134.5, pull_down.x1, b4_span[1])
 box('M2', pull_down.x, vss_span[0], pull_down.x1, m4_vss[0] + 0.2)
 
-# FOLLOWER DECOUPLING
-# Three rows of up to 22 units left of the bias corridor, its damping resistor right of the short
-# bottom row. A row of long fingers fills the gap above the gain switch, its band stacked up beside
-# the VDD riser on Metal4 at x 119 to 122 and onto the VDD_BUF column.
-buf_rows, _ = decap('xcbuf_left', 3, 81, 22, reach=87.8)
-centre_rows, _ = decap('xcbuf_centre', 102.3, 98.5, 10, reach=87.8, stacks=[(102.3, 118), (123, 135.6)])
-box('TM2', 104, centre_rows[0][2] - 1.9, centre_rows[0][1], centre_rows[0][3] + 1.9)
-box('M1', 87.0, buf_rows[0][4], 87.8, buf_rows[-1][5])
-for _, _, low, high, _, _ in buf_rows:
-    box('TM2', 0, low - 1.9, 114, high + 1.9)
-port('VDD_BUF', 'TM2', 0, buf_rows[1][2] - 1.9, 2, buf_rows[1][3] + 1.9)
-damp_low, damp_high = resistor('xrbuf', buf_rows[0][1] + 2.3, 84)
+# CORE SUPPLY DECOUPLING
+# Two rows of up to 22 units left of the bias corridor, its damping resistor right of the short bottom
+# row, returned to the ground trunk. The bands reach the VDD rail on TopMetal2 up the left edge.
+vdd_rows, _ = decap('xcvdd', 3, 89, 22, reach=87.8)
+box('M1', 87.0, 86.0, 87.8, vdd_rows[-1][5])
+for _, x1, low, high, _, _ in vdd_rows:
+    box('TM2', 0, low - 1.9, x1, high + 1.9)
+damp_low, damp_high = resistor('xrvdd', vdd_rows[0][1] + 2.3, 84)
 box('M1', damp_high[0], damp_high[1], 87.8, damp_high[3])
-box('M2', damp_low[0], damp_low[1] - 0.1, damp_low[2], damp_low[3] + 0.1)
+box('M2', damp_low[0], damp_low[1] - 0.1, 80.2, damp_low[3] + 0.1)
 cuts('M1', *damp_low)
 for metal in ('M2', 'M3'):
     box(metal, 79.6, 58, 82.6, damp_low[3] + 0.1)
 cuts('M2', 79.6, 58, 82.6, damp_low[1] - 0.2)
 
+# FOLLOWER DECOUPLING
+# Three rows under Cbias and one row of long fingers under Cg2, both bottom plates on VSS. Their bands
+# stop at Metal3 under the plates and join a Metal3 riser left of them, fed from the VDD_BUF column on
+# TopMetal2. The gate straps join on Metal1 beside the riser, and the damping resistor stands right of
+# the row under Cg2, returned to the ring.
+buf_rows, _ = decap('xcbuf_left', 187, 58.5, 22, reach=185, span=181, upper='M3')
+centre_rows, _ = decap('xcbuf_centre', 190, 8, 10, reach=185, span=181, upper='M3')
+box('M3', 181, centre_rows[0][2], 184, buf_rows[-1][3])
+stack(178.5, 118, 184, 124, 'M3', 'TM2')
+box('TM2', 104, 118, 184, 124)
+box('M1', 185, centre_rows[0][4], 185.8, buf_rows[-1][5])
+damp_low, damp_high = resistor('xrbuf', centre_rows[0][1] + 2.5, 4.5)
+box('M1', centre_rows[0][1], centre_rows[0][4], damp_high[2], centre_rows[0][5])
+box('M1', damp_high[0], damp_high[1], damp_high[2], centre_rows[0][5])
+box('M1', damp_low[0], 1.0, damp_low[2], damp_low[3])
+
+# VDD_BUF pin, above the control pins
+box('TM2', 0, 89.5, 104, 95.5)
+port('VDD_BUF', 'TM2', 0, 89.5, 2, 95.5)
+
 # GROUND LINK
 # The trunk and the sink bus are joined on wide Metal2, so either VSS pin can carry the whole current.
 for metal in ('M2', 'M3'):
-    box(metal, 97.6, 40, 101.5, 150)
-cuts('M2', 97.6, 40, 101.5, 150)
+    box(metal, 97.6, 40, 101.5, 142)
+cuts('M2', 97.6, 40, 101.5, 142)
 box('M2', 82.6, 40, 97.6, 49.5)
-box('M2', 97.6, 138, 185.3, 150)
-box('M2', 185.3, m4_vss[0], 186, 150)
-box('M3', 175.7, 138, 186.5, 150)
-cuts('M2', 175.7, 138, 185.3, 150)
+box('M2', 97.6, 130, 185.3, 142)
+box('M2', 185.3, m4_vss[0], 186, 142)
+box('M3', 175.7, 130, 186.5, 142)
+cuts('M2', 175.7, 130, 185.3, 142)
 box('M2', 82.6, 57, 97.6, 61.5)
 
 # PMOS MIRROR BANK
@@ -857,23 +880,15 @@ box('M2', 82.6, 57, 97.6, 61.5)
 # order, replica-buffer-buffer-replica up the left slot and the reverse up the right one, so all three
 # have their centroid at the middle of the diode's slot in both directions. The cascode level's
 # source, a quarter of their size and only a bias for the M2 gate level, stands at the left end.
-YP = 154.5
+YP = 146.5
 R, B = 'xpreplica', 'xpbuffer'
 slots = [(8, 'left', ['xpcascode'] * 4), (31.58, 'left', [R, B, B, R]), (116, 'left', ['xpdiode'] * 4),
          (200.42, 'right', [B, R, R, B])]
-# CORE SUPPLY DECOUPLING
-# One row on top of the mirror bank, in its N-well, under a rail grown down over the row's band.
-YC = YP + 27.5
-vdd_rows, well_top = decap('xcvdd', 8, YC, 49, reach=309.98, span=283, bottom_tie=False)
-H = well_top + 2.3
-box('NWell', 6.5, 150.9, 283.5, YC)
-vdd_low, vdd_high = resistor('xrvdd', 290, YC + 3)
-box('M1', 290.02, YC - 0.47, 309.98, vdd_low[3])
-box('M2', 290, vdd_high[1] - 0.1, 310, H - 0.5)
-cuts('M1', *vdd_high)
-box('M3', 300, m4_vss[0], 310, H - 2.5)
-box('M4', 119, mode_ntap[1], 122, vdd_rows[0][3])
-cuts('M2', 300, vdd_high[3] + 0.5, 310, H - 2.5)
+H = YP + 29.5
+RAIL = (YP + 17, YP + 24.5)  # clear of the Metal5 joins across the diode's slot
+box('NWell', 6.5, YP - 3.6, 283.5, YP + 27)
+box('M4', 119, mode_ntap[1], 122, RAIL[1])
+stack(119, RAIL[0], 122, RAIL[1], 'M4', 'TM2')
 
 strips = {}
 for x, drain_side, names in slots:
@@ -912,20 +927,24 @@ for x, drain_side, names in slots:
         for a, b in plates:
             box('M3', a, YP - 3.1, b, H - 1.5)
             cuts('M2', a, strip[1], b, strip[3])
+    for a, b in plates:
+        stack(a, RAIL[0], b, RAIL[1], 'M3', 'M4')
+    stack(plates[0][0], RAIL[0], plates[-1][1], RAIL[1], 'M4', 'TM2')
 # Replica and cascode drains reach their Metal3 risers at x 89 and 92.5 on Metal4 below the bank
-for (a, b), riser, (y0, y1) in ((strips[R][0], (89, 90.5), (151.5, 152.9)),
-                                 (strips['xpcascode'][0], (92.5, 94), (153.2, 154.0))):
+for (a, b), riser, (y0, y1) in ((strips[R][0], (89, 90.5), (143.5, 144.9)),
+                                 (strips['xpcascode'][0], (92.5, 94), (145.2, 146.0))):
     box('M4', a, y0, riser[1], y1)
     cuts('M3', a + 0.5, y0, b - 0.5, y1)
     cuts('M3', riser[0], y0, riser[1], y1)
 # The two halves of the replica and of the buffer join across the diode's slot on Metal5
-for name, (y0, y1) in ((R, (163, 165)), (B, (167, 169))):
+for name, (y0, y1) in ((R, (155, 157)), (B, (159, 161))):
     (a0, b0), (a1, b1) = strips[name]
     box('M5', a0, y0, b1, y1)
     stack(a0 + 0.5, y0, b0 - 0.5, y1, 'M3', 'M5')
     stack(a1 + 0.5, y0, b1 - 0.5, y1, 'M3', 'M5')
-box('M3', 279.5, 150.6, XB + 5, YP)
-box('TM2', 0, vdd_rows[0][2], W, H)
+box('M3', 279.5, 142.6, XB + 5, YP)
+box('TM2', 0, RAIL[0], W, H)
+box('TM2', 0, vdd_rows[0][2] - 1.9, 6, H)
 port('VDD', 'TM2', 150, H - 2, 190, H)
 
 # SUBSTRATE RING

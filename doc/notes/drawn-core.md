@@ -1,6 +1,6 @@
 # Drawn core: tank low after extraction, and layout slips
 
-The core is drawn by layout/lna_core.py from the kit's PCells, in one cell of 338 by 206.1 um (69,662 um2). Its sizes are read by instance name from the block files, so the drawing follows the schematic. Extraction is capacitance only.
+The core is drawn by layout/lna_core.py from the kit's PCells, in one cell of 327 by 176 um (57,552 um2). Its sizes are read by instance name from the block files, so the drawing follows the schematic. Extraction is capacitance only.
 
 ## Tank centre and gain step after extraction
 
@@ -23,37 +23,47 @@ The core has three supply pins and two ground pins, each labelled on metal at th
 
 | Pin | Metal and place | Carries |
 |---|---|---|
-| VDD | TopMetal2 rail along the top | the pMOS mirror, the mode inverters (on a Metal4 riser) and xcvdd |
-| VDD_BUF | TopMetal2 at the left edge | the drain of M3, xcbuf_left and xcbuf_centre, on a 10 um TopMetal2 line from the drain bus |
-| VDD_TANK | TopMetal2 at the right edge, between Cg2 and the output plates | Rd, the band-40 resistor xrlg_band, the hold resistor xrhold, the band short xmshort and the N-well of the gain switch |
+| VDD | TopMetal2 rail along the top | the pMOS mirror, the mode inverters (on a Metal4 riser) and xcvdd (on a TopMetal2 strap up the left edge) |
+| VDD_BUF | TopMetal2 at the left edge, above the control pins | the drain of M3, on a 10 um TopMetal2 line from the drain bus, and xcbuf_left and xcbuf_centre, on a TopMetal2 line to the right of it |
+| VDD_TANK | TopMetal2 at the right edge, between Cg2 and Cbias and over the lower output plate | Rd, the band-40 resistor xrlg_band, the hold resistor xrhold, the band short xmshort and the N-well of the gain switch |
 | VSS | Metal4, at the bottom beside Cb and at the right end of the sink bus | one net, joined through the cell on wide Metal2 |
 
 - Each decoupling capacitor is drawn in pMOS PCells of two fingers, in rows with the gate strap below and the channel band and N-well tie above, so a changed w, l or ng of xcvdd, xcbuf_left or xcbuf_centre only changes the number of units and rows (an odd finger count stops the script).
-- The follower's decoupling is two instances of one capacitor, so that it fits the empty parts of the cell. xcbuf_left (64 units of 20 um fingers) fills the corner left of the bias corridor and above Cb in three rows of up to 22 units, with xrbuf right of the short bottom row, returned to the ground trunk. xcbuf_centre (10 units of 36 um fingers) is one row in the gap above the gain switch, its band stacked to TopMetal2 on either side of the VDD riser on Metal4 and joined to the VDD_BUF column; its gate strap runs left on Metal1 to the strap joiner of the left rows. Its gate poly, fed from one end, adds about 5 ohm in series with that row's 8.8 pF (sheet resistance of about 7 ohm per square taken as an estimate, 36 squares, a third of it seen along the finger, 20 fingers in parallel), which damps it further; capacitance-only extraction does not show it.
-- At 40 pF the follower's decoupling first did not fit: its rows ran into the mirror bank and shorted VDD, VDD_BUF and VSS (DRC and LVS of `signoff run signoff/lna_core.toml --only drc,lvs`). The split above keeps the cell at 69,662 um2.
-- xcvdd did not fit into the remaining gaps, which are all narrower than one row. It sits in one row on top of the mirror bank, in the bank's N-well and under the VDD rail, with xrvdd to its right returned to the sink's VSS bus. The cell grew by 20.1 um in height, from 62,868 to 69,662 um2.
+- xcvdd (41 units of 20 um fingers) stands above Cb, left of the bias corridor, in two rows of up to 22 units, with xrvdd right of the short bottom row, returned to the ground trunk. Its bands are stacked to TopMetal2 and reach the VDD rail on a 6 um TopMetal2 strap up the left edge.
+- The follower's decoupling is two instances of one capacitor, both under MIM plates whose bottom plates are on VSS. xcbuf_left (64 units of 20 um fingers) stands under Cbias in three rows of up to 22 units, and xcbuf_centre (10 units of 36 um fingers) in one row under Cg2. Their bands are stacked to Metal3 only, under the plates, and join a Metal3 riser at x 181 to 184 left of the rows, which takes VDD_BUF from the drain-bus column on a TopMetal2 line at y 118 to 124. The gate straps join on Metal1 at x 185, and xrbuf stands right of the row under Cg2, returned to the substrate ring. The gate poly of xcbuf_centre, fed from one end, adds about 5 ohm in series with that row's 8.8 pF (sheet resistance of about 7 ohm per square taken as an estimate, 36 squares, a third of it seen along the finger, 20 fingers in parallel), which damps it further; capacitance-only extraction does not show it.
 - `signoff run signoff/lna_core.toml` passed with the first drawing of the supply pins (DRC clean, LVS matching 35 devices and 10 ports, S21 in high gain of at least 14.50 dB on the extracted core), and in the `.ci/run` of 93a574a with the drawing as it is now: LVS matching 43 devices and 10 ports, S21 in high gain of 15.51, 14.40 and 15.76 dB at tt, ss_cold and ff_cold.
 - The two VSS pins were joined only through the 1 um tie ring before. A Metal2 and Metal3 corridor now runs from the ground trunk past the bias devices to the sink bus, so either pin can carry the whole ground current.
 
 ## Second band
 
-The band capacitor, its switch and the band select are drawn in the floor plan of the single-band core, which keeps its 338 by 206.1 um (69,662 um2).
+The band capacitor, its switch and the band select are drawn in the floor plan of the single-band core.
 
 - xcband (24.5 by 24.5 um) takes the place of Cd right of the D riser, at x 150.5 to 175 and y 27 to 51.5. Its top plate hangs on the D riser by TopVia2, so D gains no wire of its own for it. The VDD_BUF stack on the drain bus of M3 now stops at x 148.5, clear of the plate.
 - xmband (34 fingers of 5 um) stands under the plate. Its drain band is stacked from Metal2 to Metal5 over the whole device, 17 um by 2.25 um straight into the bottom plate, and its source band joins the ground bar of the reference mirror on Metal2 beside it. A tie strip above the device is on the same band.
 - xrhold stands between the plate and the VDD_TANK riser, its plate end on a Metal5 stub and its other end on the riser.
 - Rd moved from x 156 to x 166, beside the D riser, so D reaches the heads of Rd and R_LG through two small stacks on the TopMetal2 line instead of one stack 15 um wide. D lost wiring with this.
-- xmshort stands directly above xmsw in the switch's N-well, with lg_return on the two bands between them joined on Metal2, and its VDD_TANK band on the N-well tie. The pair moved down by 5 um to make room. xrlg_band stands above the pair right of xcbuf_centre, fed from lg_return by a Metal3 riser at x 149 to 152 and returned to the VDD_TANK riser on Metal2, so lg_return runs nowhere near D. xcbuf_centre moved up by 1 um, which keeps 3.3 um of P-well between its N-well and the switch's (NBL.c asks for 3.2 um between wells of different nets).
+- xmshort stands directly above xmsw in the switch's N-well, with lg_return on the two bands between them joined on Metal2, and its VDD_TANK band on the N-well tie. The pair moved down by 5 um to make room. xrlg_band stands above the pair, fed from lg_return by a Metal3 riser at x 149 to 152 and returned to the VDD_TANK riser on Metal2, so lg_return runs nowhere near D.
 - The band select stands right of the mode buffer above the M2 gate level, the nMOS on the level's tie and the pMOS in an N-well of their own fed from the VDD riser. EN_B drops from its Metal4 line at x 136.3. BAND_HI enters on Metal4 above ENABLE and bridges the VDD riser on Metal5. BAND_LO reaches the gate strap of xmband on Metal4 past the reference riser, and BAND_LO_B the gate strap of xmshort on Metal3 through a gap in the lg_return bar.
 - `signoff run signoff/lna_core.toml` passed with this drawing (DRC clean, LVS matching 74 devices and 12 ports), and `make rules` read no LU.b, spacing or antenna violation, on 2026-12-25.
 
 ### Area
 
-The cell is not yet smaller. Taking Cbias above Cb and closing up the right-hand column does not reach 135 um in height, because the mirror bank and xcvdd take 55 um across the top and Cb with the follower's decoupling fills the left column up to the bank. A plan that reaches about 327 by 175 um (57,300 um2, 18 % less) is as follows.
+The cell is 327 by 176 um (57,552 um2), 17.4 % less than the 338 by 206.1 um (69,662 um2) that the second band was first drawn in.
 
-- xcvdd moves into the left column above Cb in two rows of 22 units, in place of xcbuf_left, with a TopMetal2 strap up the left edge to the rail. The top strip then holds the bank alone, about 23 um lower.
-- xcbuf_left moves under Cbias and xcbuf_centre under Cg2, both bottom plates on VSS, with their bands stacked to Metal3 only and VDD_BUF on a Metal4 line from the drain bus of M3.
-- Cbias stands above Cg2 (x 186 to 261), and Cout1 and Cout2 stack in the right-hand column from x 264, fed by the follower on Metal4 under Cg2. The sink and the bank then drop by 8 um and the right edge comes in by 11 um.
+- The left column holds Cb and, above it, xcvdd in two rows, with a TopMetal2 strap up the left edge to the VDD rail. The top strip holds the mirror bank alone. Its Metal3 plates reach the rail through stacks between the Metal5 joins and the top tie, and the mode inverters' Metal4 riser ends in a stack of its own there.
+- Cbias stands on Cg2 at x 186 to 261, its bottom plate joined to Cg2's on Metal5. B4 reaches its top plate on TopMetal1 over the sink. Both bottom plates are on VSS, and the follower's decoupling stands under them, xcbuf_centre under Cg2 and xcbuf_left under Cbias, with their bands on Metal3 and below. The kit deck has no rule against devices under a MIM plate.
+- Cout1 and Cout2 stack in the right-hand column from x 264, joined on Metal5 and on TopMetal1. The follower reaches the lower plate on a 5 um Metal4 line under Cg2 from the source bus of M3, and the sink takes the upper plate on Metal5. The sink stands directly above Cbias and the output column, and the mirror bank right above the sink.
+- The wiring of D, G1 and band_plate is as it was. In the extracted netlist of `signoff run signoff/lna_core.toml`, D carries 173.4 fF of wiring (79.0 fF to M2's middle node, 45.7 fF to VSS, 25.2 fF to the follower), G1 130.7 fF (91.8 fF of it to VSS) and band_plate 55.4 fF, against 173.4, 131.2 and 55.5 fF in the larger cell. G1 sees 0.4 fF more to VSS and 0.6 fF less to VDD_BUF, whose decoupling no longer stands next to Cb.
+- `signoff run signoff/lna_core.toml` passed with this drawing (DRC clean, LVS matching 70 devices and 12 ports, the planted tie_strip_short fault caught), and `make rules` read no LU.b, spacing or antenna violation, on 2026-12-25. The sp figures of the extracted core moved by 0.01 dB at most.
+
+The table gives the sp figures of `signoff sim signoff/lna.toml sp --corner tt,ss_cold,ff_cold --samples 0` on the extracted core in both cells.
+
+| Figure (tt / ss_cold / ff_cold) | 338 by 206.1 um | 327 by 176 um |
+|---|---|---|
+| s21_hg_min_db | 14.01 / 13.03 / 14.54 | 14.01 / 13.03 / 14.54 |
+| step_min_db | 9.77 / 10.40 / 10.23 | 9.78 / 10.40 / 10.24 |
+| s21_hg_b40_min_db | 13.57 / 12.27 / 13.67 | 13.58 / 12.27 / 13.68 |
+| s11_hg_b40_max_db | -6.99 / -7.78 / -7.04 | -6.99 / -7.79 / -7.04 |
 
 ## Current density
 
@@ -65,12 +75,15 @@ DC current over the allowed density, in the worst part of each path, by hand fro
 | S | 6.2 mA | Metal1 source stripe of M1, 0.16 um for two fingers | 0.67 | one Via1 on each of 59 source columns | 0.27 |
 | VDD | 0.65 mA | Metal1 stripe of a mirror unit | under 0.05 | Via1 of a mirror unit | under 0.05 |
 | VDD_BUF | 5.4 mA | Metal1 drain stripe of M3 | 0.48 | one Via1 on each of 70 drain columns | 0.19 |
-| Follower to sink | 5.4 mA | Metal5 riser from the source bus to Cout1, 5 um | 0.54 | Via4 of that riser, 70 cuts | 0.19 |
+| Follower to sink | 5.4 mA | Metal4 line from the source bus under Cg2 and its Metal5 end into Cout1, 5 um | 0.54 | Via4 at the end of that line, 120 cuts | 0.11 |
 | VSS | 6.1 mA | Metal2 bars from the trunk to the corridor (14 um), all current on the bottom pin | 0.22 | one Via1 on each of 92 source columns of M4 (two halves of 46) | 0.15 |
 
 - VSS carries the sink (5.4 mA), the sink diode and the mirror branches (0.7 mA). The core current leaves through S. With only the right VSS pin bonded, the worst is the sink bus (Metal2 to Metal4, 2.7 um each) at 0.35, and the Metal1 source stripes of M4 read 0.38 in either case.
 - The sink bus was broken at x 284.9 to 287 um, where the diode connection and the B4 riser crossed it on Metal2 and Metal3, and 1.7 mA ran in 0.94 um of Metal1 (ratio 1.8). The diode now joins its gate strap on Metal1 beyond its last finger, and B4 rises to the mirror on Metal5, so the bus runs unbroken on Metal2 to Metal4.
 - Both VSS pins were widened (12.4 um at the bottom, 6.4 um at the right) so a bond on either sees no more than 0.5.
+- The follower current enters the sink's strip under the right half of M4, so half of it, 2.7 mA, runs under the diode to the left half. The strip is Metal3 to Metal5 there, 1.6 um each (0.28); Metal5 alone would read 0.84.
+- The bank's Metal3 plates reach the VDD rail through stacks 7.5 um high over each plate, and the mode inverters through their 3 um Metal4 riser and a stack of 90 Via4 cuts. Both read under 0.05.
+- VDD_BUF runs from its pin on a TopMetal2 line 6 um wide (0.06) to the 10 um column on the drain bus. The line to the follower's decoupling carries no DC current.
 - Contacts have no figure in the kit's technology LEF and were not checked.
 
 ## Gate strap of M1
@@ -120,11 +133,11 @@ On the schematic the dummies left the sp figures at tt as they were (`signoff si
 
 ## Power-down devices
 
-The ENABLE buffer, the switches of the reference mirror and the mirror's pull-up stand in one row under the reference mirror, with the nMOS on the core's substrate tie and the pMOS in one new N-well. EN and EN_B cross the row on Metal3. The pull-downs of the replica and the M2 gate level sit beside their risers, on a small tie of their own, and the pull-down of B4 sits right of the B4 riser between the B4 bar and the sink's VSS bus. ENABLE enters on Metal4 above IBIAS and drops on Metal5. Every switch hangs on a bias node, never on G1, G2 or D, and the cell keeps its 338 by 206.1 um.
+The ENABLE buffer, the switches of the reference mirror and the mirror's pull-up stand in one row under the reference mirror, with the nMOS on the core's substrate tie and the pMOS in one new N-well. EN and EN_B cross the row on Metal3. The pull-downs of the replica and the M2 gate level sit beside their risers, on a small tie of their own, and the pull-down of B4 sits right of the B4 riser between the B4 bar and the sink's VSS bus. ENABLE enters on Metal4 above IBIAS and drops on Metal5. Every switch hangs on a bias node, never on G1, G2 or D.
 
 - The script first read each size by instance name alone. ip/enable.spice reuses xmn1 to xmp2 of the mode buffer, so the mode buffer's second inverter was silently drawn at the ENABLE buffer's sizes (one finger of 1 and 2 um for two of 3 and 6 um). Each device is now also keyed by its block (gain_switch.xmn2, enable.xmn1), and a name that two blocks share can only be looked up with its block.
 - Without their own tie the pull-downs of the replica and the level lay 16.7 um from a tie, inside LU.b but the furthest point of the cell. With the tie the worst point is back at 8.56 um.
-- EN_B reaches the pull-down of B4 on a Metal4 line of about 300 um over the pMOS mirror bank, because a way under the output capacitors would cross the follower and RF_OUT. It crosses a 0.5 um strip of the gain switch's branch band, a few hundredths of a fF.
+- EN_B reaches the pull-down of B4 on a Metal4 line of about 280 um over the pMOS mirror bank, because a way under the output capacitors would cross the follower and RF_OUT. It crosses a 0.5 um strip of the gain switch's branch band, a few hundredths of a fF.
 - IBIAS now reaches no gate. The mirror gates on the net reference are protected by the drain diffusions of the transmission gate and of its pull-down, and the via that joined the reference strap to the IBIAS band is gone.
 - `signoff run signoff/lna_core.toml` passed with the drawing (DRC clean, LVS matching 57 devices and 11 ports, S21 in high gain of at least 15.49, 14.38 and 15.75 dB at tt, ss_cold and ff_cold on the extracted core), and `make rules` read no LU.b, spacing or antenna violation, on 2026-12-25.
 
