@@ -21,7 +21,7 @@ lvss 0 vss_wire {lground}
 rvss vss_wire vss_die {rbond}
 
 * BOARD PARTS
-xlg RF_IN G lumped_inductor l=5.2n
+xlg RF_IN G lumped_inductor l=5.4n
 xls S 0 lumped_inductor l=0.9n
 xld BOARD_VDD D lumped_inductor l=2.8n
 

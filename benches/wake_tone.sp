@@ -41,7 +41,7 @@ xesd_out_vdd VDD_PADS RF_OUT 0 diodevdd_2kv
 xesd_out_vss VDD_PADS RF_OUT 0 diodevss_2kv
 
 * BOARD PARTS
-xlg RF_IN G lumped_inductor l=5.2n
+xlg RF_IN G lumped_inductor l=5.4n
 xls S 0 lumped_inductor l=0.9n
 xld supply D lumped_inductor l=2.8n
 
