@@ -811,11 +811,14 @@ for name, x, drain, riser_x in (('xoffreplica', 87.5, 1, (89, 90.5)), ('xoffleve
     cuts('M1', a - 0.07, 40.0, b + 0.07, 40.6)
 tie('ptap1', 86.5, 38.3, 10.5, 0.8)  # on both sources
 
+# EN_B riser
+# The band select taps it on its way up, so it stands apart from the sink's pull-down.
+cuts('M3', 136.3, EN_B_LINE[0], 136.8, EN_B_LINE[1])
+box('M4', 136.3, EN_B_LINE[0], 136.8, 149.6)
+
 # Sink pulldown
 # EN_B reaches it on Metal4 over the mirror bank, since a way under the output capacitors would cross the
 # follower and RF_OUT.
-cuts('M3', 136.3, EN_B_LINE[0], 136.8, EN_B_LINE[1])
-box('M4', 136.3, EN_B_LINE[0], 136.8, 149.6)
 box('M4', 136.3, 149.0, 295.0, 149.6)
 stack(294.0, 149.0, 295.0, 149.6, 'M4', 'M5')
 box('M5', 294.0, 135.6, 294.6, 149.6)
