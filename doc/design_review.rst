@@ -185,3 +185,7 @@ The first cut was reviewed by simulation of the schematic (the five corners, the
      - high
      - Two new supply pins: VDD_TANK, bonded beside Ld's supply end, returns Rd, Cd and the gain switch, so the tank's three parts meet at one board node; VDD_BUF carries the follower's drain alone with its own decoupling. Neither pin alone was enough (scratch runs in the note on the package).
      - Rows package_mu_hg and package_mu_lg: least mu above 0.5 GHz 1.155 in high gain at ff_cold near 2.23 GHz and 1.130 in low gain on the extracted core (`signoff sim signoff/lna.toml package supply`, 2026-12-24).
+   * - Lowering Ld for the second band would narrow the band-1 step: with Ld at 2.5 nH and Rp held, the high-gain Q rises from 2.7 to 3.6 and the step at ss_hot_rhigh falls to 7.7 to 8.3 dB by hand estimate.
+     - high
+     - No fixed Cd, Ld of 2.8 nH, Rd cut with it, and a band-switched low-gain branch (6.8 ohm longer in band 40, shorted from the VDD_TANK side in band 1). The tank was budgeted on the schematic at ss_hot_rhigh, ss_cold and ff_cold with 0 to 0.4 pF added on D, then set on the extracted core, where Lg went to 5.4 nH to centre the match between the bands (note on the second band).
+     - Rows step_min, step_max, step_min_b40 and step_max_b40 at every corner in CI on the extracted core: 8.50 to 11.51 dB in band 1 and 9.22 to 11.09 dB in band 40, a margin of 0.49 dB at least (`.ci/run` on a fresh clone of 0ca824b, 2026-12-25).

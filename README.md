@@ -1,16 +1,17 @@
-# stave-lna: dual-gain LNA for 1.8 to 2.1 GHz on SG13G2
+# stave-lna: dual-gain LNA for 1.8 to 2.1 GHz and 2.3 to 2.4 GHz on SG13G2
 
-stave-lna is a hard IP low-noise amplifier for the 1800 to 2100 MHz carriers of a cellular receiver, on the IHP SG13G2 process with sg13_lv devices at 1.2 V. A pin selects a high-gain range for weak signals and a low-gain range about 10 dB lower for strong ones.
+stave-lna is a hard IP low-noise amplifier for the 1800 to 2100 MHz carriers of a cellular receiver, on the IHP SG13G2 process with sg13_lv devices at 1.2 V. A pin selects a high-gain range for weak signals and a low-gain range about 10 dB lower for strong ones, and a second pin moves the amplifier to 2300 to 2400 MHz (LTE band 40).
 
-The amplifier is an inductively degenerated cascode with a tuned load and a source-follower buffer to 50 ohms. Gain is switched at the load and never at the input: in low gain a pMOS switch puts a second rsil resistor across the tank, so the input match and the noise figure do not change with the mode. The input network has a low Q (near 0.75), set by a wide M1 of 696 um, so that Lg stays near 6.7 nH and its loss stays small, and the match hardly moves when Cgs and gm1 shift over the corners.
+The amplifier is an inductively degenerated cascode with a tuned load and a source-follower buffer to 50 ohms. Gain is switched at the load and never at the input: in low gain a pMOS switch puts a second rsil resistor across the tank, so the input match and the noise figure do not change with the mode. The input network has a low Q, set by a wide M1 of 696 um, so that Lg stays near 5.4 nH and its loss stays small, one match spans both bands, and the match hardly moves when Cgs and gm1 shift over the corners. The tank carries no fixed capacitor: band 40 runs on the capacitance that D already has, and for 1.8 to 2.1 GHz an nMOS switch adds 0.9 pF of MIM on D (note on the second band).
 
 ```
                           board VDD
                              |
-                             Ld 3.3 nH              lna_core
+                             Ld 2.8 nH              lna_core
                +-------------|-------------------------------------------------+
-  RF_IN --Lg---+- G -> Cb -> M1/M2 cascode -- D --+-- tank: Cd, Rd ------------+-- VDD_TANK
-      6.7 nH   |               |     ^            +-- gain switch: R_LG, pMOS <-+-- GAIN_HI
+  RF_IN --Lg---+- G -> Cb -> M1/M2 cascode -- D --+-- tank: Rd, band cap <-----+-- BAND_HI
+      5.4 nH   |               |     ^            |                            +-- VDD_TANK
+               |               |     |            +-- gain switch: R_LG, pMOS <-+-- GAIN_HI
                |               S     |            +-- buffer: M3, M4, Cout -----+--> RF_OUT
                |               |     |                    M3 drain -------------+-- VDD_BUF
                |               |     +-- bias: mirror, replica, rhigh feeds <--+-- IBIAS, VDD
@@ -29,11 +30,12 @@ The amplifier is an inductively degenerated cascode with a tuned load and a sour
 | RF_IN | RF input | 50 ohm source, DC at 0 V (blocked on the core by Cb) |
 | RF_OUT | RF output | 50 ohm load, AC-coupled by Cout |
 | GAIN_HI | CMOS input | high selects high gain, low selects low gain, 1.2 V logic |
+| BAND_HI | CMOS input | low selects 1.8 to 2.1 GHz, high selects 2.3 to 2.4 GHz, 1.2 V logic |
 | ENABLE | CMOS input | high turns the IP on, low powers it down and overrides GAIN_HI, 1.2 V logic |
 | IBIAS | analog input | 50 uA reference current within 10 %, sunk by the IP into an nMOS diode at 0.48 to 0.60 V, released while ENABLE is low |
 | VDD | supply | 1.2 V nominal, 1.08 to 1.32 V: the bias, the mode driver and the on-die decoupling |
 | VDD_BUF | supply | the drain of the follower M3 alone, with its own on-die decoupling |
-| VDD_TANK | supply | the return of the tank's on-die parts (Rd, Cd) and of the gain switch, bonded beside Ld's supply end |
+| VDD_TANK | supply | the return of Rd, of the gain switch and of the band capacitor's hold resistor, bonded beside Ld's supply end |
 | VSS | ground | substrate and every ground |
 
 Ls returns to the board's ground on its own, never through VSS, and Ld's supply end sits on the board's VDD with the board's decoupling beside it. VDD_TANK is bonded to that same board node, so that the tank's three parts return to one AC node, and the follower's drain current flows in the VDD_BUF bond wire alone (note on the package). The benches of the locked rows tie VDD, VDD_BUF and VDD_TANK to one ideal supply (ip/lna.spice), and the package bench gives each pin its own bond wire.
@@ -56,41 +58,82 @@ What the board must give each pin, as the package bench models it (benches/packa
 
 The core carries its own damped decoupling: xcvdd, 20 pF of pMOS gate with 2.3 ohm of rsil from VDD to VSS, and xcbuf_left with xcbuf_centre, 40 pF with 2.9 ohm from VDD_BUF to VSS. Their gate leakage is 0.41 uA at tt and 1.14 uA at ff_cold (decoupling bench, schematic; note on the package).
 
-On the extracted core at the five corners, with 0.5 nH and 0.1 ohm on every supply and ground pin and the ESD pads on the die (the package and supply benches of the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 7de2d9e, 2026-12-25):
+On the extracted core at the five corners, with 0.5 nH and 0.1 ohm on every supply and ground pin and the ESD pads on the die (the package and supply benches of the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 0ca824b, 2026-12-25):
 
 | Figure | Own row's limit | tt | Worst of five corners |
 |---|---|---|---|
 | mu in high gain, least over 0.1 to 10 GHz | above 1 | 1.045 | 1.033 (ff_cold, at 0.1 GHz) |
 | mu in low gain, least over 0.1 to 10 GHz | above 1 | 1.045 | 1.033 (ff_cold, at 0.1 GHz) |
-| mu in high gain, least above 0.5 GHz | | 1.243 | 1.155 (ff_cold, 2.23 GHz) |
-| S11 in high gain, greatest over the band | -8 dB or less | -13.0 dB | -12.5 dB (ff_cold) |
-| S11 in low gain, greatest over the band | -8 dB or less | -16.9 dB | -16.3 dB (ss_cold) |
-| S21 in high gain, least over the band | 12 dB or more | 15.52 dB | 14.36 dB (ss_cold) |
-| Ripple on VDD and VDD_BUF to RF_OUT at 2 GHz, high gain | goal -10 dB or less | +3.6 dB | +4.1 dB (ss_hot_rhigh), not met |
-| The same, low gain | goal -10 dB or less | -9.6 dB | -7.3 dB (ss_hot_rhigh), not met |
+| mu in high gain, least above 0.5 GHz | | 1.209 | 1.124 (ff_cold, 2.14 GHz) |
+| mu in high gain with BAND_HI high, least over 0.1 to 10 GHz | above 1 | 1.045 | 1.026 (ff_cold, 2.67 GHz) |
+| mu in low gain with BAND_HI high, least over 0.1 to 10 GHz | above 1 | 1.045 | 1.033 (ff_cold, at 0.1 GHz) |
+| S11 in high gain, greatest over 1.8 to 2.1 GHz | -8 dB or less | -12.0 dB | -11.7 dB (ss_hot_rhigh) |
+| S11 in low gain, greatest over 1.8 to 2.1 GHz | -8 dB or less | -10.3 dB | -10.2 dB (ss_hot_rhigh) |
+| S11 in high gain, greatest over 2.3 to 2.4 GHz | -8 dB or less | -13.3 dB | -12.7 dB (ss_hot_rhigh) |
+| S11 in low gain, greatest over 2.3 to 2.4 GHz | -8 dB or less | -17.4 dB | -16.9 dB (ss_hot_rhigh) |
+| S21 in high gain, least over 1.8 to 2.1 GHz | 12 dB or more | 14.45 dB | 13.16 dB (ss_hot) |
+| S21 in high gain, least over 2.3 to 2.4 GHz | 12 dB or more | 14.82 dB | 13.22 dB (ss_cold) |
+| Ripple on VDD and VDD_BUF to RF_OUT at 2 GHz, high gain | goal -10 dB or less | +3.6 dB | +3.9 dB (ss_hot_rhigh), not met |
+| The same, low gain | goal -10 dB or less | -8.4 dB | -6.0 dB (ss_hot_rhigh), not met |
 
-The supply rejection misses its goal, and both rows stand in signoff/pending: the decoupling's return current lifts the die's VSS through its one bond wire, which puts the ripple on the bulk of M1 and, through 91 fF under Cb, on its gate (note on reference and supply). A die ground of about 0.06 nH, as a down-bond or many wires give, read -11.1 to -11.5 dB in high gain in a schematic run with the first-cut decoupling; it was not run on the extracted core. A 50 mV step on the board's VDD with a 20 ohm source rings down by 56 to 62 dB in 8 ns at tt and ff_cold (`make supply-step`, extracted), and `make ground-inductance` kept mu above 1 to 3 nH of ground wire (extracted, ff_cold).
+In band 40 mu dips to 1.026 near 2.67 GHz at ff_cold in high gain, where |S22| is 0.83 and S12 near -30 dB. The schematic does not show the dip, and Rd was cut from 213 to 195 ohm to widen it from 1.014 (note on the second band).
 
-The reference is specified at 50 uA within 10 %. At 55 uA the supply current at tt is 13.39 mA against 14 mA, and at 45 uA the slow corners keep S21 in high gain at 14.00 dB or more, the noise figure at 2.08 dB or less and the core current after start-up at 5.13 mA or more (own rows idd_iref_high, s21_hg_iref_low, nf_hg_iref_low and startup_iref_low, extracted, 2026-12-24; note on reference and supply).
+The supply rejection misses its goal, and both rows stand in signoff/pending: the decoupling's return current lifts the die's VSS through its one bond wire, which puts the ripple on the bulk of M1 and, through 91 fF under Cb, on its gate (note on reference and supply). A die ground of about 0.06 nH, as a down-bond or many wires give, read -11.1 to -11.5 dB in high gain in a schematic run with the first-cut decoupling; it was not run on the extracted core. A 50 mV step on the board's VDD with a 20 ohm source rang down by 56 to 62 dB in 8 ns at tt and ff_cold (`make supply-step`, extracted), and `make ground-inductance` kept mu above 1 to 3 nH of ground wire (extracted, ff_cold). Both were run on 2026-12-24, before the second band, and not again.
+
+The reference is specified at 50 uA within 10 %. At 55 uA the supply current at tt is 13.43 mA against 14 mA, and at 45 uA the slow corners keep S21 in high gain at 12.58 dB or more, the noise figure at 2.09 dB or less and the core current after start-up at 5.13 mA or more (own rows idd_iref_high, s21_hg_iref_low, nf_hg_iref_low and startup_iref_low, extracted, in the same run; note on reference and supply).
 
 ## Power-down
 
 ENABLE low turns the whole IP off and overrides GAIN_HI. The pMOS mirror's gate goes to VDD, the gates of the reference mirror to VSS, and the replica, the M2 gate level and B4 are pulled to VSS, so the gates of M1 and M2 follow through their rhigh feeds and M4 goes off. A transmission gate parts IBIAS from the reference mirror's gates, so a reference left on draws nothing, and the mode driver selects low gain. ENABLE high brings every current back from the reference alone, with no start-up circuit, and the wake-up is set by the M1 gate feed, 10.5 kohm, charging Cb (note on power-down).
 
-The power-down bench runs in CI on the extracted core at the five corners. ENABLE falls, stays low for 5.5 us and rises again, and every current is read from the transient. IBIAS comes from a pMOS current source on its own supply at the corner's VDD. The figures below are from the power-down bench of the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 7de2d9e (2026-12-25, extracted core), with the tone row from `make wake-tone`.
+The power-down bench runs in CI on the extracted core at the five corners. ENABLE falls, stays low for 5.5 us and rises again, and every current is read from the transient. IBIAS comes from a pMOS current source on its own supply at the corner's VDD. The figures below are from the power-down bench of the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 0ca824b (2026-12-25, extracted core), with the tone row from `make wake-tone` of 7de2d9e, before the second band, not run again. Power-down also opens the band switch, so its hold resistor draws nothing.
 
 | Figure | Own row's limit | tt | Worst of five corners |
 |---|---|---|---|
-| Supply current of the IP, ENABLE low, decoupling included | 1 uA or less at tt, 10 uA or less at every corner | 0.52 uA | 1.20 uA (ff_cold) |
+| Supply current of the IP, ENABLE low, decoupling included | 1 uA or less at tt, 10 uA or less at every corner | 0.53 uA | 1.20 uA (ff_cold) |
 | IBIAS pin current, ENABLE low | 1 uA or less | 0.003 uA | 0.010 uA (ss_hot and ss_hot_rhigh) |
 | Wake-up, core and buffer currents and the M1 gate within 5 % | 1 us or less | 515 ns | 676 ns (ff_cold) |
 | The same, buffer current alone | | 91 ns | 103 ns (ss_hot) |
-| S21 with ENABLE low, greatest over the band | -20 dB or less | -43.3 dB | -41.7 dB (ss_hot_rhigh) |
+| S21 with ENABLE low, greatest over the band | -20 dB or less | -45.4 dB | -44.1 dB (ss_hot_rhigh) |
 | High-gain tone gain 1 us after ENABLE rises, less its final value | 1 dB or less, at tt | 0.002 dB (16.032 against 16.034 dB) | |
 
-The decoupling's gate leakage is most of the power-down current (0.41 uA of the 0.52 uA at tt). The wake-up is set by the core current at every corner, since the M1 gate must come within about 4 mV of its final value before the current is within 5 %; the M1 gate itself is within 5 % after 327 ns at tt and 425 ns at ff_cold. The tone row is from `make wake-tone` on 2026-12-25 (extracted core), a -40 dBm tone at 2 GHz read over the 20 periods from 1 us after ENABLE rises and against a window of the same length from the operating point. It runs outside CI, at tt alone, and took 8 min 22 s on one thread with other runs sharing the machine. On the schematic it reads 0.001 dB.
+The decoupling's gate leakage is most of the power-down current (0.41 uA of the 0.53 uA at tt). The wake-up is set by the core current at every corner, since the M1 gate must come within about 4 mV of its final value before the current is within 5 %; the M1 gate itself is within 5 % after 327 ns at tt and 425 ns at ff_cold. The tone row is from `make wake-tone` on 2026-12-25 (extracted core), a -40 dBm tone at 2 GHz read over the 20 periods from 1 us after ENABLE rises and against a window of the same length from the operating point. It runs outside CI, at tt alone, and took 8 min 22 s on one thread with other runs sharing the machine. On the schematic it reads 0.001 dB.
 
 The planted fault sink_gate_unswitched leaves B4 unswitched, so in power-down M4 conducts below threshold under the follower. Row power_down_idd_tt catches it (planted faults below).
+
+## Second band
+
+BAND_HI high moves the amplifier from 1.8 to 2.1 GHz to 2.3 to 2.4 GHz (LTE band 40). The input match is shared, so only the tank and the low-gain branch change with the band. The tank has no fixed capacitor. In band 40 it runs on the capacitance of D with Ld of 2.8 nH, and for band 1 xmband, a 170 um nMOS, returns 0.9 pF of MIM from D to VSS. When it is off the plate rests at VDD_TANK through about 48 kohm, so the switch's drain junction stays reverse-biased. In band 40 the low-gain branch is 6.8 ohm longer, because the loaded Q of the tank is higher there, and a second 480 um pMOS shorts that resistor in band 1 from the VDD_TANK side. The band driver is a NOR of BAND_HI and EN_B with two inverters, so power-down opens the band switch. The budget, the tuning on the extracted core and the runs behind them are in the note on the second band.
+
+Every row of the specification that binds over the band has an own row over 2.3 to 2.4 GHz with the same limit, judged in CI at every corner on the extracted core. The worst figures of both bands, from the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 0ca824b (2026-12-25, extracted core):
+
+| Figure | Limit | 1.8 to 2.1 GHz | 2.3 to 2.4 GHz |
+|---|---|---|---|
+| S21 in high gain, least | 12 dB or more | 12.98 dB (ss_cold) | 12.55 dB (ss_cold) |
+| S21 in low gain, least | | 1.84 dB (ss_cold) | 1.46 dB (ss_cold) |
+| Gain step, least | 8 dB or more | 8.50 dB (ss_hot_rhigh) | 9.22 dB (ss_hot_rhigh) |
+| Gain step, greatest | 12 dB or less | 11.51 dB (ff_cold) | 11.09 dB (ss_cold) |
+| S11 in high gain, greatest | -8 dB or less | -11.7 dB (tt) | -10.5 dB (ss_hot_rhigh) |
+| S11 in low gain, greatest | -8 dB or less | -10.5 dB (ss_cold) | -15.8 dB (ss_hot_rhigh) |
+| Rollett K in high gain, least from 0.1 to 10 GHz | above 1 | 11.3 (ss_hot_rhigh) | 7.3 (ss_hot_rhigh) |
+| Rollett K in low gain, least from 0.1 to 10 GHz | above 1 | 85 (ss_hot_rhigh) | 52 (ss_hot_rhigh) |
+| Noise figure in high gain, greatest | 3.5 dB or less | 2.01 dB (ss_hot) | 2.14 dB (ss_hot) |
+| mu on the package bench, least | above 1 | 1.033 (ff_cold) | 1.026 (ff_cold) |
+| Tone gain in high gain, whole circuit, at tt | 12 dB or more | 14.76 dB at 2 GHz | 14.07 dB at 2.35 GHz |
+
+The gain step of each band at each corner, with its margin inside 8 to 12 dB (same run):
+
+| Corner | Step, 1.8 to 2.1 GHz | Margin | Step, 2.3 to 2.4 GHz | Margin |
+|---|---|---|---|---|
+| tt | 10.15 to 10.78 dB | 1.22 dB | 10.20 to 10.38 dB | 1.62 dB |
+| ss_hot | 9.37 to 10.22 dB | 1.37 dB | 9.98 to 10.13 dB | 1.87 dB |
+| ss_hot_rhigh | 8.50 to 9.54 dB | 0.50 dB | 9.22 to 9.39 dB | 1.22 dB |
+| ss_cold | 10.66 to 11.34 dB | 0.66 dB | 10.97 to 11.09 dB | 0.91 dB |
+| ff_cold | 10.63 to 11.51 dB | 0.49 dB | 10.68 to 10.86 dB | 1.14 dB |
+
+The margin aimed for was 0.5 dB each way. Band 1 holds it at ss_hot_rhigh and falls 0.01 dB short of it at ff_cold, so the window of 4 dB carries a spread of 3.0 dB over the corners with both ends near 0.5 dB.
+
+The tran bench raises BAND_HI once during its tone record, after the mode change, and reads the high-gain tone gain at 2.35 GHz and the settling of the band change in the same way as the 2 GHz figures. The band change settles within 5 % in 1.9 to 3.4 ns (2.55 ns at tt, 3.40 ns at ss_hot and ss_hot_rhigh) in the same run. The settling depends on the phase of the tone when the switch moves: on the schematic at tt, moving the change within one period of the tone gave 1.70 to 2.77 ns. After the switch opens, its plate charges to VDD_TANK through the hold resistor with a time constant near 50 ns, and the band-40 tone gain of the record reads 0.06 dB above S21 at 2.35 GHz on the schematic for that reason.
 
 ## Current budget
 
@@ -99,10 +142,11 @@ The planted fault sink_gate_unswitched leaves B4 unswitched, so in power-down M4
 | Core (M1, M2) | 6.0 mA | 6.18 mA |
 | Buffer (M3, M4) | 4.5 mA | 5.43 mA |
 | Bias, with the reference | 0.3 mA | about 0.7 mA |
-| Gain-mode driver and ENABLE buffer | under 1 uA static | under 1 uA |
-| Total | 10.8 mA | 12.33 mA |
+| Gain-mode driver, ENABLE and BAND_HI buffers | under 1 uA static | under 1 uA |
+| Band capacitor's hold resistor, BAND_HI low | | 25 uA |
+| Total | 10.8 mA | 12.36 mA |
 
-The bias exceeds the plan by 0.4 mA because its replica grew to four fingers at 200 uA, fed from a one-to-four mirror of the reference, and the buffer's diode grew to eight fingers at 200 uA. Both cut the spread under mismatch (note on the bias replica). The figures are from `make op` on 2026-12-24 (schematic). The extracted core draws the same 12.32 mA at tt (`make corners`).
+The bias exceeds the plan by 0.4 mA because its replica grew to four fingers at 200 uA, fed from a one-to-four mirror of the reference, and the buffer's diode grew to eight fingers at 200 uA. Both cut the spread under mismatch (note on the bias replica). The branch figures are from `make op` on 2026-12-24 (schematic), before the second band, and the hold resistor's from its 48 kohm at 1.2 V. The extracted core draws 12.36 mA at tt in band 1 (row idd of the CI run of 0ca824b).
 
 ## Corners
 
@@ -118,36 +162,34 @@ Every bench takes its models, supply and temperature from signoff, which writes 
 
 ## Results
 
-Every locked row is judged on the extracted core: signoff/lna.toml names the GDS built from layout/lna_core.py as the layout of lna_core, and signoff extracts it (capacitance only) before each run. The extracted figures below are from the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 7de2d9e (2026-12-25), with the core as drawn now (power-down switches, decoupling, supply pins, antenna protection); the supply current under mismatch is from an earlier `make mismatch`, not run again. The schematic figures beside them are from `make corners-schematic` on 2026-12-25. All are with Cd of 0.49 pF, R_LG of 39.8 ohm and the M1 gate feed at 10.5 kohm. The schematic carries no wire loads, so its tank centres higher than the drawn one and its step at ss_hot_rhigh falls to 7.93 dB. It is shown only to give the size of the layout's effect. The mismatch samples of the sp bench are the 10 fixed-seed samples that signoff runs at tt.
+Every locked row is judged on the extracted core: signoff/lna.toml names the GDS built from layout/lna_core.py as the layout of lna_core, and signoff extracts it (capacitance only) before each run. The extracted figures below are from the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 0ca824b (2026-12-25), with BAND_HI low, and the schematic figures beside them from `make corners-schematic` on the same day. Lg of 5.4 nH centres the input match of the extracted core, whose input network resonates about 0.25 GHz lower than the schematic's, so the schematic's S11 lies near -8 to -9 dB at the band's lower edge and is shown only to give the size of the layout's effect. The mismatch samples of the sp bench are the 10 fixed-seed samples that signoff runs at tt. Band 40 is in its own section above.
 
 | Figure | Specification | tt, extracted | tt, schematic | Worst of five corners, extracted | Worst, schematic |
 |---|---|---|---|---|---|
-| S21 in high gain, least over the band | 12 dB or more | 15.5 dB | 15.6 dB | 14.4 dB (ss_cold) | 14.6 dB (ss_cold) |
-| S21 in high gain at 2 GHz | | 16.1 dB | 16.9 dB | 14.9 dB (ss_cold) | 15.6 dB (ss_cold) |
-| S21 in high gain, 10 mismatch samples at tt | 12 dB or more | 15.4 to 15.6 dB | | | |
-| S21 in low gain at 2 GHz | | 5.7 dB | 6.3 dB | | |
-| Gain step, least over the band | 8 dB or more | 9.7 dB | 9.0 dB | 8.7 dB (ss_hot_rhigh) | 7.9 dB (ss_hot_rhigh) |
-| Gain step, greatest over the band | 12 dB or less | 10.4 dB | 10.9 dB | 11.4 dB (ss_cold) | 11.8 dB (ss_cold) |
-| S11 in high gain, greatest over the band | -8 dB or less | -11.2 dB | -13.5 dB | -10.9 dB (ff_cold) | -12.4 dB (ss_hot_rhigh) |
-| S11 in low gain, greatest over the band | -8 dB or less | -17.1 dB | -12.2 dB | -16.5 dB (ss_hot_rhigh) | -11.6 dB (ss_hot) |
-| S22 at 2 GHz, high gain | | -4.1 dB | -3.4 dB | -3.4 dB (ff_cold) | -2.9 dB (ff_cold) |
-| S22 at 2 GHz, low gain | | -3.6 dB | -3.6 dB | -3.1 dB (ff_cold) | -3.1 dB (ff_cold) |
-| Rollett K in high gain, least from 0.1 to 10 GHz | above 1 | 8.6 | 8.4 | 7.7 (ss_hot_rhigh) | 7.4 (ss_hot_rhigh) |
-| Rollett K in low gain, least from 0.1 to 10 GHz | above 1 | 79 | 86 | 56 (ss_hot_rhigh) | 62 (ss_hot_rhigh) |
-| Noise figure in high gain, greatest over the band | 3.5 dB or less | 1.70 dB | 1.52 dB | 2.04 dB (ss_hot) | 1.82 dB (ss_hot) |
-| Noise figure in low gain, at 2 GHz | | 2.68 dB | 2.48 dB | 3.15 dB (ss_hot) | 2.90 dB (ss_hot) |
-| Noise figure in low gain, greatest over the band | | 2.83 dB | 2.57 dB | 3.32 dB (ss_hot) | 3.00 dB (ss_hot) |
-| Supply current, idle, with the reference | 14 mA or less at tt | 12.3 mA | 12.3 mA | | |
-| Supply current, 10 mismatch samples at tt | 14 mA or less | 11.8 to 12.5 mA | | | |
-| Core current (M1 and M2) | | 6.18 mA | 6.18 mA | 5.66 to 6.34 mA | 5.66 to 6.34 mA |
+| S21 in high gain, least over the band | 12 dB or more | 14.1 dB | 14.2 dB | 13.0 dB (ss_cold) | 12.9 dB (ss_cold) |
+| S21 in high gain at 2 GHz |  | 14.8 dB | 15.6 dB | 13.4 dB (ss_cold) | 14.0 dB (ss_cold) |
+| S21 in high gain, 10 mismatch samples at tt | 12 dB or more | 13.9 to 14.2 dB | | | |
+| S21 in low gain at 2 GHz |  | 4.1 dB | 4.6 dB |  |  |
+| Gain step, least over the band | 8 dB or more | 10.1 dB | 9.5 dB | 8.5 dB (ss_hot_rhigh) | 8.5 dB (ss_hot_rhigh) |
+| Gain step, greatest over the band | 12 dB or less | 10.8 dB | 11.1 dB | 11.5 dB (ff_cold) | 11.8 dB (ff_cold) |
+| S11 in high gain, greatest over the band | -8 dB or less | -11.7 dB | -9.2 dB | -11.7 dB (tt) | -8.8 dB (ss_hot_rhigh) |
+| S11 in low gain, greatest over the band | -8 dB or less | -10.7 dB | -8.5 dB | -10.5 dB (ss_cold) | -8.1 dB (ss_hot) |
+| S22 at 2 GHz, high gain |  | -4.1 dB | -3.6 dB | -3.4 dB (ff_cold) | -3.0 dB (ff_cold) |
+| S22 at 2 GHz, low gain |  | -3.5 dB | -3.6 dB | -3.1 dB (ff_cold) | -3.1 dB (ff_cold) |
+| Rollett K in high gain, least from 0.1 to 10 GHz | above 1 | 12.2 | 12.5 | 11.3 (ss_hot_rhigh) | 11.4 (ff_cold) |
+| Rollett K in low gain, least from 0.1 to 10 GHz | above 1 | 118 | 132 | 85 (ss_hot_rhigh) | 97 (ss_hot_rhigh) |
+| Noise figure in high gain, greatest over the band | 3.5 dB or less | 1.64 dB | 1.49 dB | 2.01 dB (ss_hot) | 1.82 dB (ss_hot) |
+| Noise figure in low gain, at 2 GHz |  | 3.01 dB | 2.84 dB | 3.50 dB (ss_hot) | 3.29 dB (ss_hot) |
+| Noise figure in low gain, greatest over the band |  | 3.12 dB | 2.92 dB | 3.63 dB (ss_hot) | 3.38 dB (ss_hot) |
+| Supply current, idle, with the reference | 14 mA or less at tt | 12.4 mA | 12.4 mA |  |  |
 | Core current after a slow supply ramp, a late reference or a ramp in low gain | 5 mA or more | 6.18 mA | 6.18 mA | 5.66 mA (ss_cold) | 5.66 mA (ss_cold) |
-| Tone gain in high gain, from power-up | 12 dB or more | 16.1 dB | 16.9 dB | 14.8 dB (ss_cold) | 15.6 dB (ss_cold) |
-| Tone gain in low gain, from power-up | | 5.7 dB | 6.3 dB | | |
-| Settling of the mode change | | 1.25 ns | 1.25 ns | 1.5 ns | 1.5 ns |
+| Tone gain in high gain, from power-up | 12 dB or more | 14.8 dB | 15.6 dB | 13.4 dB (ss_cold) | 14.0 dB (ss_cold) |
+| Tone gain in low gain, from power-up |  | 4.0 dB | 4.6 dB |  |  |
+| Settling of the mode change |  | 1.25 ns | 1.25 ns | 1.50 ns (ss_hot) | 1.50 ns (ss_hot) |
 
-The extracted core loses 0.8 dB of S21 at 2 GHz and 0.18 dB of noise figure against the schematic, mostly through about 0.2 pF more on D and 0.1 pF on the M1 gate (note on the drawn core). Under mismatch the core current spreads with a sigma of 0.17 mA on the extracted core against 0.26 mA on the schematic, because each extracted finger draws its own mismatch. The three crossings of `make crossings` met every row on the extracted core too, with the gain step 0.33 dB above its floor at the hot fast crossings (note on crossings); they were run before the power-down and not again.
+The extracted core loses 0.8 dB of S21 at 2 GHz and 0.15 dB of noise figure against the schematic, mostly through the wiring on D and on the M1 gate (note on the drawn core). The three crossings of `make crossings` are in the note on crossings.
 
-Against the plan's targets at tt, S21 at 2 GHz on the extracted core is 1.4 dB short of 17.5 dB, S11 in high gain is 3.8 dB short of -15 dB, the buffer takes 5.4 mA against 4.5 mA (see the note Buffer gain and current) and the bias 0.7 mA against 0.3 mA (current budget above). The step, K and the noise figure meet their targets.
+Against the plan's targets at tt, S21 at 2 GHz on the extracted core is 2.7 dB short of 17.5 dB, since Ld went from 3.3 to 2.8 nH for the second band, and S11 in high gain is 3.3 dB short of -15 dB. The buffer takes 5.4 mA against 4.5 mA (see the note Buffer gain and current) and the bias 0.7 mA against 0.3 mA (current budget above). The step, K and the noise figure meet their targets.
 
 ### Linearity
 
@@ -178,21 +220,6 @@ The rating is the largest input at which every MOS of the core keeps all six of 
 | ff_cold | -21 dBm | -22 dBm | -18.3 dBm | -10 dBm | -10 dBm | -8.7 dBm |
 
 Both ratings miss their targets at ff_cold, where D rests high and reaches 1.6 V against the substrate first (pending row strong-rating-ff_cold, note on strong input). `make strong` at ff_cold was run again on the extracted core at 7de2d9e on 2026-12-25, with the power-down switches drawn: high gain -21 dBm (edge -20.4 dBm) against a schematic compression of -17.8 dBm on the same day, and low gain -9 dBm (edge -8.9 dBm) against -8.4 dBm. tt and ss_cold were not run again. The operating limits stay -21 dBm in high gain and -10 dBm in low gain, the worst of the three corners, and the receiver must select low gain before the high-gain rating is passed.
-
-### Band 40 on the benches
-
-BAND_HI high selects 2.3 to 2.4 GHz. The tran bench raises it once in its tone record, after the mode change, and reads the high-gain tone gain at 2.35 GHz and the settling of the band change, in the same way as the 2 GHz figures. `make twotone-b40` and `make strong-b40` run the two-tone and strong-input decks with the band and the tones given as parameters. The figures below are from the schematic on 2026-12-25 (`signoff sim ... --schematic`); none has been run on the extracted core.
-
-| Figure | tt, schematic | Five corners, schematic | From |
-|---|---|---|---|
-| High-gain tone gain at 2.35 GHz, band 40 | 13.99 dB | 12.90 (ss_cold) to 14.55 dB (ss_hot_rhigh) | tran bench, gain_hg_b40_db |
-| Settling of the band change, within 5 % at 2.35 GHz | 2.77 ns | 2.13 (ff_cold) to 3.40 ns (ss_cold) | tran bench, band_settle_ns |
-| IIP3, tones at 2.35 and 2.40 GHz, -35 dBm a tone, worse side | -3.29 dBm in high gain | | make twotone-b40 at tt alone |
-| The same, -25 dBm a tone | +4.66 dBm in low gain | | make twotone-b40 at tt alone |
-
-The tran bench's other figures read as before at tt to the digits printed. The band's settling depends on the phase of the tone when the band capacitor switches: with the band change moved to three other times within a period of the tone, and once to a later schedule, it read 1.70 to 2.77 ns at tt, so it is known to about 1 ns. Its band-40 gain reads 0.06 dB above S21 at 2.35 GHz from the sp bench (13.93 dB, the same day), because the plate of the band capacitor still charges through its 48 kohm hold resistor when the record ends. The same two-tone deck at 2.00 and 2.05 GHz read -5.21 dBm in high gain and +3.62 dBm in low gain at tt on the schematic that day, so band 40 gains about 2 dB and 1 dB of intercept with its lower gain. IM3 rose by 3.12 dB per dB of drive in high gain and 3.29 to 3.33 in low gain.
-
-`make strong-b40` has not been run. A check with two levels a mode at ff_cold on the schematic started the deck and the post read it, and showed the open band switch xtank.xmband at 1.41 V from drain to source at -28 dBm in both modes, the largest stress in the core at that level: its plate rests at VDD_TANK in band 40, so the tone's swing on the plate adds to a full VDD. The ladder starts at -28 dBm in high gain and -18 dBm in low gain, and the post fails if the first level already fails.
 
 ### Operating point of M1
 
@@ -235,25 +262,27 @@ The G1 feed's share rose from 0.8 % at 15.7 kohm (the same run on 2026-12-24) wh
 
 ![lna_core](layout/lna_core.png)
 
-The core is drawn by one KLayout script, layout/lna_core.py, from the kit's SG13_dev PCells, in one cell of 338 by 206.1 um (69,662 um2), decoupling included. The script reads every size by instance name from the block files in ip/, so the drawing always follows the schematic. `make gds` builds build/gds/lna_core.gds in about 3 s, and the GDS is never committed. The picture above is made from it by layout/lna_core_png.py (`make layout-png`).
+The core is drawn by one KLayout script, layout/lna_core.py, from the kit's SG13_dev PCells, in one cell of 327 by 176 um (57,552 um2), decoupling included. The second band's devices went in and the cell shrank by 17.4 % from 338 by 206.1 um (69,662 um2). The script reads every size by instance name from the block files in ip/, so the drawing always follows the schematic. `make gds` builds build/gds/lna_core.gds in about 3 s, and the GDS is never committed. The picture above is made from it by layout/lna_core_png.py (`make layout-png`).
 
-- M1, M2 and M3 stand in one column, with the four-finger replica beside M1 and M2 in the same orientation. Cb is to the left, Cg2 beside M2 and the buffer capacitors to the right.
+- M1, M2 and M3 stand in one column, with the four-finger replica beside M1 and M2 in the same orientation. Cb is to the left, Cg2 beside M2 with Cbias on it, and the two output capacitors stacked in a column to the right.
+- The band capacitor hangs on the D riser in place of the old Cd, with its switch under the plate, so D gains no wire for it. The band short sits above the gain switch in the same N-well, on the VDD_TANK side.
 - The pMOS mirror runs along the top under the VDD rail, four rows of four slots in one N-well. Each 96-finger device is four PCells of 24 fingers. The diode fills the middle slot and the replica and the buffer are cross-coupled in the slots beside it, so all three share one centroid. The sink M4 is drawn in two halves with its diode between them.
-- The decoupling fills the empty parts of the cell: xcbuf_left in three rows left of the bias corridor, xcbuf_centre in one row above the gain switch, and xcvdd in one row on top of the mirror bank.
+- The decoupling fills the empty parts of the cell: xcvdd in two rows above Cb, and the follower's xcbuf_left and xcbuf_centre under Cbias and Cg2, whose bottom plates sit on VSS.
 - A substrate tie ring surrounds the cell and tie strips run inside it, on all four sides of M1 and M2. The own rule script reads every N+ point within 8.6 um of a tie. There is one VSS net, joined through the cell on wide Metal2.
 - Every port is labelled on metal at the cell edge. G, S and D meet the lumped Lg, Ls and Ld outside the cell.
 
-Extraction is capacitance only. Magic's netlist keeps each finger as its own transistor, 1,263 devices, and adds 3.8 pF of wiring in all. The signal nets carry the following (the extracted netlist of the power-down bench at tt, 2026-12-25; the `.ci/run` of 93a574a read the same to the digits shown).
+Extraction is capacitance only. Magic's netlist keeps each finger as its own transistor, 1,406 devices, and adds 4.0 pF of wiring in all. The signal nets carry the following (the extracted netlist of the sp bench at tt in the CI run of 0ca824b, 2026-12-25).
 
 | Net | Wiring capacitance | Of which to ground |
 |---|---|---|
 | G | 18 fF | 11 fF |
-| G1 (M1 gate) | 131 fF | 91 fF, mostly the bottom plate of Cb |
-| D | 175 fF | 48 fF, with 79 fF to the source of M2 inside its fingers |
+| G1 (M1 gate) | 131 fF | 92 fF, mostly the bottom plate of Cb |
+| D | 173 fF | 46 fF, with 79 fF to the source of M2 inside its fingers |
 | S | 120 fF | 20 fF |
-| RF_OUT | 36 fF | 16 fF |
+| RF_OUT | 34 fF | 12 fF |
+| band_plate | 55 fF | 34 fF |
 
-`signoff run signoff/lna_core.toml` holds the drawn core alone: DRC of the kit's deck with no error, an LVS match (57 devices and 11 ports after parallel fingers merge), and S21 in high gain of at least 12 dB over the band at tt, ss_cold and ff_cold (15.5, 14.4 and 15.7 dB on the extracted core, in a `signoff run signoff/lna_core.toml` of 2026-12-25). `make rules` runs the own script, measure/rules.py, which measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It also runs the kit's antenna deck on the core on one thread. On 2026-12-25 it read 8.56 um at most for LU.b, no spacing violation and no antenna violation.
+`signoff run signoff/lna_core.toml` holds the drawn core alone: DRC of the kit's deck with no error, an LVS match (70 devices and 12 ports after parallel fingers merge), and S21 in high gain of at least 12 dB over the band at tt, ss_cold and ff_cold. `make rules` runs the own script, measure/rules.py, which measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside a well within 20 um of a substrate tie) and the spacing beside wide Metal1 to Metal5 and TopMetal2 lines. It also runs the kit's antenna deck on the core on one thread. In the CI run of 0ca824b it read 8.56 um at most for LU.b, no spacing violation and no antenna violation.
 
 ### Planted faults
 
@@ -261,14 +290,17 @@ Each fault is a patch in tests/faults/ that signoff applies to a copy of the pro
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| r_lg_decimal | R_LG drawn 2.15 um long for 21.5 um, in the schematic and so in the layout | row step_max on the sp bench: a patched copy read a step of 20.0 to 22.9 dB at the five corners, in the same `.ci/run` |
+| r_lg_decimal | R_LG drawn 1.55 um long for 15.5 um, in the schematic and so in the layout | row step_max on the sp bench: a patched copy read a step of 17.2 to 20.7 dB at the five corners |
+| band_switch_width | the band switch drawn 17 um wide for 170 um, a dropped digit, in the schematic and so in the layout | row step_min on the sp bench: a patched copy read 6.85 dB at ss_hot_rhigh, with the tank's Q lost in band 1 |
 | tie_strip_short | the substrate tie strip above the left half of M4 drawn a tenth of its length | the own rule script: N+ of M4 lies 22.8 um from a tie |
-| sink_gate_unswitched | the pull-down of B4 left out of the bias and the drawing, so B4 is the one mirror gate that power-down does not switch | row power_down_idd_tt on the power-down bench: a patched copy read 4.92 uA at tt against 0.52 uA, in the same `.ci/run` (extracted) |
-| buffer_mirror_width | the buffer's copy of the pMOS mirror drawn 120 um wide, the width of the one-unit copy, for 480 um, in the schematic and so in the layout | row iip3_hg on the model bench: a patched copy read -16.55 dBm at tt, against -6.87 dBm, in the `.ci/run` on a fresh clone of 7de2d9e (note on the bias fault) |
+| sink_gate_unswitched | the pull-down of B4 left out of the bias and the drawing, so B4 is the one mirror gate that power-down does not switch | row power_down_idd_tt on the power-down bench: a patched copy read 4.93 uA at tt against 0.53 uA |
+| buffer_mirror_width | the buffer's copy of the pMOS mirror drawn 120 um wide, the width of the one-unit copy, for 480 um, in the schematic and so in the layout | row iip3_hg on the model bench: a patched copy read -15.10 dBm at tt, against -5.62 dBm (note on the bias fault) |
+
+The figures are from the `.ci/run` on a fresh clone of 0ca824b (2026-12-25, extracted core). A patched layout must keep the schematic's nets, or LVS fails to match and the extracted netlist loses the inner net names that the power-down bench probes: the first CI run of the second band failed sink_gate_unswitched for that reason, because the fault's patch also took away the EN_B riser that the band select taps. The riser now stands apart from the pull-down in the script.
 
 ## Use
 
-The electrical characteristics, pins, external parts, ratings and the use of the real-number model are in the datasheet, doc/datasheet.md. The IP has no clocked logic, so no RTL bench, reset test or OpenROAD flow applies. The gain-mode driver is a transistor-level NAND of GAIN_HI and EN with an inverter after it, inside the switch block, and ENABLE has its own buffer of two inverters (ip/enable.spice).
+The electrical characteristics, pins, external parts, ratings and the use of the real-number model are in the datasheet, doc/datasheet.md. The model, model/lna.sv, is fitted at 2 GHz with ENABLE high and BAND_HI low, so it stands for band 1 alone, and the datasheet says so. The IP has no clocked logic, so no RTL bench, reset test or OpenROAD flow applies. The gain-mode driver is a transistor-level NAND of GAIN_HI and EN with an inverter after it, inside the switch block, and ENABLE has its own buffer of two inverters (ip/enable.spice).
 
 The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Icarus Verilog 13 (iverilog -g2012, for the model), Python 3 with venv, make, and `signoff`, the sign-off command that judges every row of the specification. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN means that all that fails stands in signoff/pending. signoff/pending holds the project's own rows on the strong-input rating at ff_cold and on the supply rejection in both modes, which are stretch rows that gate nothing.
 
@@ -295,7 +327,7 @@ The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Icarus Verilog
 
 ### Run time
 
-Each bench's time at tt on one thread, measured by `signoff sim signoff/lna.toml BENCH --corner tt --samples 0 -j 1` on 2026-12-24 on this 8-core machine with other runs sharing it:
+Each bench's time at tt on one thread, measured by `signoff sim signoff/lna.toml BENCH --corner tt --samples 0 -j 1` on 2026-12-24 and 2026-12-25 on this 8-core machine with other runs sharing it, before the second band:
 
 | Bench | Extracted core | Schematic |
 |---|---|---|
@@ -306,22 +338,18 @@ Each bench's time at tt on one thread, measured by `signoff sim signoff/lna.toml
 | startup | 32 s | 1.2 s |
 | power_down | 64 s | 2.5 s |
 
-The power_down figures were measured the same way on 2026-12-25, with seven other runs on the machine. The model bench is the exception to one thread: it starts its nine ngspice runs at once, each on one thread, and then runs the model in Icarus. Its 132 s are the wall time of `signoff sim signoff/lna.toml model --corner tt` on 2026-12-24 on the machine unloaded, of which the longest ngspice run took 67 s.
+The sp and package benches now sweep both bands, four sweeps in place of two, and the noise bench adds a high-gain sweep over band 40. The model bench is the exception to one thread: it starts its nine ngspice runs at once, each on one thread, and then runs the model in Icarus. Its 132 s are the wall time of `signoff sim signoff/lna.toml model --corner tt` on 2026-12-24 on the machine unloaded, of which the longest ngspice run took 67 s.
 
-The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 67 ns: 2 GHz in high gain, low gain from 23 ns, high gain again with a 2.35 GHz tone from 44 ns, and BAND_HI high from 49.1 ns. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. The bench as it stood before, one record on an 8 ps step throughout, took 63 s on the schematic at tt (`signoff sim signoff/lna.toml tran --corner tt` on 2026-12-24), so about 30 minutes a corner would be expected on the extracted core.
+The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 67 ns: 2 GHz in high gain, low gain from 23 ns, high gain again with a 2.35 GHz tone from 44 ns, and BAND_HI high from 49.1 ns. Each part holds twice the post's 20-period gain window and no more. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. On the schematic at tt the band change raised the deck's Newton iterations by 12 % (25,428 to 28,559).
 
-The band change lengthened the tone record from 60 to 67 ns: each part now holds twice the post's 20-period gain window and no more. On the schematic at tt the deck's two transient runs took 25,428 Newton iterations before the change and 28,559 after it, 12 % more (ngspice's rusage on the run folders of `signoff sim signoff/lna.toml tran --corner tt --schematic`, 2026-12-25). Their wall time on one thread, six runs each with other runs sharing the machine, was 7.3 to 11.7 s before and 8.7 to 12.4 s after. The extracted tran bench should then take about 133 s at tt against 118 s; it was not run.
-
-The band-40 runs outside CI are as long as their band-1 counterparts, since they run the same decks: `make twotone-b40` about 30 to 38 minutes a corner on the extracted core (its two corners at once on two cores) and `make strong-b40` about 30 minutes at ff_cold. On the schematic at tt, `signoff sim sweeps/twotone_b40.toml twotone_b40` took 1 min 57 s on one thread on 2026-12-25.
-
-On a fresh clone of 93a574a with an empty HOME, `.ci/run` took 20 min 36 s on 8 cores on 2026-12-24. The spec rows of signoff/lna.toml took 677 s of it, its two faults 454 s (the bias fault reruns the model bench at the five corners), the drawn core's configuration about 70 s and the tests 35 s. Run again on 8 cores on a fresh clone of fffb1d9 on 2026-12-25, with no other run of the project on the machine, it took 26 min 27 s: spec rows 915 s, faults 564 s, the drawn core's configuration about 80 s and the tests 39 s. On two cores, `taskset -c 0,1 .ci/run` on a fresh clone of da0a730 with an empty HOME took 85 min 18 s on 2026-12-25, while `make twotone` ran on five of the other cores for its first 58 minutes and `make compression` on the sixth for its first 52. There the spec rows took 3095 s, the faults 1888 s, the drawn core's configuration about 85 s and the tests 48 s. All three runs ended SIGNOFF PASS on both configurations. With the power-down, `.ci/run` on a fresh clone of 7de2d9e with an empty HOME took 28 min 30 s on 8 cores on 2026-12-25, while one strong-input run of `make strong` at ff_cold shared the machine: spec rows 1046 s, its three faults 540 s, the drawn core's configuration about 75 s and the tests 52 s. It ended SIGNOFF PASS on both configurations with rc 0. The two-core time was not measured again. On a fresh clone of a2aa4d7, where each GDS build has a temporary folder of its own, `.ci/run` took 33 min 7 s on 8 cores on 2026-12-25 with no other run on the machine: spec rows 1116 s and faults 723 s. It ended SIGNOFF PASS on both configurations with rc 0. The model bench starts one ngspice run a deck, up to the number of cores, at each of the five corners at once.
+On a fresh clone of 0ca824b with an empty HOME, `.ci/run` took 42 min 5 s on 8 cores on 2026-12-25, with no other run on the machine, and ended SIGNOFF PASS on both configurations with rc 0. The spec rows of signoff/lna.toml took 1526 s of it, its four faults 831 s (the bias fault reruns the model bench at the five corners), the drawn core's configuration about 100 s and the tests 65 s. Before the second band, on a fresh clone of a2aa4d7, it took 33 min 7 s. The model bench starts one ngspice run a deck, up to the number of cores, at each of the five corners at once.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | model/ | the real-number model lna.sv and its testbench for Icarus |
-| ip/ | one subcircuit a block: cascode, tank, gain_switch, buffer, bias, decoupling, enable, lna_core, lna, inductor |
+| ip/ | one subcircuit a block: cascode, tank, gain_switch, buffer, bias, decoupling, enable, band_select, lna_core, lna, inductor |
 | benches/ | ngspice decks: sp, noise, tran, startup, power_down, wake_tone, tone, compression, op, noise_sources, strong, twotone, package, supply, supply_step, decoupling |
 | layout/ | the script that draws lna_core, and the script that makes its picture (committed beside them) |
 | sweeps/ | configurations for runs outside CI: crossings, strong input and two tones in both bands, the package's sweeps, the tone through the wake-up |

@@ -1,14 +1,14 @@
 # stave-lna datasheet
 
-stave-lna is a hard IP low-noise amplifier for the 1800 to 2100 MHz carriers of a cellular receiver, on IHP SG13G2 with sg13_lv devices at 1.2 V. A single pin selects one of two gain ranges. High gain serves weak signals, and low gain, about 10 dB lower, serves strong ones. The input match and the noise figure hardly change with the mode, because the gain is switched at the load and never at the input.
+stave-lna is a hard IP low-noise amplifier for the 1800 to 2100 MHz carriers of a cellular receiver, and for 2300 to 2400 MHz (LTE band 40) with BAND_HI high, on IHP SG13G2 with sg13_lv devices at 1.2 V. A single pin selects one of two gain ranges. High gain serves weak signals, and low gain, about 10 dB lower, serves strong ones. The input match and the noise figure hardly change with the mode, because the gain is switched at the load and never at the input.
 
 ## Block description
 
 The amplifier is an inductively degenerated nMOS cascode (M1 and M2) with a tuned load and a source-follower buffer to 50 ohm. The drawn core, lna_core, contains every transistor, resistor and capacitor. The three inductors are lumped parts outside it.
 
 - The input network has a low Q, set by a wide M1, so the match holds when Cgs and gm of M1 move over the corners. Cb blocks DC at the gate.
-- The load is Ld with Cd, its Q lowered by a parallel rsil resistor Rd.
-- In low gain a pMOS switch puts a second rsil resistor (R_LG) across the tank.
+- The load is Ld with the capacitance of D, its Q lowered by a parallel rsil resistor Rd. For 1.8 to 2.1 GHz an nMOS switch adds a MIM capacitor on D, and BAND_HI high opens it.
+- In low gain a pMOS switch puts a second rsil resistor (R_LG) across the tank. In band 40 the branch is 6.8 ohm longer, because the tank Q is higher there.
 - The buffer is a source follower (M3) over a current sink (M4), AC-coupled to RF_OUT.
 - The bias mirrors the reference on IBIAS into a replica of the core and feeds the gates of M1 and M2 through rhigh resistors.
 - A pin ENABLE powers the whole IP down: its switches cut the mirrors, take the gates of M1, M2 and M4 to VSS and release IBIAS.
@@ -20,11 +20,12 @@ The amplifier is an inductively degenerated nMOS cascode (M1 and M2) with a tune
 | RF_IN | RF input | from a 50 ohm source through Lg, DC at 0 V |
 | RF_OUT | RF output | into a 50 ohm load, AC-coupled on the core |
 | GAIN_HI | CMOS input | gain mode, 1.2 V logic, high selects high gain |
+| BAND_HI | CMOS input | band, 1.2 V logic, low selects 1.8 to 2.1 GHz, high selects 2.3 to 2.4 GHz |
 | ENABLE | CMOS input | power, 1.2 V logic, high turns the IP on, low powers it down and overrides GAIN_HI |
 | IBIAS | analog input | 50 uA reference current, sunk by the IP, released while ENABLE is low |
 | VDD | supply | 1.2 V nominal: the bias, the mode driver and the on-die decoupling |
 | VDD_BUF | supply | 1.2 V nominal: the drain of the follower alone |
-| VDD_TANK | supply | 1.2 V nominal: the return of the tank's on-die parts and the gain switch, carrying no DC current |
+| VDD_TANK | supply | 1.2 V nominal: the return of Rd, the gain switch and the band capacitor's hold resistor, carrying 25 uA or less with BAND_HI low |
 | VSS | ground | substrate and every ground of the IP, except Ls |
 
 The drawn core adds the pins G, S and D for the inductors. Every pin is labelled on metal at the cell edge.
@@ -35,14 +36,15 @@ The inductors are placed outside the core and must match the lumped models that 
 
 | Part | Between | Inductance | Q at 2 GHz | DC resistance |
 |---|---|---|---|---|
-| Lg | RF_IN and G | 6.7 nH | 10 | 8.42 ohm |
+| Lg | RF_IN and G | 5.4 nH | 10 | 6.79 ohm |
 | Ls | S and the board ground | 0.9 nH | 10 | 1.13 ohm |
-| Ld | the board VDD and D | 3.3 nH | 10 | 4.15 ohm |
+| Ld | the board VDD and D | 2.8 nH | 10 | 3.52 ohm |
 
 - The bias replica carries a source resistor scaled to the 1.13 ohm of Ls. An Ls with less DC resistance raises the core current, by about 0.05 mA for each 0.1 ohm less at tt.
 - IBIAS must be fed with 50 uA within 10 %. The IP sinks it into an nMOS diode that sits at 0.48 to 0.60 V, so the source must hold its current down to that level.
 - GAIN_HI drives a CMOS NAND gate in the VDD domain and draws no static current beyond leakage (under 1 uA). It must be driven to VDD for high gain and to VSS for low gain.
 - ENABLE drives a CMOS inverter in the VDD domain. It must be driven to VDD for operation and to VSS for power-down, and it overrides GAIN_HI, so the IP sits in low gain while ENABLE is low.
+- BAND_HI drives a CMOS NOR gate in the VDD domain and draws no static current beyond leakage. It must be driven to VSS for 1.8 to 2.1 GHz and to VDD for 2.3 to 2.4 GHz, and the gain settles within 3.4 ns of a change.
 
 ## Supply, ground and package
 
@@ -161,6 +163,24 @@ S-parameters from `signoff run signoff/lna.toml` of 2026-12-25, on the extracted
 Noise figure from `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core, at tt, ss_hot. Solid lines are high gain, dashed lines low gain.
 <!-- end of generated block noise -->
 
+## Band 40
+
+With BAND_HI high the band switch opens and the tank centres in 2.3 to 2.4 GHz. The input match is shared by both bands. Each row below repeats a row of the specification over 2.3 to 2.4 GHz, with the same limit, and is judged in CI at every corner on the extracted core.
+
+<!-- generated block bands, by doc/datasheet/build.py (make datasheet) from nothing yet; edit the script -->
+<!-- end of generated block bands -->
+
+<!-- generated block band-40, by doc/datasheet/build.py (make datasheet) from nothing yet; edit the script -->
+<!-- end of generated block band-40 -->
+
+The gain step of each band at each corner, with its margin inside the window of 8 to 12 dB:
+
+<!-- generated block step-margins, by doc/datasheet/build.py (make datasheet) from nothing yet; edit the script -->
+<!-- end of generated block step-margins -->
+
+<!-- generated block band-40-plots, by doc/datasheet/build.py (make datasheet) from nothing yet; edit the script -->
+<!-- end of generated block band-40-plots -->
+
 ## Linearity
 
 Both modes compress in the buffer while the tank is still linear. The follower runs out of current on the negative half of the output swing, so it clips rather than following a pure cubic.
@@ -222,7 +242,7 @@ The gain settles within the time of the settling row above after a change on GAI
 
 ## Power-down
 
-ENABLE low turns the whole IP off and overrides GAIN_HI. The pMOS mirror's gate is lifted to VDD, the reference mirror's gates go to VSS, and the bias nodes that feed the gates of M1, M2 and M4 are pulled to VSS, so the M1 and M2 gates follow through their rhigh feeds. IBIAS is released, so a reference left on draws nothing from it, and its pin rises towards the reference's own supply. The mode driver selects low gain while ENABLE is low. ENABLE high brings every current back from the reference alone, and the wake-up is set by the M1 gate feed charging Cb.
+ENABLE low turns the whole IP off and overrides GAIN_HI. The pMOS mirror's gate is lifted to VDD, the reference mirror's gates go to VSS, and the bias nodes that feed the gates of M1, M2 and M4 are pulled to VSS, so the M1 and M2 gates follow through their rhigh feeds. IBIAS is released, so a reference left on draws nothing from it, and its pin rises towards the reference's own supply. The mode driver selects low gain and the band switch opens while ENABLE is low. ENABLE high brings every current back from the reference alone, and the wake-up is set by the M1 gate feed charging Cb.
 
 The figures below are from the power-down bench on the extracted core. ENABLE falls, stays low for 5.5 us and rises again, and every current is read from the transient, 5.1 to 5.5 us after the fall. IBIAS is fed from a pMOS current source on its own supply at the corner's VDD.
 
@@ -244,13 +264,13 @@ A 2 GHz tone at -40 dBm, read over the 20 periods from 1 us after ENABLE rises, 
 
 ![lna_core](../layout/lna_core.png)
 
-The core is one cell of 338 by 206.1 um (69,662 um2), decoupling included, drawn from the kit's device cells. It is clean in the kit's DRC, matches its schematic in LVS, and every figure marked as extracted is simulated on its extracted netlist, with wiring capacitance only. A substrate tie ring surrounds the cell. The inductors connect at G, S and D on the cell edge.
+The core is one cell of 327 by 176 um (57,552 um2), decoupling included, drawn from the kit's device cells. It is clean in the kit's DRC, matches its schematic in LVS, and every figure marked as extracted is simulated on its extracted netlist, with wiring capacitance only. A substrate tie ring surrounds the cell. The inductors connect at G, S and D on the cell edge.
 
 ## Real-number model
 
 model/lna.sv is a timed real-number model of the whole amplifier, for the chip's simulations in Icarus Verilog. Each mode is a delayed, clamped cubic at 2 GHz, and a change on gain_hi blends from one mode to the other over the settling time of the transistors.
 
-The model has no ENABLE input yet. It stands for the IP with ENABLE high, and a chip simulation must not rely on it while ENABLE is low.
+The model has no ENABLE or BAND_HI input yet. It stands for the IP with ENABLE high and BAND_HI low, fitted at 2 GHz, so it covers 1.8 to 2.1 GHz alone. A chip simulation must not rely on it while ENABLE is low or in band 40, where the transistor-level netlist serves.
 
 | Port | Direction | Type | Description |
 |---|---|---|---|

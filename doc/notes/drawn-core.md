@@ -44,7 +44,8 @@ The band capacitor, its switch and the band select are drawn in the floor plan o
 - Rd moved from x 156 to x 166, beside the D riser, so D reaches the heads of Rd and R_LG through two small stacks on the TopMetal2 line instead of one stack 15 um wide. D lost wiring with this.
 - xmshort stands directly above xmsw in the switch's N-well, with lg_return on the two bands between them joined on Metal2, and its VDD_TANK band on the N-well tie. The pair moved down by 5 um to make room. xrlg_band stands above the pair, fed from lg_return by a Metal3 riser at x 149 to 152 and returned to the VDD_TANK riser on Metal2, so lg_return runs nowhere near D.
 - The band select stands right of the mode buffer above the M2 gate level, the nMOS on the level's tie and the pMOS in an N-well of their own fed from the VDD riser. EN_B drops from its Metal4 line at x 136.3. BAND_HI enters on Metal4 above ENABLE and bridges the VDD riser on Metal5. BAND_LO reaches the gate strap of xmband on Metal4 past the reference riser, and BAND_LO_B the gate strap of xmshort on Metal3 through a gap in the lg_return bar.
-- `signoff run signoff/lna_core.toml` passed with this drawing (DRC clean, LVS matching 74 devices and 12 ports), and `make rules` read no LU.b, spacing or antenna violation, on 2026-12-25.
+- `signoff run signoff/lna_core.toml` passed with this drawing (DRC clean, LVS matching with 12 ports), and `make rules` read no LU.b, spacing or antenna violation, on 2026-12-25.
+- The EN_B riser at x 136.3 is drawn apart from the sink's pull-down, because the band select taps it. A planted fault that drops the pull-down must keep the riser, or LVS no longer matches.
 
 ### Area
 
@@ -56,7 +57,7 @@ The cell is 327 by 176 um (57,552 um2), 17.4 % less than the 338 by 206.1 um (69
 - The wiring of D, G1 and band_plate is as it was. In the extracted netlist of `signoff run signoff/lna_core.toml`, D carries 173.4 fF of wiring (79.0 fF to M2's middle node, 45.7 fF to VSS, 25.2 fF to the follower), G1 130.7 fF (91.8 fF of it to VSS) and band_plate 55.4 fF, against 173.4, 131.2 and 55.5 fF in the larger cell. G1 sees 0.4 fF more to VSS and 0.6 fF less to VDD_BUF, whose decoupling no longer stands next to Cb.
 - `signoff run signoff/lna_core.toml` passed with this drawing (DRC clean, LVS matching 70 devices and 12 ports, the planted tie_strip_short fault caught), and `make rules` read no LU.b, spacing or antenna violation, on 2026-12-25. The sp figures of the extracted core moved by 0.01 dB at most.
 
-The table gives the sp figures of `signoff sim signoff/lna.toml sp --corner tt,ss_cold,ff_cold --samples 0` on the extracted core in both cells.
+The table gives the sp figures of `signoff sim signoff/lna.toml sp --corner tt,ss_cold,ff_cold --samples 0` on the extracted core in both cells, with Lg of 6.7 nH, Rd of 213 ohm and R_LG of 31.6 ohm as first drawn. Lg, Rd and R_LG were set after this comparison (note on the second band).
 
 | Figure (tt / ss_cold / ff_cold) | 338 by 206.1 um | 327 by 176 um |
 |---|---|---|
