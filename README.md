@@ -193,21 +193,21 @@ Against the plan's targets at tt, S21 at 2 GHz on the extracted core is 2.7 dB s
 
 ### Linearity
 
-The IIP3 rows and the rows that compare the model with the transistors are figures of the real-number model, model/lna.sv, from the model bench of the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 7de2d9e (2026-12-25). At each corner the bench fits the model to single 2 GHz tones on the extracted core, at -35 and -30 dBm in high gain and -25 and -20 dBm in low gain, and then runs the model in Icarus with two tones at 2.00 and 2.05 GHz (-35 and -25 dBm a tone). The transistor two-tone figures are from `make twotone` on the extracted core at 7de2d9e (2026-12-25; note on two tones), the worse of the two IM3 sides at the weaker level, and the compression points from `make compression` at tt on the extracted core at 7de2d9e (2026-12-25).
+The IIP3 rows and the rows that compare the model with the transistors are figures of the real-number model, model/lna.sv, from the model bench of the `signoff run signoff/lna.toml` of `.ci/run` on a fresh clone of 0ca824b (2026-12-25), with BAND_HI low. At each corner the bench fits the model to single 2 GHz tones on the extracted core, at -35 and -30 dBm in high gain and -25 and -20 dBm in low gain, and then runs the model in Icarus with two tones at 2.00 and 2.05 GHz (-35 and -25 dBm a tone). The transistor two-tone figures are from `make twotone` on the extracted core at 0ca824b (2026-12-25; note on two tones), the worse of the two IM3 sides at the weaker level, and the compression points from `make compression` at tt on the extracted core at 0ca824b (2026-12-25).
 
 | Figure | Mode | tt | Worst of five | From |
 |---|---|---|---|---|
-| IIP3, two tones | high gain | -6.87 dBm | -9.55 dBm (ss_hot_rhigh) | model |
-| IIP3, two tones | low gain | +2.40 dBm | -0.68 dBm (ss_hot_rhigh) | model |
-| IIP3, two tones at -35 dBm a tone | high gain | -6.95 dBm | -9.59 dBm (ss_hot_rhigh) | extracted core |
-| IIP3, two tones at -25 dBm a tone | low gain | +2.51 dBm | -0.70 dBm (ss_hot_rhigh) | extracted core |
-| Model less transistors, IIP3 | both | +0.08, -0.11 dB | 0.12 dB at most (ff_cold in high gain, ss_cold in low gain) | model and extracted core |
-| Model S21 at 2 GHz less the transistors' | both | 0.003, 0.002 dB | 0.004 dB at most | model and extracted core |
-| Middle tone level against the cubic fit | high, low gain | 0.7 %, 0.9 % | 1.6 % (ss_hot_rhigh, low gain) | extracted core |
-| Input 1 dB compression | high gain | -18.9 dBm | | extracted core |
-| Input 1 dB compression | low gain | -9.5 dBm | | extracted core |
+| IIP3, two tones | high gain | -5.62 dBm | -7.88 dBm (ss_hot_rhigh) | model |
+| IIP3, two tones | low gain | +3.06 dBm | +0.43 dBm (ss_hot_rhigh) | model |
+| IIP3, two tones at -35 dBm a tone | high gain | -5.63 dBm | -7.88 dBm (ss_cold) | extracted core |
+| IIP3, two tones at -25 dBm a tone | low gain | +3.16 dBm | +0.47 dBm (ss_hot_rhigh) | extracted core |
+| Model less transistors, IIP3 | both | +0.01, -0.10 dB | 0.14 dB at most (ss_hot in low gain) | model and extracted core |
+| Model S21 at 2 GHz less the transistors' | both | 0.004, 0.002 dB | 0.006 dB at most | model and extracted core |
+| Middle tone level against the cubic fit | high, low gain | 0.45 %, 0.69 % | 0.98 % (ss_hot_rhigh, low gain) | extracted core |
+| Input 1 dB compression | high gain | -17.7 dBm | | extracted core |
+| Input 1 dB compression | low gain | -8.4 dBm | | extracted core |
 
-`make agreement MODEL_RUNS=build/signoff/lna/spec/model` compares the model's intercepts with the transistor two-tone runs at the five corners in both modes, and every one lies within 1 dB (table in the datasheet). IM3 rises 3.0 to 3.5 dB per dB of drive on the transistors, so the intercept falls as the drive rises and the fit is made where IM3 still rises close to 3 dB per dB. Both modes compress in the buffer. The planted bias fault moves the model's high-gain intercept to -16.55 dBm at tt in the same `.ci/run` (note on the bias fault).
+`make agreement MODEL_RUNS=build/signoff/lna/spec/model` compares the model's intercepts with the transistor two-tone runs at the five corners in both modes, and every one lies within 1 dB (table in the datasheet). IM3 rises 3.0 to 3.5 dB per dB of drive on the transistors, so the intercept falls as the drive rises and the fit is made where IM3 still rises close to 3 dB per dB. Both modes compress in the buffer. With less gain ahead of the buffer since Ld went to 2.8 nH, the transistor intercepts rose by 1.3 dB in high gain and 0.7 dB in low gain at tt, and the compression points by 1.2 and 1.1 dB. The planted bias fault moves the model's high-gain intercept to -15.10 dBm at tt in the same `.ci/run` (note on the bias fault).
 
 ### Strong-input ratings
 
@@ -219,7 +219,7 @@ The rating is the largest input at which every MOS of the core keeps all six of 
 | ss_cold | -17 dBm | -18 dBm | -20.5 dBm | -4 dBm | -4 dBm | -10.3 dBm |
 | ff_cold | -21 dBm | -22 dBm | -18.3 dBm | -10 dBm | -10 dBm | -8.7 dBm |
 
-Both ratings miss their targets at ff_cold, where D rests high and reaches 1.6 V against the substrate first (pending row strong-rating-ff_cold, note on strong input). `make strong` at ff_cold was run again on the extracted core at 7de2d9e on 2026-12-25, with the power-down switches drawn: high gain -21 dBm (edge -20.4 dBm) against a schematic compression of -17.8 dBm on the same day, and low gain -9 dBm (edge -8.9 dBm) against -8.4 dBm. tt and ss_cold were not run again. The operating limits stay -21 dBm in high gain and -10 dBm in low gain, the worst of the three corners, and the receiver must select low gain before the high-gain rating is passed.
+These ratings were read before the second band, with Lg of 6.7 nH and Ld of 3.3 nH, and band 1 was not run again. Both ratings miss their targets at ff_cold, where D rests high and reaches 1.6 V against the substrate first (pending row strong-rating-ff_cold, note on strong input). `make strong` at ff_cold was run again on the extracted core at 7de2d9e on 2026-12-25, with the power-down switches drawn: high gain -21 dBm (edge -20.4 dBm) against a schematic compression of -17.8 dBm on the same day, and low gain -9 dBm (edge -8.9 dBm) against -8.4 dBm. tt and ss_cold were not run again. The operating limits stay -21 dBm in high gain and -10 dBm in low gain, the worst of the three corners, and the receiver must select low gain before the high-gain rating is passed.
 
 ### Operating point of M1
 

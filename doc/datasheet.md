@@ -48,7 +48,7 @@ The inductors are placed outside the core and must match the lumped models that 
 
 ## Supply, ground and package
 
-The IP must be bonded as the package bench models it (0.5 nH and 0.1 ohm on each supply and ground pin, the ESD pads on the die); every figure below in this section is from that bench on the extracted core at the five corners (the package and supply benches of the `signoff run signoff/lna.toml` of 2026-12-25).
+The IP must be bonded as the package bench models it (0.5 nH and 0.1 ohm on each supply and ground pin, the ESD pads on the die); every figure below in this section is from that bench on the extracted core at the five corners, with BAND_HI low unless a row says otherwise (the package and supply benches of the `signoff run signoff/lna.toml` of the `.ci/run` of 0ca824b, 2026-12-25).
 
 | Pin | What the integrator must provide |
 |---|---|
@@ -66,16 +66,17 @@ The core holds 20 pF of damped pMOS decoupling from VDD to VSS and 40 pF from VD
 |---|---|---|---|---|---|
 | mu in high gain, least over 0.1 to 10 GHz | above 1 | 1.033 (ff_cold) | 1.045 | 1.062 (ss_hot_rhigh) | none |
 | mu in low gain, least over 0.1 to 10 GHz | above 1 | 1.033 (ff_cold) | 1.045 | 1.062 (ss_hot_rhigh) | none |
-| S11 in high gain, greatest over the band | -8 or less | -14.0 (ss_cold) | -13.0 | -12.5 (ff_cold) | dB |
-| S11 in low gain, greatest over the band | -8 or less | -17.6 (ff_cold) | -16.9 | -16.3 (ss_cold) | dB |
-| S21 in high gain, least over the band | 12 or more | 14.36 (ss_cold) | 15.52 | 15.93 (ff_cold) | dB |
-| Ripple on VDD and VDD_BUF to RF_OUT at 2 GHz, high gain | goal -10 or less, not met | +1.8 (ss_cold) | +3.6 | +4.1 (ss_hot_rhigh) | dB |
-| Ripple on VDD and VDD_BUF to RF_OUT at 2 GHz, low gain | goal -10 or less, not met | -12.9 (ss_cold) | -9.6 | -7.3 (ss_hot_rhigh) | dB |
-| Ripple on VDD and VDD_BUF to RF_OUT at 10 MHz, both modes | | -62.6 (ss_cold) | -55.1 | -54.6 (ss_hot_rhigh) | dB |
+| mu in high gain with BAND_HI high, least over 0.1 to 10 GHz | above 1 | 1.026 (ff_cold, 2.67 GHz) | 1.045 | 1.062 (ss_hot_rhigh) | none |
+| S11 in high gain, greatest over the band | -8 or less | -12.4 (ff_cold) | -12.0 | -11.7 (ss_hot_rhigh) | dB |
+| S11 in low gain, greatest over the band | -8 or less | -10.7 (ff_cold) | -10.3 | -10.2 (ss_hot_rhigh) | dB |
+| S21 in high gain, least over the band | 12 or more | 13.16 (ss_hot) | 14.45 | 14.93 (ff_cold) | dB |
+| Ripple on VDD and VDD_BUF to RF_OUT at 2 GHz, high gain | goal -10 or less, not met | +1.6 (ss_cold) | +3.6 | +3.9 (ss_hot_rhigh) | dB |
+| Ripple on VDD and VDD_BUF to RF_OUT at 2 GHz, low gain | goal -10 or less, not met | -11.0 (ss_cold) | -8.4 | -6.0 (ss_hot_rhigh) | dB |
+| Ripple on VDD and VDD_BUF to RF_OUT at 10 MHz, both modes | | -62.4 (ss_cold) | -55.1 | -54.6 (ss_hot_rhigh) | dB |
 
-The least mu over the sweep falls at 0.1 GHz, where both ports are almost lossless reflections and mu tends to 1/|S22|; above 0.5 GHz it is 1.155 or more in high gain and 1.130 or more in low gain. Ripple on the supply pins in band reaches the output nearly undamped, mostly because the decoupling's current lifts the die's VSS through its bond wire; the receiver's supply must be clean near 2 GHz, or the die given a ground of about 0.06 nH. A 50 mV step on the board's VDD, with a 20 ohm source, rings down by 56 to 62 dB within 8 ns at tt and ff_cold.
+The least mu over the sweep falls at 0.1 GHz, where both ports are almost lossless reflections and mu tends to 1/|S22|; above 0.5 GHz it is 1.124 or more in high gain and 1.160 or more in low gain. The package rows of band 40 are in the band-40 table below. Ripple on the supply pins in band reaches the output nearly undamped, mostly because the decoupling's current lifts the die's VSS through its bond wire; the receiver's supply must be clean near 2 GHz, or the die given a ground of about 0.06 nH. A 50 mV step on the board's VDD, with a 20 ohm source, rang down by 56 to 62 dB within 8 ns at tt and ff_cold before the second band (`make supply-step`, not run again).
 
-With the reference at the ends of its tolerance (extracted): at 55 uA the supply current at tt is 13.39 mA (14 mA or less); at 45 uA S21 in high gain is 14.00 dB or more, the noise figure 2.08 dB or less and the core current after start-up 5.13 mA or more at ss_hot and ss_cold.
+With the reference at the ends of its tolerance (extracted, same run): at 55 uA the supply current at tt is 13.43 mA (14 mA or less); at 45 uA S21 in high gain is 12.58 dB or more, the noise figure 2.09 dB or less and the core current after start-up 5.13 mA or more at ss_hot and ss_cold.
 
 ## Operating conditions
 
@@ -103,23 +104,23 @@ Each row is a row of the specification, judged by signoff at every corner it nam
 <!-- generated block electrical, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/values.csv, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 | Parameter | Limit | Min | Typ (tt) | Max | Unit | From |
 |---|---|---|---|---|---|---|
-| S21 in high gain, least over 1.8 to 2.1 GHz | 12 or more | 14.4 (ss_cold) | 15.5 | 15.8 (ss_hot_rhigh) | dB | extracted core |
-| High-gain S21 less low-gain S21, least over the band | 8 or more | 8.66 (ss_hot_rhigh) | 9.72 | 10.7 (ss_cold) | dB | extracted core |
-| High-gain S21 less low-gain S21, greatest over the band | 12 or less | 9.31 (ss_hot_rhigh) | 10.4 | 11.4 (ss_cold) | dB | extracted core |
-| S11 in high gain, greatest over the band | -8 or less | -12.2 (ss_cold) | -11.2 | -10.9 (ff_cold) | dB | extracted core |
-| S11 in low gain, greatest over the band | -8 or less | -17.2 (ff_cold) | -17.1 | -16.5 (ss_hot_rhigh) | dB | extracted core |
-| Rollett K in high gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 7.68 (ss_hot_rhigh) | 8.64 | 11.2 (ss_cold) | none | extracted core |
-| Rollett K in low gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 55.6 (ss_hot_rhigh) | 79.2 | 118 (ss_cold) | none | extracted core |
-| Noise figure in high gain from .noise, source at 290 K, noiseless load, greatest over the band | 3.5 or less | 1.34 (ff_cold) | 1.70 | 2.04 (ss_hot) | dB | extracted core |
-| IIP3 in high gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -9.55 (ss_hot_rhigh) | -6.87 | -6.59 (ff_cold) | dBm | model |
-| IIP3 in low gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -0.682 (ss_hot_rhigh) | 2.40 | 2.58 (ff_cold) | dBm | model |
-| Model S21 at 2 GHz against the transistors, high gain, magnitude of the difference | 0.5 or less | 0.00273 (ff_cold) | 0.00326 | 0.00405 (ss_hot) | dB | model |
-| Model S21 at 2 GHz against the transistors, low gain, magnitude of the difference | 0.5 or less | 0.0000783 (ss_hot_rhigh) | 0.00202 | 0.00321 (ss_cold) | dB | model |
-| Supply current with the reference current, idle, from a transient | 14 or less | 12.3 (tt) | 12.3 | 12.3 (tt) | mA | extracted core |
-| Tone gain in high gain, whole circuit from power-up, typical corner | 12 or more | 16.1 (tt) | 16.1 | 16.1 (tt) | dB | extracted core |
-| Tone gain in high gain, whole circuit from power-up, every corner | 12 or more | 14.8 (ss_cold) | 16.1 | 16.6 (ss_hot_rhigh) | dB | extracted core |
+| S21 in high gain, least over 1.8 to 2.1 GHz | 12 or more | 13.0 (ss_cold) | 14.1 | 14.5 (ff_cold) | dB | extracted core |
+| High-gain S21 less low-gain S21, least over the band | 8 or more | 8.50 (ss_hot_rhigh) | 10.1 | 10.7 (ss_cold) | dB | extracted core |
+| High-gain S21 less low-gain S21, greatest over the band | 12 or less | 9.54 (ss_hot_rhigh) | 10.8 | 11.5 (ff_cold) | dB | extracted core |
+| S11 in high gain, greatest over the band | -8 or less | -12.0 (ss_hot) | -11.7 | -11.7 (tt) | dB | extracted core |
+| S11 in low gain, greatest over the band | -8 or less | -10.9 (ff_cold) | -10.7 | -10.5 (ss_cold) | dB | extracted core |
+| Rollett K in high gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 11.3 (ss_hot_rhigh) | 12.2 | 16.0 (ss_cold) | none | extracted core |
+| Rollett K in low gain, least over 0.1 to 10 GHz (above 1) | 1 or more | 84.6 (ss_hot_rhigh) | 118 | 166 (ss_cold) | none | extracted core |
+| Noise figure in high gain from .noise, source at 290 K, noiseless load, greatest over the band | 3.5 or less | 1.28 (ff_cold) | 1.64 | 2.01 (ss_hot) | dB | extracted core |
+| IIP3 in high gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | -7.88 (ss_hot_rhigh) | -5.62 | -5.54 (ff_cold) | dBm | model |
+| IIP3 in low gain, tones at 2.00 and 2.05 GHz, from the model | -12 or more | 0.425 (ss_hot_rhigh) | 3.06 | 3.26 (ff_cold) | dBm | model |
+| Model S21 at 2 GHz against the transistors, high gain, magnitude of the difference | 0.5 or less | 0.00238 (ff_cold) | 0.00376 | 0.00578 (ss_hot_rhigh) | dB | model |
+| Model S21 at 2 GHz against the transistors, low gain, magnitude of the difference | 0.5 or less | 0.000989 (ss_hot_rhigh) | 0.00169 | 0.00265 (ss_cold) | dB | model |
+| Supply current with the reference current, idle, from a transient | 14 or less | 12.4 (tt) | 12.4 | 12.4 (tt) | mA | extracted core |
+| Tone gain in high gain, whole circuit from power-up, typical corner | 12 or more | 14.8 (tt) | 14.8 | 14.8 (tt) | dB | extracted core |
+| Tone gain in high gain, whole circuit from power-up, every corner | 12 or more | 13.4 (ss_cold) | 14.8 | 15.1 (ff_cold) | dB | extracted core |
 | Core current after a slow supply ramp and after a late reference, the lesser of the two, whole circuit from 0 V | 5 or more | 5.66 (ss_cold) | 6.18 | 6.34 (ff_cold) | mA | extracted core |
-| S21 in high gain over the band, ten mismatch samples at the typical corner | 12 or more | 15.4 (sample 4) | 15.5 (mean) | 15.6 (sample 9) | dB | extracted core, 10 mismatch samples at tt |
+| S21 in high gain over the band, ten mismatch samples at the typical corner | 12 or more | 13.9 (sample 7) | 14.1 (mean) | 14.2 (sample 4) | dB | extracted core, 10 mismatch samples at tt |
 
 From `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core unless the last column says otherwise.
 <!-- end of generated block electrical -->
@@ -129,16 +130,19 @@ The following figures are printed by the same benches but carry no limit.
 <!-- generated block typical, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/BENCH/CORNER/post.log, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 | Parameter | Min | Typ (tt) | Max | Unit | From |
 |---|---|---|---|---|---|
-| S21 in high gain at 2 GHz | 14.9 (ss_cold) | 16.1 | 16.6 (ss_hot_rhigh) | dB | extracted core |
-| S21 in low gain at 2 GHz | 3.50 (ss_cold) | 5.71 | 7.43 (ss_hot_rhigh) | dB | extracted core |
-| S22 in high gain at 2 GHz | -5.00 (ss_hot_rhigh) | -4.06 | -3.40 (ff_cold) | dB | extracted core |
-| S22 in low gain at 2 GHz | -4.16 (ss_hot_rhigh) | -3.56 | -3.10 (ff_cold) | dB | extracted core |
-| Noise figure in high gain at 2 GHz | 1.27 (ff_cold) | 1.61 | 1.94 (ss_hot) | dB | extracted core |
-| Noise figure in low gain at 2 GHz | 2.24 (ff_cold) | 2.68 | 3.15 (ss_hot) | dB | extracted core |
-| Noise figure in low gain, greatest over the band | 2.37 (ff_cold) | 2.83 | 3.32 (ss_hot) | dB | extracted core |
+| S21 in high gain at 2 GHz | 13.4 (ss_cold) | 14.8 | 15.1 (ff_cold) | dB | extracted core |
+| S21 in low gain at 2 GHz | 2.11 (ss_cold) | 4.08 | 5.74 (ss_hot_rhigh) | dB | extracted core |
+| S22 in high gain at 2 GHz | -5.03 (ss_hot_rhigh) | -4.10 | -3.42 (ff_cold) | dB | extracted core |
+| S22 in low gain at 2 GHz | -4.14 (ss_hot_rhigh) | -3.54 | -3.08 (ff_cold) | dB | extracted core |
+| Noise figure in high gain at 2 GHz | 1.22 (ff_cold) | 1.57 | 1.92 (ss_hot) | dB | extracted core |
+| Noise figure in low gain at 2 GHz | 2.56 (ff_cold) | 3.01 | 3.50 (ss_hot) | dB | extracted core |
+| Noise figure in low gain, greatest over the band | 2.66 (ff_cold) | 3.12 | 3.63 (ss_hot) | dB | extracted core |
 | Core current (M1 and M2), idle | 5.66 (ss_cold) | 6.18 | 6.34 (ff_cold) | mA | extracted core |
-| Tone gain in low gain, whole circuit from power-up | 3.45 (ss_cold) | 5.66 | 7.39 (ss_hot_rhigh) | dB | extracted core |
+| Tone gain in low gain, whole circuit from power-up | 2.07 (ss_cold) | 4.05 | 5.71 (ss_hot_rhigh) | dB | extracted core |
 | Settling of the mode change, within 5 % at 2 GHz | 1.25 (tt) | 1.25 | 1.50 (ss_hot) | ns | extracted core |
+| S21 in low gain with BAND_HI high, least over 2.3 to 2.4 GHz | 1.46 (ss_cold) | 3.64 | 5.33 (ss_hot_rhigh) | dB | extracted core |
+| Tone gain in high gain at 2.35 GHz with BAND_HI high, whole circuit | 12.6 (ss_cold) | 14.1 | 14.8 (ss_hot_rhigh) | dB | extracted core |
+| Settling of the band change, within 5 % at 2.35 GHz | 1.91 (ff_cold) | 2.55 | 3.40 (ss_hot) | ns | extracted core |
 
 From `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core.
 <!-- end of generated block typical -->
@@ -167,18 +171,70 @@ Noise figure from `signoff run signoff/lna.toml` of 2026-12-25, on the extracted
 
 With BAND_HI high the band switch opens and the tank centres in 2.3 to 2.4 GHz. The input match is shared by both bands. Each row below repeats a row of the specification over 2.3 to 2.4 GHz, with the same limit, and is judged in CI at every corner on the extracted core.
 
-<!-- generated block bands, by doc/datasheet/build.py (make datasheet) from nothing yet; edit the script -->
+<!-- generated block bands, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/values.csv, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
+| Parameter | Limit | 1.8 to 2.1 GHz | 2.3 to 2.4 GHz | Unit |
+|---|---|---|---|---|
+| S21 in high gain | 12 or more | 13.0 (ss_cold) | 12.5 (ss_cold) | dB |
+| High-gain S21 less low-gain S21 | 8 or more | 8.50 (ss_hot_rhigh) | 9.22 (ss_hot_rhigh) | dB |
+| High-gain S21 less low-gain S21 | 12 or less | 11.5 (ff_cold) | 11.1 (ss_cold) | dB |
+| S11 in high gain | -8 or less | -11.7 (tt) | -10.5 (ss_hot_rhigh) | dB |
+| S11 in low gain | -8 or less | -10.5 (ss_cold) | -15.8 (ss_hot_rhigh) | dB |
+| Rollett K in high gain | 1 or more | 11.3 (ss_hot_rhigh) | 7.34 (ss_hot_rhigh) | none |
+| Rollett K in low gain | 1 or more | 84.6 (ss_hot_rhigh) | 52.3 (ss_hot_rhigh) | none |
+| Noise figure in high gain from .noise | 3.5 or less | 2.01 (ss_hot) | 2.13 (ss_hot) | dB |
+| Edwards-Sinsky mu in high gain with bond wires on every supply and ground pin | 1 or more | 1.03 (ff_cold) | 1.03 (ff_cold) | none |
+| Edwards-Sinsky mu in low gain with bond wires on every supply and ground pin | 1 or more | 1.03 (ff_cold) | 1.03 (ff_cold) | none |
+| S11 in high gain at the board | -8 or less | -11.7 (ss_hot_rhigh) | -12.7 (ss_hot_rhigh) | dB |
+| S11 in low gain at the board | -8 or less | -10.2 (ss_hot_rhigh) | -16.9 (ss_hot_rhigh) | dB |
+| S21 in high gain at the board | 12 or more | 13.2 (ss_hot) | 13.2 (ss_cold) | dB |
+
+The worst corner of each row, from `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core.
 <!-- end of generated block bands -->
 
-<!-- generated block band-40, by doc/datasheet/build.py (make datasheet) from nothing yet; edit the script -->
+<!-- generated block band-40, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/values.csv, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
+| Parameter | Limit | Min | Typ (tt) | Max | Unit | From |
+|---|---|---|---|---|---|---|
+| S21 in high gain with BAND_HI high, least over 2.3 to 2.4 GHz | 12 or more | 12.5 (ss_cold) | 14.0 | 14.7 (ss_hot_rhigh) | dB | extracted core |
+| High-gain S21 less low-gain S21 with BAND_HI high, least over 2.3 to 2.4 GHz | 8 or more | 9.22 (ss_hot_rhigh) | 10.2 | 11.0 (ss_cold) | dB | extracted core |
+| High-gain S21 less low-gain S21 with BAND_HI high, greatest over 2.3 to 2.4 GHz | 12 or less | 9.39 (ss_hot_rhigh) | 10.4 | 11.1 (ss_cold) | dB | extracted core |
+| S11 in high gain with BAND_HI high, greatest over 2.3 to 2.4 GHz | -8 or less | -12.6 (ss_cold) | -11.0 | -10.5 (ss_hot_rhigh) | dB | extracted core |
+| S11 in low gain with BAND_HI high, greatest over 2.3 to 2.4 GHz | -8 or less | -18.4 (ss_cold) | -16.4 | -15.8 (ss_hot_rhigh) | dB | extracted core |
+| Rollett K in high gain with BAND_HI high, least over 0.1 to 10 GHz (above 1) | 1 or more | 7.34 (ss_hot_rhigh) | 8.65 | 12.1 (ss_cold) | none | extracted core |
+| Rollett K in low gain with BAND_HI high, least over 0.1 to 10 GHz (above 1) | 1 or more | 52.3 (ss_hot_rhigh) | 73.5 | 105 (ss_cold) | none | extracted core |
+| Noise figure in high gain with BAND_HI high from .noise, source at 290 K, noiseless load, greatest over 2.3 to 2.4 GHz | 3.5 or less | 1.42 (ff_cold) | 1.79 | 2.13 (ss_hot) | dB | extracted core |
+| Edwards-Sinsky mu in high gain with BAND_HI high and bond wires on every supply and ground pin, least over 0.1 to 10 GHz | 1 or more | 1.03 (ff_cold) | 1.05 | 1.06 (ss_hot_rhigh) | none | extracted core |
+| Edwards-Sinsky mu in low gain with BAND_HI high and bond wires on every supply and ground pin, least over 0.1 to 10 GHz | 1 or more | 1.03 (ff_cold) | 1.05 | 1.06 (ss_hot_rhigh) | none | extracted core |
+| S11 in high gain with BAND_HI high at the board, with the package, greatest over 2.3 to 2.4 GHz | -8 or less | -15.3 (ss_cold) | -13.3 | -12.7 (ss_hot_rhigh) | dB | extracted core |
+| S11 in low gain with BAND_HI high at the board, with the package, greatest over 2.3 to 2.4 GHz | -8 or less | -19.4 (ss_cold) | -17.4 | -16.9 (ss_hot_rhigh) | dB | extracted core |
+| S21 in high gain with BAND_HI high at the board, with the package, least over 2.3 to 2.4 GHz | 12 or more | 13.2 (ss_cold) | 14.8 | 15.6 (ss_hot_rhigh) | dB | extracted core |
+
+Own rows of signoff/lna.toml, from `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core.
 <!-- end of generated block band-40 -->
 
 The gain step of each band at each corner, with its margin inside the window of 8 to 12 dB:
 
-<!-- generated block step-margins, by doc/datasheet/build.py (make datasheet) from nothing yet; edit the script -->
+<!-- generated block step-margins, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/values.csv, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
+| Corner | Step, 1.8 to 2.1 GHz (dB) | Margin (dB) | Step, 2.3 to 2.4 GHz (dB) | Margin (dB) |
+|---|---|---|---|---|
+| tt | 10.1 to 10.8 | 1.22 | 10.2 to 10.4 | 1.62 |
+| ss_hot | 9.37 to 10.2 | 1.37 | 9.98 to 10.1 | 1.87 |
+| ss_hot_rhigh | 8.50 to 9.54 | 0.496 | 9.22 to 9.39 | 1.22 |
+| ss_cold | 10.7 to 11.3 | 0.663 | 11.0 to 11.1 | 0.911 |
+| ff_cold | 10.6 to 11.5 | 0.494 | 10.7 to 10.9 | 1.14 |
+
+From `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core. The margin is the nearer distance to 8 or 12 dB.
 <!-- end of generated block step-margins -->
 
-<!-- generated block band-40-plots, by doc/datasheet/build.py (make datasheet) from nothing yet; edit the script -->
+<!-- generated block band-40-plots, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/sp and build/signoff/lna/spec/noise, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
+![S21 with BAND_HI high](datasheet/s21_b40.png)
+
+![S11 with BAND_HI high](datasheet/s11_b40.png)
+
+![S22 with BAND_HI high](datasheet/s22_b40.png)
+
+![Noise figure with BAND_HI high](datasheet/noise_b40.png)
+
+With BAND_HI high, from `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core, S-parameters at tt, ss_hot_rhigh, ss_cold and the noise figure in high gain at tt, ss_hot. Solid lines are high gain, dashed lines low gain, and 2.3 to 2.4 GHz is shaded.
 <!-- end of generated block band-40-plots -->
 
 ## Linearity
@@ -188,8 +244,8 @@ Both modes compress in the buffer while the tank is still linear. The follower r
 <!-- generated block compression, by doc/datasheet/build.py (make datasheet) from build/compression/spec/compression/tt, `make compression` of 2026-12-25; edit the script -->
 | Mode | Small-signal gain | Input 1 dB compression | Output at compression |
 |---|---|---|---|
-| high gain | 16.12 dB | -18.9 dBm | -3.8 dBm |
-| low gain | 5.70 dB | -9.5 dBm | -4.8 dBm |
+| high gain | 14.81 dB | -17.7 dBm | -3.9 dBm |
+| low gain | 4.08 dB | -8.4 dBm | -5.4 dBm |
 
 ![Output against input](datasheet/compression.png)
 
@@ -209,16 +265,16 @@ The model agrees with the transistors when its IIP3 lies within 1 dB of the tran
 <!-- generated block agreement, by doc/datasheet/build.py (make datasheet) from build/agreement/agreement.csv; edit the script -->
 | Corner | Mode | Model | Transistors | Model less transistors | Within 1 dB |
 |---|---|---|---|---|---|
-| tt | high gain | -6.87 dBm | -6.95 dBm | +0.08 dB | yes |
-| tt | low gain | +2.40 dBm | +2.51 dBm | -0.11 dB | yes |
-| ss_hot | high gain | -8.48 dBm | -8.51 dBm | +0.03 dB | yes |
-| ss_hot | low gain | +0.74 dBm | +0.82 dBm | -0.08 dB | yes |
-| ss_hot_rhigh | high gain | -9.55 dBm | -9.59 dBm | +0.05 dB | yes |
-| ss_hot_rhigh | low gain | -0.68 dBm | -0.70 dBm | +0.01 dB | yes |
-| ss_cold | high gain | -9.19 dBm | -9.26 dBm | +0.07 dB | yes |
-| ss_cold | low gain | +0.10 dBm | +0.22 dBm | -0.12 dB | yes |
-| ff_cold | high gain | -6.59 dBm | -6.71 dBm | +0.12 dB | yes |
-| ff_cold | low gain | +2.58 dBm | +2.66 dBm | -0.08 dB | yes |
+| tt | high gain | -5.62 dBm | -5.63 dBm | +0.01 dB | yes |
+| tt | low gain | +3.06 dBm | +3.16 dBm | -0.10 dB | yes |
+| ss_hot | high gain | -6.78 dBm | -6.70 dBm | -0.09 dB | yes |
+| ss_hot | low gain | +1.53 dBm | +1.67 dBm | -0.14 dB | yes |
+| ss_hot_rhigh | high gain | -7.88 dBm | -7.79 dBm | -0.09 dB | yes |
+| ss_hot_rhigh | low gain | +0.43 dBm | +0.47 dBm | -0.05 dB | yes |
+| ss_cold | high gain | -7.83 dBm | -7.88 dBm | +0.05 dB | yes |
+| ss_cold | low gain | +0.80 dBm | +0.93 dBm | -0.13 dB | yes |
+| ff_cold | high gain | -5.54 dBm | -5.64 dBm | +0.10 dB | yes |
+| ff_cold | low gain | +3.26 dBm | +3.38 dBm | -0.12 dB | yes |
 
 Read from build/agreement/agreement.csv. The transistor side is the two-tone bench on the extracted core.
 <!-- end of generated block agreement -->
@@ -249,16 +305,16 @@ The figures below are from the power-down bench on the extracted core. ENABLE fa
 <!-- generated block power-down, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/values.csv, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 | Parameter | Limit | Min | Typ (tt) | Max | Unit | From |
 |---|---|---|---|---|---|---|
-| Supply current of the IP with ENABLE low, the decoupling's gate leakage included | 1 or less | 0.522 (tt) | 0.522 | 0.522 (tt) | uA | extracted core |
-| Supply current of the IP with ENABLE low, the decoupling's gate leakage included | 10 or less | 0.113 (ss_cold) | 0.522 | 1.20 (ff_cold) | uA | extracted core |
+| Supply current of the IP with ENABLE low, the decoupling's gate leakage included | 1 or less | 0.530 (tt) | 0.530 | 0.530 (tt) | uA | extracted core |
+| Supply current of the IP with ENABLE low, the decoupling's gate leakage included | 10 or less | 0.113 (ss_cold) | 0.530 | 1.20 (ff_cold) | uA | extracted core |
 | Current into the IBIAS pin with ENABLE low, from a reference on its own supply at the corner's VDD | 1 or less | 0.0000179 (ss_cold) | 0.00309 | 0.0104 (ss_hot_rhigh) | uA | extracted core |
 | Time from ENABLE rising until the core current, the buffer current and the M1 gate stay within 5 % of their final values | 1000 or less | 366 (ss_hot) | 515 | 676 (ff_cold) | ns | extracted core |
-| S21 with ENABLE low and GAIN_HI high, greatest over 1.8 to 2.1 GHz | -20 or less | -46.0 (ss_cold) | -43.3 | -41.7 (ss_hot_rhigh) | dB | extracted core |
+| S21 with ENABLE low and GAIN_HI high, greatest over 1.8 to 2.1 GHz | -20 or less | -48.0 (ss_cold) | -45.4 | -44.1 (ss_hot_rhigh) | dB | extracted core |
 
 Own rows of signoff/lna.toml, from `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core.
 <!-- end of generated block power-down -->
 
-A 2 GHz tone at -40 dBm, read over the 20 periods from 1 us after ENABLE rises, gives a high-gain gain within 0.002 dB of its value from the operating point at tt (16.032 against 16.034 dB, `make wake-tone` of 2026-12-25, extracted core). The decoupling's gate leakage is most of the power-down current. The reference may stay on while ENABLE is low, as it does on the bench.
+A 2 GHz tone at -40 dBm, read over the 20 periods from 1 us after ENABLE rises, gives a high-gain gain within 0.002 dB of its value from the operating point at tt (16.032 against 16.034 dB, `make wake-tone` of 2026-12-25, extracted core, before the second band and not run again). The decoupling's gate leakage is most of the power-down current. The reference may stay on while ENABLE is low, as it does on the bench.
 
 ## Layout
 
@@ -293,11 +349,11 @@ The model bench runs single tones and a mode change on the transistors at each c
 <!-- generated block model-parameters, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/model/CORNER/model_params.txt, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
 | Corner | GAIN_HG | DELAY_HG_PS | CUBIC_HG | CLAMP_HG_V | GAIN_LG | DELAY_LG_PS | CUBIC_LG | CLAMP_LG_V | SETTLE_NS |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 6.402 | 423.9 | -413.3 | 0.07185 | 1.928 | 413.9 | -14.72 | 0.209 | 1.5 |
-| ss_hot | 6.112 | 432 | -570.3 | 0.05977 | 1.898 | 416.9 | -21.2 | 0.1728 | 1.75 |
-| ss_hot_rhigh | 6.791 | 432.4 | -809.2 | 0.05289 | 2.353 | 415.6 | -36.3 | 0.147 | 2 |
-| ss_cold | 5.549 | 420 | -608.5 | 0.05513 | 1.495 | 414 | -19.29 | 0.1607 | 1.5 |
-| ff_cold | 6.486 | 417.7 | -392.5 | 0.07422 | 1.844 | 412.1 | -13.49 | 0.2134 | 1.5 |
+| tt | 5.503 | 416.5 | -266.7 | 0.08293 | 1.6 | 403.4 | -10.5 | 0.2254 | 1.75 |
+| ss_hot | 5.024 | 426.6 | -317.9 | 0.07258 | 1.588 | 407.3 | -14.79 | 0.1892 | 1.75 |
+| ss_hot_rhigh | 5.627 | 428.3 | -457.6 | 0.06402 | 1.937 | 407 | -23.22 | 0.1668 | 2 |
+| ss_cold | 4.702 | 408.8 | -377.9 | 0.0644 | 1.275 | 402.2 | -14.01 | 0.1741 | 1.5 |
+| ff_cold | 5.684 | 407.2 | -270.4 | 0.08371 | 1.511 | 400.8 | -9.471 | 0.2306 | 1.5 |
 
 From the model bench of `signoff run signoff/lna.toml` of 2026-12-25.
 <!-- end of generated block model-parameters -->
@@ -308,9 +364,9 @@ A chip bench sets the parameters of the corner that it simulates when it instant
 ```systemverilog
 // tt parameters
 lna #(
-  .GAIN_HG(6.40223), .DELAY_HG_PS(423.946), .CUBIC_HG(-413.342), .CLAMP_HG_V(0.0718538),
-  .GAIN_LG(1.9285), .DELAY_LG_PS(413.881), .CUBIC_LG(-14.717), .CLAMP_LG_V(0.208997),
-  .SETTLE_NS(1.5)
+  .GAIN_HG(5.50282), .DELAY_HG_PS(416.489), .CUBIC_HG(-266.709), .CLAMP_HG_V(0.0829302),
+  .GAIN_LG(1.59975), .DELAY_LG_PS(403.43), .CUBIC_LG(-10.4989), .CLAMP_LG_V(0.225369),
+  .SETTLE_NS(1.75)
 ) lna_tt (
   .rf_in(lna_in),      // incident wave, V
   .gain_hi(gain_hi),
