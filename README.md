@@ -240,23 +240,24 @@ With the Miller part of Cgd, Cin = Cgs + (1 + gm1/gm2) Cgd is 1.09 pF and Gm nea
 
 ### Noise contributors
 
-From `make noise-sources` at tt on 2026-12-25 (schematic), whose run log lists the output noise density of every device at 2 GHz. The shares below are of the output noise power, where the noise figure is 1.48 dB. The run is of the schematic with Cd of 0.49 pF, R_LG of 39.8 ohm and the M1 gate feed at 10.5 kohm, and the extracted core reads about 0.12 dB more at 2 GHz.
+From `make noise-sources` at tt on 2026-12-25 (schematic, 0ca824b, BAND_HI low), whose run log lists the output noise density of every device at 2 GHz. The shares below are of the output noise power, where the noise figure is 1.46 dB, and the extracted core reads about 0.15 dB more at 2 GHz.
 
 | Source | Share |
 |---|---|
-| 50 ohm source at 290 K | 71.1 % |
-| Loss of Lg | 12.4 % |
-| M1 | 4.9 % |
-| M2 | 3.8 % |
-| Rd | 2.2 % |
-| Loss of Ld | 1.3 % |
-| G1 feed (rhigh) | 1.2 % |
-| Loss of Ls | 1.0 % |
-| M4 | 0.6 % |
-| M3 | 0.6 % |
+| 50 ohm source at 290 K | 71.4 % |
+| Loss of Lg | 10.0 % |
+| M1 | 5.9 % |
+| M2 | 3.2 % |
+| Rd | 2.9 % |
+| Loss of Ld | 1.6 % |
+| Loss of Ls | 1.3 % |
+| M4 | 0.9 % |
+| G1 feed (rhigh) | 0.9 % |
+| M3 | 0.8 % |
 | Mode driver, second inverter | 0.4 % |
+| Band switch, capacitor and hold resistor | 0.3 % |
 
-The G1 feed's share rose from 0.8 % at 15.7 kohm (the same run on 2026-12-24) when it was cut for the wake-up.
+Lg of 5.4 nH in place of 6.7 nH cut its loss's share from 12.4 to 10.0 %, and the lower Rd raised its own from 2.2 to 2.9 %.
 
 ## Drawn core
 
