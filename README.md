@@ -135,6 +135,8 @@ The margin aimed for was 0.5 dB each way. Band 1 holds it at ss_hot_rhigh and fa
 
 The tran bench raises BAND_HI once during its tone record, after the mode change, and reads the high-gain tone gain at 2.35 GHz and the settling of the band change in the same way as the 2 GHz figures. The band change settles within 5 % in 1.9 to 3.4 ns (2.55 ns at tt, 3.40 ns at ss_hot and ss_hot_rhigh) in the same run. The settling depends on the phase of the tone when the switch moves: on the schematic at tt, moving the change within one period of the tone gave 1.70 to 2.77 ns. After the switch opens, its plate charges to VDD_TANK through the hold resistor with a time constant near 50 ns, and the band-40 tone gain of the record reads 0.06 dB above S21 at 2.35 GHz on the schematic for that reason.
 
+`make strong-b40` runs the strong-input bench at ff_cold with BAND_HI high and the tone at 2.35 GHz (sweeps/strong_b40.toml, extracted core at 0ca824b, 2026-12-25). In high gain the rating is -19 dBm (edge -18.5 dBm), 2 dB above band 1's -21 dBm at ff_cold, because the gain ahead of D is lower. The follower's gate (D) reaches 1.6 V against the substrate first, as in band 1. The open band switch is the next: its plate rests at VDD_TANK and reaches 1.56 V against VSS at the rating and 1.59 V at -18 dBm, and its junction stays reverse-biased by 1.06 V or more, so it neither conducts nor forward-biases up to the rating. LOW_GAIN_STRONG
+
 ## Current budget
 
 | Branch | Plan at tt | tt, schematic |
@@ -187,7 +189,7 @@ Every locked row is judged on the extracted core: signoff/lna.toml names the GDS
 | Tone gain in low gain, from power-up |  | 4.0 dB | 4.6 dB |  |  |
 | Settling of the mode change |  | 1.25 ns | 1.25 ns | 1.50 ns (ss_hot) | 1.50 ns (ss_hot) |
 
-The extracted core loses 0.8 dB of S21 at 2 GHz and 0.15 dB of noise figure against the schematic, mostly through the wiring on D and on the M1 gate (note on the drawn core). The three crossings of `make crossings` are in the note on crossings.
+The extracted core loses 0.8 dB of S21 at 2 GHz and 0.15 dB of noise figure against the schematic, mostly through the wiring on D and on the M1 gate (note on the drawn core). The three crossings of `make crossings`, run again with the second band on 2026-12-25 (extracted), are in the note on crossings. There the band-1 step reads 12.07 dB at ff_cold_rlow, 0.07 dB over its ceiling, outside the locked corners, and every other row holds in both bands.
 
 Against the plan's targets at tt, S21 at 2 GHz on the extracted core is 2.7 dB short of 17.5 dB, since Ld went from 3.3 to 2.8 nH for the second band, and S11 in high gain is 3.3 dB short of -15 dB. The buffer takes 5.4 mA against 4.5 mA (see the note Buffer gain and current) and the bias 0.7 mA against 0.3 mA (current budget above). The step, K and the noise figure meet their targets.
 

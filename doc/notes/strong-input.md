@@ -96,6 +96,20 @@ The extracted core takes about 68 s a level, so a corner takes 38 min on one thr
 
 The low-gain rating rose by 1 dB and its edge by 0.1 dB, and the high-gain edge by 0.1 dB, but both still miss for the reason in the section Misses at ff_cold. The gain switch at the high-gain rating carries 2.8 uA of peak channel current, and its branch rises 0.251 V over VDD. The run took 63 minutes on one thread with other runs on the machine. A first attempt timed out at 90 minutes with 31 of its 34 levels done, while CI, `make twotone` and `make compression` shared the machine.
 
+## Band 40
+
+`make strong-b40` (sweeps/strong_b40.toml) runs the same deck at ff_cold with BAND_HI high and the tone at 2.35 GHz, on the extracted core at 0ca824b (2026-12-25). The post found 1,391 MOS fingers, the band switch and the band short among them.
+
+| Mode | Rating | Edge | Limit reached at the next level |
+|---|---|---|---|
+| high gain | -19 dBm | -18.5 dBm | follower gate (D) to ground, 1.617 V at -18 dBm |
+
+- The open band switch comes next. Its plate rests at VDD_TANK and rides on D through the band capacitor, so it reads 1.56 V against VSS at -19 dBm and 1.59 V at -18 dBm. Its gate sits below the plate, so the channel stays off, and the plate's junction stays reverse-biased by 1.06 V or more.
+- The gain switch's branch rises 0.256 V over VDD at the rating, with 2.6 uA of peak channel current over its 96 fingers.
+- The band-1 rating at ff_cold was not run again after Lg and Ld changed for the second band.
+
+LOW_GAIN_NOTE
+
 ## Run time
 
 On the schematic the bench takes 52 to 57 s a corner on one thread (34 levels of 22 ns), and the three corners take 2 min 1 s with two at once. The records take about 15 MB a corner. On the extracted core `make strong` runs the three corners at once, about 45 minutes.
