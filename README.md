@@ -135,7 +135,9 @@ The margin aimed for was 0.5 dB each way. Band 1 holds it at ss_hot_rhigh and fa
 
 The tran bench raises BAND_HI once during its tone record, after the mode change, and reads the high-gain tone gain at 2.35 GHz and the settling of the band change in the same way as the 2 GHz figures. The band change settles within 5 % in 1.9 to 3.4 ns (2.55 ns at tt, 3.40 ns at ss_hot and ss_hot_rhigh) in the same run. The settling depends on the phase of the tone when the switch moves: on the schematic at tt, moving the change within one period of the tone gave 1.70 to 2.77 ns. After the switch opens, its plate charges to VDD_TANK through the hold resistor with a time constant near 50 ns, and the band-40 tone gain of the record reads 0.06 dB above S21 at 2.35 GHz on the schematic for that reason.
 
-`make strong-b40` runs the strong-input bench at ff_cold with BAND_HI high and the tone at 2.35 GHz (sweeps/strong_b40.toml, extracted core at 0ca824b, 2026-12-25). In high gain the rating is -19 dBm (edge -18.5 dBm), 2 dB above band 1's -21 dBm at ff_cold, because the gain ahead of D is lower. The follower's gate (D) reaches 1.6 V against the substrate first, as in band 1. The open band switch is the next: its plate rests at VDD_TANK and reaches 1.56 V against VSS at the rating and 1.59 V at -18 dBm, and its junction stays reverse-biased by 1.06 V or more, so it neither conducts nor forward-biases up to the rating. LOW_GAIN_STRONG
+`make twotone-b40` runs the transistor two-tone bench with BAND_HI high and tones at 2.35 and 2.40 GHz at tt and ss_hot_rhigh (sweeps/twotone_b40.toml, extracted core at 0ca824b, 2026-12-25). The worse IM3 side at the weaker level gives an IIP3 of -5.28 dBm at tt and -8.04 dBm at ss_hot_rhigh in high gain (-35 dBm a tone), and +3.42 and +0.75 dBm in low gain (-25 dBm a tone), against the specification's -12 dBm. IM3 rose by 3.15 to 3.28 dB per dB of drive. The model is fitted at 2 GHz and is not judged in band 40.
+
+`make strong-b40` runs the strong-input bench at ff_cold with BAND_HI high and the tone at 2.35 GHz (sweeps/strong_b40.toml, extracted core at 0ca824b, 2026-12-25). In high gain the rating is -19 dBm (edge -18.5 dBm), 2 dB above band 1's -21 dBm at ff_cold, because the gain ahead of D is lower. The follower's gate (D) reaches 1.6 V against the substrate first, as in band 1. The open band switch is the next: its plate rests at VDD_TANK and reaches 1.56 V against VSS at the rating and 1.59 V at -18 dBm, and its junction stays reverse-biased by 1.06 V or more, so it neither conducts nor forward-biases up to the rating. In low gain the rating is -8 dBm (edge -7.0 dBm), again set by the follower's gate, with the band switch's plate at 1.55 V. The run stopped at the bench's 90-minute limit with 32 of its 34 levels read, the last two of low gain (-2 and 0 dBm) missing, so the post printed nothing; the ratings above come from the post's own level and rating functions run on the 32 records, and the missing levels lie above the first failing one in each mode.
 
 ## Current budget
 
@@ -345,7 +347,7 @@ The sp and package benches now sweep both bands, four sweeps in place of two, an
 
 The tran bench powers up on a 1 ns step for 1.5 us, then runs its tone from the operating point on an 8 ps step for 67 ns: 2 GHz in high gain, low gain from 23 ns, high gain again with a 2.35 GHz tone from 44 ns, and BAND_HI high from 49.1 ns. Each part holds twice the post's 20-period gain window and no more. Its post holds the idle supply current of the tone run within 1 % of the powered-up one, so the tone run starts from the state that power-up reaches. On the schematic at tt the band change raised the deck's Newton iterations by 12 % (25,428 to 28,559).
 
-On a fresh clone of 0ca824b with an empty HOME, `.ci/run` took 42 min 5 s on 8 cores on 2026-12-25, with no other run on the machine, and ended SIGNOFF PASS on both configurations with rc 0. The spec rows of signoff/lna.toml took 1526 s of it, its four faults 831 s (the bias fault reruns the model bench at the five corners), the drawn core's configuration about 100 s and the tests 65 s. Before the second band, on a fresh clone of a2aa4d7, it took 33 min 7 s. The model bench starts one ngspice run a deck, up to the number of cores, at each of the five corners at once.
+On a fresh clone of 0ca824b with an empty HOME, `.ci/run` took 42 min 5 s on 8 cores on 2026-12-25, with no other run on the machine, and ended SIGNOFF PASS on both configurations with rc 0. The spec rows of signoff/lna.toml took 1526 s of it, its four faults 831 s (the bias fault reruns the model bench at the five corners), the drawn core's configuration about 100 s and the tests 65 s. Before the second band, on a fresh clone of a2aa4d7, it took 33 min 7 s. On two cores, `taskset -c 0,1 .ci/run` on a fresh clone of 0ca824b with an empty HOME took 122 min 47 s on 2026-12-25, against the 100 minutes aimed for, while `make twotone`, `make compression`, `make twotone-b40`, `make strong-b40` and `make crossings` ran on the other six cores. There the spec rows took 4399 s, the four faults 2780 s, the drawn core's configuration about 170 s and the tests 52 s, and it ended SIGNOFF PASS on both configurations with rc 0. Before the power-down and the second band it took 85 min 18 s. The model bench starts one ngspice run a deck, up to the number of cores, at each of the five corners at once.
 
 ## Files
 

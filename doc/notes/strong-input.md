@@ -103,12 +103,13 @@ The low-gain rating rose by 1 dB and its edge by 0.1 dB, and the high-gain edge 
 | Mode | Rating | Edge | Limit reached at the next level |
 |---|---|---|---|
 | high gain | -19 dBm | -18.5 dBm | follower gate (D) to ground, 1.617 V at -18 dBm |
+| low gain | -8 dBm | -7.0 dBm | follower gate (D) to ground, 1.600 V at -7 dBm |
 
 - The open band switch comes next. Its plate rests at VDD_TANK and rides on D through the band capacitor, so it reads 1.56 V against VSS at -19 dBm and 1.59 V at -18 dBm. Its gate sits below the plate, so the channel stays off, and the plate's junction stays reverse-biased by 1.06 V or more.
 - The gain switch's branch rises 0.256 V over VDD at the rating, with 2.6 uA of peak channel current over its 96 fingers.
 - The band-1 rating at ff_cold was not run again after Lg and Ld changed for the second band.
 
-LOW_GAIN_NOTE
+The run reached the bench's limit of 90 minutes with 32 of its 34 records written, on a machine shared with five other runs, so signoff stopped it and the post never ran. The last two low-gain levels (-2 and 0 dBm) are missing. The table comes from the post's own functions (level_result and rating of measure/strong.py) run on the 32 records, and both ratings have a failing level below the missing ones, so the missing levels cannot change them. The band switch's plate reads 1.55 V at the low-gain rating and passes 1.6 V at -6 dBm, one level after the follower.
 
 ## Run time
 
