@@ -289,7 +289,7 @@ D sits at VDD through Ld and swings around it, so at strong inputs it rises well
 | ss_cold | -17 dBm | -20.5 dBm | -4 dBm | -10.3 dBm |
 | ff_cold | -21 dBm | -18.3 dBm | -10 dBm | -8.7 dBm |
 
-Both ratings miss their targets at ff_cold, by 2.7 dB in high gain and 1.3 dB in low gain. Run again at ff_cold on 2026-12-25 with the power-down switches drawn, the ratings were -21 dBm in high gain and -9 dBm in low gain, against compression points of -17.8 and -8.4 dBm on the schematic that day, so both still miss. There D rests close to VDD and reaches 1.6 V against the substrate before the buffer compresses, and no change to the gain switch can mend it. The part is therefore rated over all corners as follows:
+Both ratings miss their targets at ff_cold, by 2.7 dB in high gain and 1.3 dB in low gain. Run again at ff_cold on 2026-12-25 with the power-down switches drawn, the ratings were -21 dBm in high gain and -9 dBm in low gain, against compression points of -17.8 and -8.4 dBm on the schematic that day, so both still miss. There D rests close to VDD and reaches 1.6 V against the substrate before the buffer compresses, and no change to the gain switch can mend it. These band-1 ratings were read before the second band and not run again. With BAND_HI high at ff_cold the ratings are -19 dBm in high gain and -8 dBm in low gain (`make strong-b40` of 2026-12-25, extracted core, read from 32 of its 34 levels), so band 40 sits inside the limits below. The open band switch stays off and its junction reverse-biased up to both ratings. The part is therefore rated over all corners as follows:
 
 - In high gain the input must stay at or below -21 dBm. The receiver must select low gain before the input passes -21 dBm.
 - In low gain the input must stay at or below -10 dBm. Above it no mode keeps the core within its device limits at ff_cold, so the receiver must limit the input ahead of the LNA.
