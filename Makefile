@@ -5,7 +5,7 @@ CONFIG := signoff/lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 CORNERS := tt,ss_hot,ss_hot_rhigh,ss_cold,ff_cold
 
-.PHONY: venv gds layout-png rules tt test pytest signoff pending corners corners-schematic mismatch crossings strong wake-tone twotone twotone-b40 strong-b40 tone model agreement compression op noise-sources datasheet clean
+.PHONY: venv gds layout-png rules tt test pytest signoff pending corners corners-schematic mismatch crossings strong wake-tone twotone twotone-b40 strong-b40 tone model agreement compression op noise-sources datasheet datasheet-model clean
 
 venv: $(VENV)/ready
 
@@ -123,6 +123,10 @@ noise-sources: venv
 # Reads the last signoff run, the runs of make compression and make twotone, and the model agreement.
 datasheet: venv
 	python3 doc/datasheet/build.py
+
+# Only the model's parameter blocks, from the model runs that MODEL_RUNS names
+datasheet-model: venv
+	python3 doc/datasheet/build.py --model-only $(MODEL_RUNS)
 
 clean:
 	rm -rf build

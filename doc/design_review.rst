@@ -49,7 +49,7 @@ The plan was reviewed before design work, by hand calculation from the kit's dat
      - The tone bench's test on a synthetic cubic with a3 at 56 degrees from a1. In `make tone` on 2026-12-24 (schematic) a3 lies within 11 degrees of anti-phase in both modes, because the buffer, not M1, compresses first. `make agreement` holds the model's intercept to the transistor two-tone run of `make twotone` within 1 dB at all five corners in both modes, and the largest difference is 0.13 dB (ff_cold, high gain, 2026-12-24, extracted core).
    * - A linear-plus-cubic model loses its output at strong inputs, and returns inverted above the intercept, where the amplifier clips.
      - medium
-     - The model clamps the polynomial's input at its turning point, or at the measured clipping level where the coefficient is expansive, and its bench gets a strong-tone case that requires a non-falling output.
+     - The model clamps the polynomial's input 0.2 % under its turning point, or at the measured clipping level where the coefficient is expansive, and its bench gets a strong-tone case that requires a non-falling output.
      - The model bench's strong-tone case, the model's output 10 dB above its own input 1 dB compression against that at compression, rises 2.98 dB at every corner (goals on strong_rise_hg and strong_rise_lg). tests/test_model.py covers the clamp and a tone far above it.
 
 Review of the first cut
@@ -189,3 +189,7 @@ The first cut was reviewed by simulation of the schematic (the five corners, the
      - high
      - No fixed Cd, Ld of 2.8 nH, Rd cut with it, and a band-switched low-gain branch (6.8 ohm longer in band 40, shorted from the VDD_TANK side in band 1). The tank was budgeted on the schematic at ss_hot_rhigh, ss_cold and ff_cold with 0 to 0.4 pF added on D, then set on the extracted core, where Lg went to 5.4 nH to centre the match between the bands (note on the second band).
      - Rows step_min, step_max, step_min_b40 and step_max_b40 at every corner in CI on the extracted core: 8.50 to 11.51 dB in band 1 and 9.22 to 11.09 dB in band 40, a margin of 0.49 dB at least (`.ci/run` on a fresh clone of 0ca824b, 2026-12-25).
+   * - Clamps on the turning point, rounded for print, stopped the model at four corners.
+     - high
+     - Clamps 0.2 % under it; the generator checks each printed set.
+     - tests/test_published_model.py runs each printed set in Icarus.

@@ -256,6 +256,15 @@ def turning_point(gain, cubic):
     return float(np.sqrt(gain / (3 * abs(cubic))))
 
 
+# A compressive mode's clamp stands this far under the turning point of its cubic. Printed to
+# four significant digits, each of gain, cubic and clamp moves by up to 5e-4 of itself, which
+# moves the printed turning point by up to 5e-4 and the clamp by up to 5e-4 the other way: a
+# printed set needs 1e-3, and this gives twice that. The output at the clamp, the greatest the
+# mode gives, falls by 1.5 CLAMP_MARGIN^2 (6e-6) of itself, and the tones of the IIP3, S21 and
+# compression runs peak under the clamp.
+CLAMP_MARGIN = 2e-3
+
+
 def clip_amplitude(gain, cubic, output):
     """Tone amplitude at which gain x + (3/4) cubic x^3, the polynomial's fundamental, reaches output."""
     if not (gain > 0 and cubic >= 0 and output > 0):
@@ -281,7 +290,7 @@ def parameters(fits, settle_ns, clipped=None):
                 raise MeasureError(f"the {mode} cubic is expansive, and no clipping tone was measured")
             values[f"clamp_{mode}_v"] = clip_amplitude(gain, cubic, clipped[mode])
         else:
-            values[f"clamp_{mode}_v"] = turning_point(gain, cubic)
+            values[f"clamp_{mode}_v"] = turning_point(gain, cubic) * (1 - CLAMP_MARGIN)
     return values
 
 

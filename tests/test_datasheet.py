@@ -164,9 +164,74 @@ def test_missing_model_parameters_fail(tmp_path):
     folder = tmp_path / "spec" / "model" / "tt"
     folder.mkdir(parents=True)
     shutil.copy(CASES / "model_params.txt", folder / "model_params.txt")
-    assert datasheet.model_parameters(tmp_path, ["tt"])["tt"]["cubic_hg"] == -431.0
+    assert datasheet.model_parameters(tmp_path / "spec" / "model", ["tt"])["tt"]["cubic_hg"] == -431.0
     with pytest.raises(MeasureError, match="ss_hot/model_params.txt: no such file"):
-        datasheet.model_parameters(tmp_path, ["tt", "ss_hot"])
+        datasheet.model_parameters(tmp_path / "spec" / "model", ["tt", "ss_hot"])
+
+
+MODEL_BLOCKS = """# datasheet
+<!-- generated block model-parameters, by old; edit the script -->
+old table
+<!-- end of generated block model-parameters -->
+text between
+<!-- generated block model-instance, by old; edit the script -->
+old instance
+<!-- end of generated block model-instance -->
+"""
+
+
+def model_only(tmp_path, runs):
+    document = tmp_path / "datasheet.md"
+    document.write_text(MODEL_BLOCKS)
+    done = subprocess.run([sys.executable, str(SCRIPT), "--model-only", str(runs), "--doc", str(document)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
+    return done, document.read_text()
+
+
+def test_model_only_refills_the_two_blocks(tmp_path):
+    runs = tmp_path / "model"
+    for corner in CORNERS:
+        (runs / corner).mkdir(parents=True)
+        shutil.copy(CASES / "model_params.txt", runs / corner / "model_params.txt")
+    done, text = model_only(tmp_path, runs)
+    assert done.returncode == 0, done.stderr
+    assert "old table" not in text and "old instance" not in text and "text between" in text
+    assert text.count("| 6.46 | 120 | -431 | 0.07 | 1.95 | 110 | -14.6 | 0.2 | 1.25 |") == len(CORNERS)
+    assert ".CLAMP_HG_V(0.07)" in text and f"{runs}/CORNER/model_params.txt" in text
+
+
+def test_model_only_with_a_corner_missing_fails(tmp_path):
+    runs = tmp_path / "model"
+    for corner in CORNERS[:-1]:
+        (runs / corner).mkdir(parents=True)
+        shutil.copy(CASES / "model_params.txt", runs / corner / "model_params.txt")
+    done, text = model_only(tmp_path, runs)
+    assert done.returncode != 0 and "ff_cold/model_params.txt: no such file" in done.stderr
+    assert text == MODEL_BLOCKS
+
+
+def issue_tt(clamp_scale):
+    """The low-gain fit of tt that printed a clamp above its printed turning point, with the clamp scaled from that point."""
+    values = datasheet.read_parameters(CASES / "model_params.txt")
+    values.update(gain_lg=1.59975, cubic_lg=-10.4989)
+    values["clamp_lg_v"] = np.sqrt(1.59975 / (3 * 10.4989)) * clamp_scale
+    return values
+
+
+@pytest.mark.parametrize("digits", [4, 6])
+def test_printed_set_the_model_refuses_fails(digits):
+    with pytest.raises(MeasureError, match=f"tt, printed to {digits} digits: clamp_lg_v"):
+        datasheet.printed(issue_tt(1.0), digits, "tt")
+
+
+def test_printed_blocks_hold_the_rounded_values():
+    values = issue_tt(0.998)
+    table = datasheet.parameter_table({"tt": values})
+    assert "| tt | 6.46 | 120 | -431 | 0.07 | 1.6 | 110 | -10.5 | 0.2249 | 1.25 |" in table
+    example = datasheet.instance_example(values, "tt")
+    assert ".GAIN_LG(1.59975), .DELAY_LG_PS(110), .CUBIC_LG(-10.4989), .CLAMP_LG_V(0.224918)" in example
+    with pytest.raises(MeasureError, match="clamp_lg_v"):
+        datasheet.parameter_table({"ss_hot": values, "tt": issue_tt(1.0)})
 
 
 # AGREEMENT

@@ -3,11 +3,12 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from measure import MeasureError
+from measure import MeasureError, model
 from measure import model_bench as bench
 from measure.intercept import available_dbm
 
@@ -111,8 +112,41 @@ def test_compressive_parameters(tmp_path):
     assert values["delay_lg_ps"] == pytest.approx(120.0, abs=0.05)
     assert values["cubic_hg"] == pytest.approx(-400.0, rel=1e-3)
     assert values["cubic_lg"] == pytest.approx(-15.0, rel=2e-3)
-    assert values["clamp_hg_v"] == pytest.approx(np.sqrt(7.0 / 1200.0), rel=1e-3)
+    assert values["clamp_hg_v"] == pytest.approx(np.sqrt(7.0 / 1200.0) * 0.998, rel=5e-4)
+    for mode in bench.MODES:
+        turning = np.sqrt(values[f"gain_{mode}"] / (3 * abs(values[f"cubic_{mode}"])))
+        assert values[f"clamp_{mode}_v"] == pytest.approx(turning * (1 - bench.CLAMP_MARGIN), rel=1e-12)
     assert values["settle_ns"] == 1.5
+
+
+def fitted(gain, cubic, delay_ps=200.0):
+    a1 = lagging(gain, delay_ps)
+    fit = SimpleNamespace(a1=a1, a3=cubic * a1 / gain)
+    return SimpleNamespace(fit=fit, expansive=False)
+
+
+def printed_set(values, digits):
+    return {name: float(f"{value:.{digits}g}") for name, value in values.items()}
+
+
+def test_printed_parameters_pass_the_model_check(tmp_path):
+    """Gains and cubics over four decades, and the case of a gain that rounds down while the cubic rounds up."""
+    rng = np.random.default_rng(27)
+    cases = [(1.00049999, -1.00050001), (1.59975, -10.4989), (5.50282, -266.709)]
+    cases += list(zip(10 ** rng.uniform(-1, 1.5, 400), -(10 ** rng.uniform(-1, 3, 400))))
+    for gain, cubic in cases:
+        values = bench.parameters({"hg": fitted(gain, cubic), "lg": fitted(gain, cubic, 100.0)}, settle_ns=1.75)
+        for digits in (4, 6):
+            model.validate(printed_set(values, digits), f"gain {gain}, cubic {cubic}, {digits} digits")
+
+
+def test_clamp_at_the_turning_point_can_print_above_it():
+    """The case that the margin is for: with the clamp on the turning point the printed set fails."""
+    values = bench.parameters({"hg": fitted(5.50282, -266.709), "lg": fitted(1.59975, -10.4989)}, settle_ns=1.75)
+    values["clamp_lg_v"] = bench.turning_point(values["gain_lg"], values["cubic_lg"])
+    for digits in (4, 6):
+        with pytest.raises(MeasureError, match="clamp_lg_v"):
+            model.validate(printed_set(values, digits))
 
 
 def test_expansive_mode_needs_its_clipping_tone(tmp_path):

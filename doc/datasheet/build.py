@@ -23,7 +23,7 @@ from measure import noise, touchstone  # noqa: E402
 from measure.agreement import read_figures  # noqa: E402
 from measure.compression import compression_point, level_gain  # noqa: E402
 from measure.intercept import available_dbm  # noqa: E402
-from measure.model import PARAMETERS, read_parameters  # noqa: E402
+from measure.model import PARAMETERS, read_parameters, validate  # noqa: E402
 
 FIGURES = Path(__file__).resolve().parent
 MODES = {"hg": "high gain", "lg": "low gain"}
@@ -31,6 +31,7 @@ COMMANDS = {
     "build/signoff/lna": "signoff run signoff/lna.toml",
     "build/compression/spec/compression/tt": "make compression",
     "build/twotone/spec/twotone": "make twotone",
+    "build/model/spec/model": "make model",
 }
 
 # PLOTS
@@ -471,9 +472,9 @@ def transistor_points(folder, corners):
     return points
 
 
-def model_parameters(run_folder, corners):
-    return {corner: read_parameters(need_file(Path(run_folder) / "spec" / "model" / corner / "model_params.txt"))
-            for corner in corners}
+def model_parameters(model_folder, corners):
+    """Parameters of each corner from a folder of model-bench runs, one a corner."""
+    return {corner: read_parameters(need_file(Path(model_folder) / corner / "model_params.txt")) for corner in corners}
 
 
 def model_im3_dbm(parameters, mode, tone_dbm):
@@ -516,13 +517,24 @@ def plot_two_tones(points, parameters, out):
     return path
 
 
+def printed(values, digits, where):
+    """Each parameter as printed to this many significant digits; a printed set that the model would refuse fails."""
+    text = {name: f"{values[name]:.{digits}g}" for name in PARAMETERS}
+    validate({name: float(value) for name, value in text.items()}, f"{where}, printed to {digits} digits")
+    return text
+
+
 def parameter_table(parameters):
-    rows = [[corner, *(f"{values[name]:.4g}" for name in PARAMETERS)] for corner, values in parameters.items()]
+    rows = []
+    for corner, values in parameters.items():
+        text = printed(values, 4, corner)
+        rows.append([corner, *(text[name] for name in PARAMETERS)])
     return table(["Corner", *(name.upper() for name in PARAMETERS)], rows)
 
 
 def instance_example(values, corner):
-    names = [f".{name.upper()}({values[name]:.6g})" for name in PARAMETERS]
+    text = printed(values, 6, corner)
+    names = [f".{name.upper()}({text[name]})" for name in PARAMETERS]
     rows = [", ".join(names[index:index + 4]) for index in range(0, len(names), 4)]
     return "\n".join([
         "```systemverilog",
@@ -605,7 +617,30 @@ def netlist_in(folder):
     return "extracted core" if "extracted by Magic" in cells.read_text(errors="replace")[:2000] else "schematic"
 
 
+def model_blocks(parameters, source, name):
+    return {
+        "model-parameters": (f"{source}/CORNER/model_params.txt, {name}",
+                             parameter_table(parameters) + f"\n\nFrom the model bench of {name}."),
+        "model-instance": (f"{source}/tt/model_params.txt, {name}", instance_example(parameters["tt"], "tt")),
+    }
+
+
+def build_model_only(arguments):
+    """Refill the model's two parameter blocks alone, from the model-bench runs of every corner."""
+    corners, _ = read_limits(arguments.limits)
+    runs = Path(arguments.model_only)
+    parameters = model_parameters(runs, corners)
+    document = need_file(arguments.doc).read_text()
+    name = run_name(runs, runs / "tt" / "model_params.txt")
+    generator = "doc/datasheet/build.py --model-only (make datasheet-model)"
+    Path(arguments.doc).write_text(refill(document, model_blocks(parameters, runs, name), generator))
+    print(f"refilled the model blocks of {arguments.doc}")
+
+
 def build(arguments):
+    if arguments.model_only:
+        build_model_only(arguments)
+        return
     run_folder = Path(arguments.signoff)
     values_path = run_folder / "spec" / "values.csv"
     compression_folder, twotone_folder = Path(arguments.compression), Path(arguments.twotone)
@@ -629,7 +664,7 @@ def build(arguments):
     points = transistor_points(twotone_folder, corners)
     parameters = agreement = None
     if not arguments.no_model:
-        parameters = model_parameters(run_folder, corners)
+        parameters = model_parameters(run_folder / "spec" / "model", corners)
         agreement = read_agreement(arguments.agreement, corners)
     document = need_file(arguments.doc).read_text()
 
@@ -697,10 +732,7 @@ def build(arguments):
             image(twotone_plot, "Two-tone IM3"),
             f"Transistor points (dots) from {twotone_run}, on the {twotone_netlist}, the worse IM3 side at each "
             f"level. The model's lines follow its cubic, with the parameters of {signoff}, up to its clamp."]))
-        blocks["model-parameters"] = (f"{run_folder}/spec/model/CORNER/model_params.txt, {signoff}",
-                                      parameter_table(parameters) + f"\n\nFrom the model bench of {signoff}.")
-        blocks["model-instance"] = (f"{run_folder}/spec/model/tt/model_params.txt, {signoff}",
-                                    instance_example(parameters["tt"], "tt"))
+        blocks |= model_blocks(parameters, f"{run_folder}/spec/model", signoff)
         blocks["agreement"] = (str(arguments.agreement), agreement_table(agreement)
                                + f"\n\nRead from {arguments.agreement}. The transistor side is the two-tone bench "
                                f"on the {twotone_netlist}.")
@@ -725,6 +757,9 @@ def main():
     parser.add_argument("--figures", default=str(FIGURES), help="folder for the PNGs")
     parser.add_argument("--no-model", action="store_true",
                         help="leave the model's blocks and lines out, while its inputs do not exist")
+    parser.add_argument("--model-only", metavar="RUNS",
+                        help="refill only the model-parameters and model-instance blocks, from the model-bench runs "
+                             "in RUNS, a folder a corner (make model writes build/model/spec/model)")
     build(parser.parse_args())
 
 

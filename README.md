@@ -326,6 +326,7 @@ The project needs ngspice 45 with the SG13G2 kit under $PDK_ROOT, Icarus Verilog
 | `make model` | the model bench at the five corners, on the extracted core |
 | `make agreement` | the model's intercepts against the transistor runs of `make twotone`, held to 1 dB (MODEL_RUNS names the model runs to read) |
 | `make datasheet` | doc/datasheet.md's generated tables and its plots, from the last `signoff run`, `make compression`, `make twotone` and `make agreement` |
+| `make datasheet-model` | only the datasheet's model-parameters and model-instance blocks, from the model runs that MODEL_RUNS names (`make model` by default) |
 | `make tone`, `make compression`, `make op`, `make noise-sources` | the sweeps and probes quoted above |
 
 `make tt` ends without an error, with the tone bench's middle level 0.73 % and 0.90 % off its cubic fit at tt (taskset to four cores, 6 min 28 s, on 2026-12-24). `.ci/run` installs what CI needs (make and Icarus Verilog from the system's packages where missing, scikit-rf, numpy, matplotlib, pytest and the klayout module in a virtual environment in the clone) and runs `make test`.

@@ -339,33 +339,33 @@ The model has no ENABLE or BAND_HI input yet. It stands for the IP with ENABLE h
 | GAIN_HG, GAIN_LG | V/V | gain from rf_in to rf_out at 2 GHz |
 | DELAY_HG_PS, DELAY_LG_PS | ps | delay at 2 GHz, from 0 to under 500 ps |
 | CUBIC_HG, CUBIC_LG | V/V^3 | cubic coefficient, negative when compressive |
-| CLAMP_HG_V, CLAMP_LG_V | V | limit on the incident wave, below the turning point of the cubic |
+| CLAMP_HG_V, CLAMP_LG_V | V | limit on the incident wave; with a negative CUBIC it may not lie above the turning point sqrt(GAIN / (-3 CUBIC)), or the model stops at time 0 |
 | SETTLE_NS | ns | time for the 2 GHz envelope to come within 5 % of its final value after a mode change |
 
 Each mode computes rf_out = GAIN u + CUBIC u^3, where u is rf_in clamped to plus or minus CLAMP and delayed by DELAY. rf_out is evaluated at each event of rf_in, so the bench must update rf_in on a step fine enough for 2 GHz (the model bench uses 2.5 ps).
 
-The model bench runs single tones and a mode change on the transistors at each corner, fits the parameters to them, and writes them to model_params.txt in its run folder, build/signoff/lna/spec/model/CORNER/ after `signoff run signoff/lna.toml`. The file names the parameters in lower case (gain_hg). The values of the last full run are these:
+The model bench runs single tones and a mode change on the transistors at each corner, fits the parameters to them, and writes them to model_params.txt in its run folder, build/signoff/lna/spec/model/CORNER/ after `signoff run signoff/lna.toml`. `make model` runs the same bench at the five corners into build/model/spec/model/CORNER/. The file names the parameters in lower case (gain_hg). The bench sets each compressive clamp 0.2 % under its turning point, so the values below, rounded to four or six significant digits, still lie under it, and the model runs with them as printed. The values of the last model runs are these:
 
-<!-- generated block model-parameters, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/model/CORNER/model_params.txt, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
+<!-- generated block model-parameters, by doc/datasheet/build.py --model-only (make datasheet-model) from build/model/spec/model/CORNER/model_params.txt, `make model` of 2026-12-26; edit the script -->
 | Corner | GAIN_HG | DELAY_HG_PS | CUBIC_HG | CLAMP_HG_V | GAIN_LG | DELAY_LG_PS | CUBIC_LG | CLAMP_LG_V | SETTLE_NS |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 5.503 | 416.5 | -266.7 | 0.08293 | 1.6 | 403.4 | -10.5 | 0.2254 | 1.75 |
-| ss_hot | 5.024 | 426.6 | -317.9 | 0.07258 | 1.588 | 407.3 | -14.79 | 0.1892 | 1.75 |
-| ss_hot_rhigh | 5.627 | 428.3 | -457.6 | 0.06402 | 1.937 | 407 | -23.22 | 0.1668 | 2 |
-| ss_cold | 4.702 | 408.8 | -377.9 | 0.0644 | 1.275 | 402.2 | -14.01 | 0.1741 | 1.5 |
-| ff_cold | 5.684 | 407.2 | -270.4 | 0.08371 | 1.511 | 400.8 | -9.471 | 0.2306 | 1.5 |
+| tt | 5.503 | 416.5 | -266.7 | 0.08276 | 1.6 | 403.4 | -10.5 | 0.2249 | 1.75 |
+| ss_hot | 5.024 | 426.6 | -317.9 | 0.07244 | 1.588 | 407.3 | -14.79 | 0.1888 | 1.75 |
+| ss_hot_rhigh | 5.627 | 428.3 | -457.6 | 0.06389 | 1.937 | 407 | -23.22 | 0.1664 | 2 |
+| ss_cold | 4.702 | 408.8 | -377.9 | 0.06427 | 1.275 | 402.2 | -14.01 | 0.1738 | 1.5 |
+| ff_cold | 5.684 | 407.2 | -270.4 | 0.08354 | 1.511 | 400.8 | -9.471 | 0.2302 | 1.5 |
 
-From the model bench of `signoff run signoff/lna.toml` of 2026-12-25.
+From the model bench of `make model` of 2026-12-26.
 <!-- end of generated block model-parameters -->
 
 A chip bench sets the parameters of the corner that it simulates when it instantiates the model:
 
-<!-- generated block model-instance, by doc/datasheet/build.py (make datasheet) from build/signoff/lna/spec/model/tt/model_params.txt, `signoff run signoff/lna.toml` of 2026-12-25; edit the script -->
+<!-- generated block model-instance, by doc/datasheet/build.py --model-only (make datasheet-model) from build/model/spec/model/tt/model_params.txt, `make model` of 2026-12-26; edit the script -->
 ```systemverilog
 // tt parameters
 lna #(
-  .GAIN_HG(5.50282), .DELAY_HG_PS(416.489), .CUBIC_HG(-266.709), .CLAMP_HG_V(0.0829302),
-  .GAIN_LG(1.59975), .DELAY_LG_PS(403.43), .CUBIC_LG(-10.4989), .CLAMP_LG_V(0.225369),
+  .GAIN_HG(5.50282), .DELAY_HG_PS(416.489), .CUBIC_HG(-266.709), .CLAMP_HG_V(0.0827644),
+  .GAIN_LG(1.59975), .DELAY_LG_PS(403.43), .CUBIC_LG(-10.4989), .CLAMP_LG_V(0.224918),
   .SETTLE_NS(1.75)
 ) lna_tt (
   .rf_in(lna_in),      // incident wave, V
