@@ -193,3 +193,7 @@ The first cut was reviewed by simulation of the schematic (the five corners, the
      - high
      - Clamps 0.2 % under it; the generator checks each printed set.
      - tests/test_published_model.py runs each printed set in Icarus.
+   * - Documents gave band-1 ground-wire and 50 uA package figures, and one direction of each settling, as general.
+     - medium
+     - Rows name band, reference and direction; band-40 failures are stated.
+     - `make ground-inductance` of 2026-12-26; the model bench reads both mode changes.

@@ -62,10 +62,10 @@ TYPICAL = (
     ("noise", "nf_lg_max_db", "Noise figure in low gain, greatest over the band", "dB"),
     ("tran", "core_ma", "Core current (M1 and M2), idle", "mA"),
     ("tran", "gain_lg_db", "Tone gain in low gain, whole circuit from power-up", "dB"),
-    ("tran", "settle_ns", "Settling of the mode change, within 5 % at 2 GHz", "ns"),
+    ("tran", "settle_ns", "Settling of the mode change, GAIN_HI falling, within 5 % at 2 GHz", "ns"),
     ("sp", "s21_lg_b40_min_db", "S21 in low gain with BAND_HI high, least over 2.3 to 2.4 GHz", "dB"),
     ("tran", "gain_hg_b40_db", "Tone gain in high gain at 2.35 GHz with BAND_HI high, whole circuit", "dB"),
-    ("tran", "band_settle_ns", "Settling of the band change, within 5 % at 2.35 GHz", "ns"),
+    ("tran", "band_settle_ns", "Settling of the band change, BAND_HI rising, within 5 % at 2.35 GHz", "ns"),
 )
 
 

@@ -51,7 +51,7 @@ What the board must give each pin, as the package bench models it (benches/packa
 | VDD | the chip's 1.2 V rail through one bond wire of 0.5 nH or less |
 | VDD_BUF | the same rail through a bond wire of its own, 0.5 nH or less |
 | VDD_TANK | the board node of Ld's supply end, through a bond wire of 0.5 nH or less; the board decouples that node |
-| VSS | the board's ground; mu stayed above 1 up to 3 nH of ground wire at ff_cold |
+| VSS | the board's ground; in band 1 mu stayed above 1 up to 3 nH of ground wire at ff_cold, and band 40 fails with a ground wire longer than 0.5 nH at ff_cold (mu under 1 in high gain) |
 | S | Ls, returned to the board's ground on its own, never through VSS |
 | D | Ld, whose other end sits on the board's decoupled VDD |
 | IBIAS | a 50 uA reference within 10 %, sunk by the IP |
@@ -65,7 +65,7 @@ On the extracted core at the five corners, with 0.5 nH and 0.1 ohm on every supp
 | mu in high gain, least over 0.1 to 10 GHz | above 1 | 1.045 | 1.033 (ff_cold, at 0.1 GHz) |
 | mu in low gain, least over 0.1 to 10 GHz | above 1 | 1.045 | 1.033 (ff_cold, at 0.1 GHz) |
 | mu in high gain, least above 0.5 GHz | | 1.209 | 1.124 (ff_cold, 2.14 GHz) |
-| mu in high gain with BAND_HI high, least over 0.1 to 10 GHz | above 1 | 1.045 | 1.026 (ff_cold, 2.67 GHz) |
+| mu in high gain with BAND_HI high, least over 0.1 to 10 GHz, IBIAS at 50 uA; band 40 fails at 55 uA at ff_cold | above 1 | 1.045 | 1.026 (ff_cold, 2.67 GHz) |
 | mu in low gain with BAND_HI high, least over 0.1 to 10 GHz | above 1 | 1.045 | 1.033 (ff_cold, at 0.1 GHz) |
 | S11 in high gain, greatest over 1.8 to 2.1 GHz | -8 dB or less | -12.0 dB | -11.7 dB (ss_hot_rhigh) |
 | S11 in low gain, greatest over 1.8 to 2.1 GHz | -8 dB or less | -10.3 dB | -10.2 dB (ss_hot_rhigh) |
@@ -78,9 +78,9 @@ On the extracted core at the five corners, with 0.5 nH and 0.1 ohm on every supp
 
 In band 40 mu dips to 1.026 near 2.67 GHz at ff_cold in high gain, where |S22| is 0.83 and S12 near -30 dB. The schematic does not show the dip, and Rd was cut from 213 to 195 ohm to widen it from 1.014 (note on the second band).
 
-The supply rejection misses its goal, and both rows stand in signoff/pending: the decoupling's return current lifts the die's VSS through its one bond wire, which puts the ripple on the bulk of M1 and, through 91 fF under Cb, on its gate (note on reference and supply). A die ground of about 0.06 nH, as a down-bond or many wires give, read -11.1 to -11.5 dB in high gain in a schematic run with the first-cut decoupling; it was not run on the extracted core. A 50 mV step on the board's VDD with a 20 ohm source rang down by 56 to 62 dB in 8 ns at tt and ff_cold (`make supply-step`, extracted), and `make ground-inductance` kept mu above 1 to 3 nH of ground wire (extracted, ff_cold). Both were run on 2026-12-24, before the second band, and not again.
+The supply rejection misses its goal, and both rows stand in signoff/pending: the decoupling's return current lifts the die's VSS through its one bond wire, which puts the ripple on the bulk of M1 and, through 91 fF under Cb, on its gate (note on reference and supply). A die ground of about 0.06 nH, as a down-bond or many wires give, read -11.1 to -11.5 dB in high gain in a schematic run with the first-cut decoupling; it was not run on the extracted core. A 50 mV step on the board's VDD with a 20 ohm source rang down by 56 to 62 dB in 8 ns at tt and ff_cold (`make supply-step`, extracted, 2026-12-24, before the second band, not run again). `make ground-inductance` lengthens the VSS wire alone at ff_cold (extracted, 2026-12-26). Band 1 kept mu above 1 up to 3 nH (1.032 at least). Band 40 fails with any ground wire longer than 0.5 nH: in high gain mu reads 0.972 with 0.75 nH, 0.943 with 1 nH and 0.879 with 3 nH, near 2.68 GHz, and in low gain it falls under 1 from 1 nH (0.998). At tt, band 40 in high gain holds with 1 nH (mu 1.014) and fails with 2 nH (0.967) (`signoff sim signoff/lna.toml package --corner tt --at lground=1n,2n`, extracted, 2026-12-26).
 
-The reference is specified at 50 uA within 10 %. At 55 uA the supply current at tt is 13.43 mA against 14 mA, and at 45 uA the slow corners keep S21 in high gain at 12.58 dB or more, the noise figure at 2.09 dB or less and the core current after start-up at 5.13 mA or more (own rows idd_iref_high, s21_hg_iref_low, nf_hg_iref_low and startup_iref_low, extracted, in the same run; note on reference and supply).
+The reference is specified at 50 uA within 10 %. At 55 uA the supply current at tt is 13.43 mA against 14 mA, and at 45 uA the slow corners keep S21 in high gain at 12.58 dB or more, the noise figure at 2.09 dB or less and the core current after start-up at 5.13 mA or more (own rows idd_iref_high, s21_hg_iref_low, nf_hg_iref_low and startup_iref_low, extracted, in the same run; note on reference and supply). The package figures above are read at 50 uA. With 55 uA and the same bond wires, band 40 in high gain fails at ff_cold (mu under 1 near 2.7 GHz), while band 1 holds there and both bands hold at tt; this was read on the extracted core on a copy of the package deck with the reference at 55 uA that the project does not keep (2026-12-26).
 
 ## Power-down
 
@@ -133,7 +133,7 @@ The gain step of each band at each corner, with its margin inside 8 to 12 dB (sa
 
 The margin aimed for was 0.5 dB each way. Band 1 holds it at ss_hot_rhigh and falls 0.01 dB short of it at ff_cold, so the window of 4 dB carries a spread of 3.0 dB over the corners with both ends near 0.5 dB.
 
-The tran bench raises BAND_HI once during its tone record, after the mode change, and reads the high-gain tone gain at 2.35 GHz and the settling of the band change in the same way as the 2 GHz figures. The band change settles within 5 % in 1.9 to 3.4 ns (2.55 ns at tt, 3.40 ns at ss_hot and ss_hot_rhigh) in the same run. The settling depends on the phase of the tone when the switch moves: on the schematic at tt, moving the change within one period of the tone gave 1.70 to 2.77 ns. After the switch opens, its plate charges to VDD_TANK through the hold resistor with a time constant near 50 ns, and the band-40 tone gain of the record reads 0.06 dB above S21 at 2.35 GHz on the schematic for that reason.
+The tran bench raises BAND_HI once during its tone record, after the mode change, and reads the high-gain tone gain at 2.35 GHz and the settling of the band change in the same way as the 2 GHz figures. After BAND_HI rises the gain settles within 5 % in 1.9 to 3.4 ns (2.55 ns at tt, 3.40 ns at ss_hot and ss_hot_rhigh) in the same run. The bench reads that direction alone. The change back to band 1 is slower and fails 3.4 ns at tt and ss_hot: the closing band switch pulls down a plate that rests at VDD_TANK, which rings the tank, and the output carries a burst at that change. This was read at tt, ss_hot and ff_cold on the extracted core with a 2 GHz tone at -40 dBm, on a copy of the tran deck with BAND_HI falling that the project does not keep (2026-12-26). The settling depends on the phase of the tone when the switch moves: on the schematic at tt, moving the change within one period of the tone gave 1.70 to 2.77 ns. After the switch opens, its plate charges to VDD_TANK through the hold resistor with a time constant near 50 ns, and the band-40 tone gain of the record reads 0.06 dB above S21 at 2.35 GHz on the schematic for that reason.
 
 `make twotone-b40` runs the transistor two-tone bench with BAND_HI high and tones at 2.35 and 2.40 GHz at tt and ss_hot_rhigh (sweeps/twotone_b40.toml, extracted core at 0ca824b, 2026-12-25). The worse IM3 side at the weaker level gives an IIP3 of -5.28 dBm at tt and -8.04 dBm at ss_hot_rhigh in high gain (-35 dBm a tone), and +3.42 and +0.75 dBm in low gain (-25 dBm a tone), against the specification's -12 dBm. IM3 rose by 3.15 to 3.28 dB per dB of drive. The model is fitted at 2 GHz and is not judged in band 40.
 
@@ -189,7 +189,7 @@ Every locked row is judged on the extracted core: signoff/lna.toml names the GDS
 | Core current after a slow supply ramp, a late reference or a ramp in low gain | 5 mA or more | 6.18 mA | 6.18 mA | 5.66 mA (ss_cold) | 5.66 mA (ss_cold) |
 | Tone gain in high gain, from power-up | 12 dB or more | 14.8 dB | 15.6 dB | 13.4 dB (ss_cold) | 14.0 dB (ss_cold) |
 | Tone gain in low gain, from power-up |  | 4.0 dB | 4.6 dB |  |  |
-| Settling of the mode change |  | 1.25 ns | 1.25 ns | 1.50 ns (ss_hot) | 1.50 ns (ss_hot) |
+| Settling of the mode change, GAIN_HI falling |  | 1.25 ns | 1.25 ns | 1.50 ns (ss_hot) | 1.50 ns (ss_hot) |
 
 The extracted core loses 0.8 dB of S21 at 2 GHz and 0.15 dB of noise figure against the schematic, mostly through the wiring on D and on the M1 gate (note on the drawn core). The three crossings of `make crossings`, run again with the second band on 2026-12-25 (extracted), are in the note on crossings. There the band-1 step reads 12.07 dB at ff_cold_rlow, 0.07 dB over its ceiling, outside the locked corners, and every other row holds in both bands.
 

@@ -44,7 +44,7 @@ The inductors are placed outside the core and must match the lumped models that 
 - IBIAS must be fed with 50 uA within 10 %. The IP sinks it into an nMOS diode that sits at 0.48 to 0.60 V, so the source must hold its current down to that level.
 - GAIN_HI drives a CMOS NAND gate in the VDD domain and draws no static current beyond leakage (under 1 uA). It must be driven to VDD for high gain and to VSS for low gain.
 - ENABLE drives a CMOS inverter in the VDD domain. It must be driven to VDD for operation and to VSS for power-down, and it overrides GAIN_HI, so the IP sits in low gain while ENABLE is low.
-- BAND_HI drives a CMOS NOR gate in the VDD domain and draws no static current beyond leakage. It must be driven to VSS for 1.8 to 2.1 GHz and to VDD for 2.3 to 2.4 GHz, and the gain settles within 3.4 ns of a change.
+- BAND_HI drives a CMOS NOR gate in the VDD domain and draws no static current beyond leakage. It must be driven to VSS for 1.8 to 2.1 GHz and to VDD for 2.3 to 2.4 GHz. The gain settles within 3.4 ns after BAND_HI rises. The change back to band 1 is slower and fails 3.4 ns at tt and ss_hot: the closing band switch pulls down a plate that rests at VDD_TANK, which rings the tank, and the output carries a burst at that change.
 
 ## Supply, ground and package
 
@@ -55,7 +55,7 @@ The IP must be bonded as the package bench models it (0.5 nH and 0.1 ohm on each
 | VDD | 1.2 V from the chip's rail through one bond wire of 0.5 nH or less |
 | VDD_BUF | the same rail through a bond wire of its own, 0.5 nH or less; it carries the follower's drain current alone |
 | VDD_TANK | the board node of Ld's supply end, through a bond wire of 0.5 nH or less; the board decouples that node |
-| VSS | the board's ground; stable with up to 3 nH of ground wire (ff_cold, the corner of least margin) |
+| VSS | the board's ground; in band 1 stable with up to 3 nH of ground wire (ff_cold, the corner of least margin); band 40 fails with a ground wire longer than 0.5 nH at ff_cold, where mu in high gain falls under 1 near 2.68 GHz (`make ground-inductance` of 2026-12-26) |
 | S | Ls to the board's ground on its own, never through VSS |
 | D | Ld from the board's decoupled VDD |
 | IBIAS | 50 uA within 10 % |
@@ -66,7 +66,7 @@ The core holds 20 pF of damped pMOS decoupling from VDD to VSS and 40 pF from VD
 |---|---|---|---|---|---|
 | mu in high gain, least over 0.1 to 10 GHz | above 1 | 1.033 (ff_cold) | 1.045 | 1.062 (ss_hot_rhigh) | none |
 | mu in low gain, least over 0.1 to 10 GHz | above 1 | 1.033 (ff_cold) | 1.045 | 1.062 (ss_hot_rhigh) | none |
-| mu in high gain with BAND_HI high, least over 0.1 to 10 GHz | above 1 | 1.026 (ff_cold, 2.67 GHz) | 1.045 | 1.062 (ss_hot_rhigh) | none |
+| mu in high gain with BAND_HI high, least over 0.1 to 10 GHz, IBIAS at 50 uA; band 40 fails at 55 uA at ff_cold | above 1 | 1.026 (ff_cold, 2.67 GHz) | 1.045 | 1.062 (ss_hot_rhigh) | none |
 | S11 in high gain, greatest over the band | -8 or less | -12.4 (ff_cold) | -12.0 | -11.7 (ss_hot_rhigh) | dB |
 | S11 in low gain, greatest over the band | -8 or less | -10.7 (ff_cold) | -10.3 | -10.2 (ss_hot_rhigh) | dB |
 | S21 in high gain, least over the band | 12 or more | 13.16 (ss_hot) | 14.45 | 14.93 (ff_cold) | dB |
@@ -84,7 +84,7 @@ With the reference at the ends of its tolerance (extracted, same run): at 55 uA 
 |---|---|---|---|
 | VDD | 1.08 V | 1.20 V | 1.32 V |
 | Temperature | -40 C | 27 C | 85 C |
-| IBIAS | 45 uA | 50 uA | 55 uA |
+| IBIAS (the band-40 package figures hold at 50 uA; in a package, band 40 fails at 55 uA at ff_cold) | 45 uA | 50 uA | 55 uA |
 | Source and load impedance | | 50 ohm | |
 
 Every figure is simulated at five corners. Each corner sets the MOS process, the supply, the temperature and the corners of the kit's resistors (res), MIM capacitors (cap) and bipolar devices (hbt).
@@ -139,10 +139,10 @@ The following figures are printed by the same benches but carry no limit.
 | Noise figure in low gain, greatest over the band | 2.66 (ff_cold) | 3.12 | 3.63 (ss_hot) | dB | extracted core |
 | Core current (M1 and M2), idle | 5.66 (ss_cold) | 6.18 | 6.34 (ff_cold) | mA | extracted core |
 | Tone gain in low gain, whole circuit from power-up | 2.07 (ss_cold) | 4.05 | 5.71 (ss_hot_rhigh) | dB | extracted core |
-| Settling of the mode change, within 5 % at 2 GHz | 1.25 (tt) | 1.25 | 1.50 (ss_hot) | ns | extracted core |
+| Settling of the mode change, GAIN_HI falling, within 5 % at 2 GHz | 1.25 (tt) | 1.25 | 1.50 (ss_hot) | ns | extracted core |
 | S21 in low gain with BAND_HI high, least over 2.3 to 2.4 GHz | 1.46 (ss_cold) | 3.64 | 5.33 (ss_hot_rhigh) | dB | extracted core |
 | Tone gain in high gain at 2.35 GHz with BAND_HI high, whole circuit | 12.6 (ss_cold) | 14.1 | 14.8 (ss_hot_rhigh) | dB | extracted core |
-| Settling of the band change, within 5 % at 2.35 GHz | 1.91 (ff_cold) | 2.55 | 3.40 (ss_hot) | ns | extracted core |
+| Settling of the band change, BAND_HI rising, within 5 % at 2.35 GHz | 1.91 (ff_cold) | 2.55 | 3.40 (ss_hot) | ns | extracted core |
 
 From `signoff run signoff/lna.toml` of 2026-12-25, on the extracted core.
 <!-- end of generated block typical -->
@@ -294,7 +294,7 @@ Both ratings miss their targets at ff_cold, by 2.7 dB in high gain and 1.3 dB in
 - In high gain the input must stay at or below -21 dBm. The receiver must select low gain before the input passes -21 dBm.
 - In low gain the input must stay at or below -10 dBm. Above it no mode keeps the core within its device limits at ff_cold, so the receiver must limit the input ahead of the LNA.
 
-The gain settles within the time of the settling row above after a change on GAIN_HI, so the mode can be changed between bursts.
+After a change on GAIN_HI the gain settles within SETTLE_NS of the model-parameter table below, at most 2.0 ns (ss_hot_rhigh), so the mode can be changed between bursts. That figure is the longer of the two directions that the model bench reads (`make model` of 2026-12-26, extracted core). The change to high gain is the slower at four corners and as slow at ss_cold, and takes 1.75 ns at tt; the settling row above reads GAIN_HI falling alone.
 
 ## Power-down
 
@@ -344,7 +344,7 @@ The model has no ENABLE or BAND_HI input yet. It stands for the IP with ENABLE h
 
 Each mode computes rf_out = GAIN u + CUBIC u^3, where u is rf_in clamped to plus or minus CLAMP and delayed by DELAY. rf_out is evaluated at each event of rf_in, so the bench must update rf_in on a step fine enough for 2 GHz (the model bench uses 2.5 ps).
 
-The model bench runs single tones and a mode change on the transistors at each corner, fits the parameters to them, and writes them to model_params.txt in its run folder, build/signoff/lna/spec/model/CORNER/ after `signoff run signoff/lna.toml`. `make model` runs the same bench at the five corners into build/model/spec/model/CORNER/. The file names the parameters in lower case (gain_hg). The bench sets each compressive clamp 0.2 % under its turning point, so the values below, rounded to four or six significant digits, still lie under it, and the model runs with them as printed. The values of the last model runs are these:
+The model bench runs single tones and a mode change each way on the transistors at each corner, fits the parameters to them, and writes them to model_params.txt in its run folder, build/signoff/lna/spec/model/CORNER/ after `signoff run signoff/lna.toml`. `make model` runs the same bench at the five corners into build/model/spec/model/CORNER/. The file names the parameters in lower case (gain_hg). The bench sets each compressive clamp 0.2 % under its turning point, so the values below, rounded to four or six significant digits, still lie under it, and the model runs with them as printed. The values of the last model runs are these:
 
 <!-- generated block model-parameters, by doc/datasheet/build.py --model-only (make datasheet-model) from build/model/spec/model/CORNER/model_params.txt, `make model` of 2026-12-26; edit the script -->
 | Corner | GAIN_HG | DELAY_HG_PS | CUBIC_HG | CLAMP_HG_V | GAIN_LG | DELAY_LG_PS | CUBIC_LG | CLAMP_LG_V | SETTLE_NS |
