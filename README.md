@@ -80,7 +80,7 @@ In band 40 mu dips to 1.026 near 2.67 GHz at ff_cold in high gain, where |S22| i
 
 The supply rejection misses its goal, and both rows stand in signoff/pending: the decoupling's return current lifts the die's VSS through its one bond wire, which puts the ripple on the bulk of M1 and, through 91 fF under Cb, on its gate (note on reference and supply). A die ground of about 0.06 nH, as a down-bond or many wires give, read -11.1 to -11.5 dB in high gain in a schematic run with the first-cut decoupling; it was not run on the extracted core. A 50 mV step on the board's VDD with a 20 ohm source rang down by 56 to 62 dB in 8 ns at tt and ff_cold (`make supply-step`, extracted, 2026-12-24, before the second band, not run again). `make ground-inductance` lengthens the VSS wire alone at ff_cold (extracted, 2026-12-26). Band 1 kept mu above 1 up to 3 nH (1.032 at least). Band 40 fails with any ground wire longer than 0.5 nH: in high gain mu reads 0.972 with 0.75 nH, 0.943 with 1 nH and 0.879 with 3 nH, near 2.68 GHz, and in low gain it falls under 1 from 1 nH (0.998). At tt, band 40 in high gain holds with 1 nH (mu 1.014) and fails with 2 nH (0.967) (`signoff sim signoff/lna.toml package --corner tt --at lground=1n,2n`, extracted, 2026-12-26).
 
-The reference is specified at 50 uA within 10 %. At 55 uA the supply current at tt is 13.43 mA against 14 mA, and at 45 uA the slow corners keep S21 in high gain at 12.58 dB or more, the noise figure at 2.09 dB or less and the core current after start-up at 5.13 mA or more (own rows idd_iref_high, s21_hg_iref_low, nf_hg_iref_low and startup_iref_low, extracted, in the same run; note on reference and supply). The package figures above are read at 50 uA. With 55 uA and the same bond wires, band 40 in high gain fails at ff_cold (mu under 1 near 2.7 GHz), while band 1 holds there and both bands hold at tt; this was read on the extracted core on a copy of the package deck with the reference at 55 uA that the project does not keep (2026-12-26).
+The reference is specified at 50 uA within 10 %. At 55 uA the supply current at tt is 13.43 mA against 14 mA, and at 45 uA the slow corners keep S21 in high gain at 12.58 dB or more, the noise figure at 2.09 dB or less and the core current after start-up at 5.13 mA or more (own rows idd_iref_high, s21_hg_iref_low, nf_hg_iref_low and startup_iref_low, extracted, in the same run; note on reference and supply). The package figures above are read at 50 uA. With 55 uA and the same bond wires, band 40 in high gain fails at ff_cold (mu under 1 near 2.7 GHz), while band 1 holds there and both bands hold at tt; this was read on the extracted core on a copy of the package deck with the reference at 55 uA that the project does not keep (2026-12-26; note on band-40 margins).
 
 ## Power-down
 
@@ -133,7 +133,7 @@ The gain step of each band at each corner, with its margin inside 8 to 12 dB (sa
 
 The margin aimed for was 0.5 dB each way. Band 1 holds it at ss_hot_rhigh and falls 0.01 dB short of it at ff_cold, so the window of 4 dB carries a spread of 3.0 dB over the corners with both ends near 0.5 dB.
 
-The tran bench raises BAND_HI once during its tone record, after the mode change, and reads the high-gain tone gain at 2.35 GHz and the settling of the band change in the same way as the 2 GHz figures. After BAND_HI rises the gain settles within 5 % in 1.9 to 3.4 ns (2.55 ns at tt, 3.40 ns at ss_hot and ss_hot_rhigh) in the same run. The bench reads that direction alone. The change back to band 1 is slower and fails 3.4 ns at tt and ss_hot: the closing band switch pulls down a plate that rests at VDD_TANK, which rings the tank, and the output carries a burst at that change. This was read at tt, ss_hot and ff_cold on the extracted core with a 2 GHz tone at -40 dBm, on a copy of the tran deck with BAND_HI falling that the project does not keep (2026-12-26). The settling depends on the phase of the tone when the switch moves: on the schematic at tt, moving the change within one period of the tone gave 1.70 to 2.77 ns. After the switch opens, its plate charges to VDD_TANK through the hold resistor with a time constant near 50 ns, and the band-40 tone gain of the record reads 0.06 dB above S21 at 2.35 GHz on the schematic for that reason.
+The tran bench raises BAND_HI once during its tone record, after the mode change, and reads the high-gain tone gain at 2.35 GHz and the settling of the band change in the same way as the 2 GHz figures. After BAND_HI rises the gain settles within 5 % in 1.9 to 3.4 ns (2.55 ns at tt, 3.40 ns at ss_hot and ss_hot_rhigh) in the same run. The bench reads that direction alone. The change back to band 1 is slower and fails 3.4 ns at tt and ss_hot: the closing band switch pulls down a plate that rests at VDD_TANK, which rings the tank, and the output carries a burst at that change. This was read at tt, ss_hot and ff_cold on the extracted core with a 2 GHz tone at -40 dBm, on a copy of the tran deck with BAND_HI falling that the project does not keep (2026-12-26; note on band-40 margins). The settling depends on the phase of the tone when the switch moves: on the schematic at tt, moving the change within one period of the tone gave 1.70 to 2.77 ns. After the switch opens, its plate charges to VDD_TANK through the hold resistor with a time constant near 50 ns, and the band-40 tone gain of the record reads 0.06 dB above S21 at 2.35 GHz on the schematic for that reason.
 
 `make twotone-b40` runs the transistor two-tone bench with BAND_HI high and tones at 2.35 and 2.40 GHz at tt and ss_hot_rhigh (sweeps/twotone_b40.toml, extracted core at 0ca824b, 2026-12-25). The worse IM3 side at the weaker level gives an IIP3 of -5.28 dBm at tt and -8.04 dBm at ss_hot_rhigh in high gain (-35 dBm a tone), and +3.42 and +0.75 dBm in low gain (-25 dBm a tone), against the specification's -12 dBm. IM3 rose by 3.15 to 3.28 dB per dB of drive. The model is fitted at 2 GHz and is not judged in band 40.
 

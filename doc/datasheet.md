@@ -44,7 +44,7 @@ The inductors are placed outside the core and must match the lumped models that 
 - IBIAS must be fed with 50 uA within 10 %. The IP sinks it into an nMOS diode that sits at 0.48 to 0.60 V, so the source must hold its current down to that level.
 - GAIN_HI drives a CMOS NAND gate in the VDD domain and draws no static current beyond leakage (under 1 uA). It must be driven to VDD for high gain and to VSS for low gain.
 - ENABLE drives a CMOS inverter in the VDD domain. It must be driven to VDD for operation and to VSS for power-down, and it overrides GAIN_HI, so the IP sits in low gain while ENABLE is low.
-- BAND_HI drives a CMOS NOR gate in the VDD domain and draws no static current beyond leakage. It must be driven to VSS for 1.8 to 2.1 GHz and to VDD for 2.3 to 2.4 GHz. The gain settles within 3.4 ns after BAND_HI rises. The change back to band 1 is slower and fails 3.4 ns at tt and ss_hot: the closing band switch pulls down a plate that rests at VDD_TANK, which rings the tank, and the output carries a burst at that change.
+- BAND_HI drives a CMOS NOR gate in the VDD domain and draws no static current beyond leakage. It must be driven to VSS for 1.8 to 2.1 GHz and to VDD for 2.3 to 2.4 GHz. The gain settles within 3.4 ns after BAND_HI rises. The change back to band 1 is slower and fails 3.4 ns at tt and ss_hot: the closing band switch pulls down a plate that rests at VDD_TANK, which rings the tank, and the output carries a burst at that change (extracted core, a falling-edge run on a copy of the tran deck, 2026-12-26; note on band-40 margins).
 
 ## Supply, ground and package
 
@@ -55,7 +55,7 @@ The IP must be bonded as the package bench models it (0.5 nH and 0.1 ohm on each
 | VDD | 1.2 V from the chip's rail through one bond wire of 0.5 nH or less |
 | VDD_BUF | the same rail through a bond wire of its own, 0.5 nH or less; it carries the follower's drain current alone |
 | VDD_TANK | the board node of Ld's supply end, through a bond wire of 0.5 nH or less; the board decouples that node |
-| VSS | the board's ground; in band 1 stable with up to 3 nH of ground wire (ff_cold, the corner of least margin); band 40 fails with a ground wire longer than 0.5 nH at ff_cold, where mu in high gain falls under 1 near 2.68 GHz (`make ground-inductance` of 2026-12-26) |
+| VSS | the board's ground; in band 1 stable with up to 3 nH of ground wire (ff_cold, the corner of least margin); band 40 fails with a ground wire longer than 0.5 nH at ff_cold, where mu in high gain falls under 1 near 2.68 GHz (`make ground-inductance` of 2026-12-26, extracted core; note on band-40 margins) |
 | S | Ls to the board's ground on its own, never through VSS |
 | D | Ld from the board's decoupled VDD |
 | IBIAS | 50 uA within 10 % |
@@ -84,7 +84,7 @@ With the reference at the ends of its tolerance (extracted, same run): at 55 uA 
 |---|---|---|---|
 | VDD | 1.08 V | 1.20 V | 1.32 V |
 | Temperature | -40 C | 27 C | 85 C |
-| IBIAS (the band-40 package figures hold at 50 uA; in a package, band 40 fails at 55 uA at ff_cold) | 45 uA | 50 uA | 55 uA |
+| IBIAS (the band-40 package figures hold at 50 uA; in a package, band 40 fails at 55 uA at ff_cold, extracted core, note on band-40 margins) | 45 uA | 50 uA | 55 uA |
 | Source and load impedance | | 50 ohm | |
 
 Every figure is simulated at five corners. Each corner sets the MOS process, the supply, the temperature and the corners of the kit's resistors (res), MIM capacitors (cap) and bipolar devices (hbt).
